@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# Makefile            build, sign-off and tests of staramp
+# ----------------------------------------------------------------------
+
+SHELL   := /bin/bash
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZES   := design/ringamp.sizes.tcl
+SOURCES := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
+
+.PHONY: all netlist design layout signoff test unit clean
+
+all: netlist layout
+
+# ----------------------------------------------------------------------
+# Netlists and benches
+# ----------------------------------------------------------------------
+
+netlist: build/netlist/ringamp.spice
+
+build/netlist/ringamp.spice build/bench/step.sp &: $(SOURCES)
+	tclsh bin/staramp netlist $(SIZES)
+
+# copies the fresh block netlist over the committed one
+design: build/netlist/ringamp.spice
+	cp build/netlist/ringamp.spice design/ringamp.spice
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+layout: build/layout/ringamp.gds
+
+build/layout/ringamp.gds: layout/ringamp.tcl $(SOURCES)
+	mkdir -p build/layout
+	$(MAGIC) layout/ringamp.tcl > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
+	test -s $@
+
+# ----------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------
+
+signoff: netlist layout
+	signoff run signoff/ringamp.toml
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit signoff
+	@echo "open rows of signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

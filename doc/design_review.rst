@@ -1,0 +1,257 @@
+============================
+Ring amplifier design review
+============================
+
+The design review of the architecture came before any design work, from three
+reviewers outside the project who received only the requirements and the
+architecture. The tables below hold each of its findings with the fix as built
+or planned, the test or run that covers it, and the status of that test in the
+current step.
+
+1 Design review of the architecture
+===================================
+
+The review looked at ordinary operation, at limits, errors and mode changes,
+and at the budgets. A status of "later step" means that neither the fix nor
+its test is built yet.
+
+1.1 Ordinary operation
+----------------------
+
+The findings on ordinary operation are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - OP1
+     - Step 5 shrank the stage 2 tail devices M7 and M8 but kept R_dz, so the
+       dead zone narrowed and the quiescent output current rose 2.2 to 2.8
+       times. Step 4 swept R_dz alone, which broke the tracking factor k and
+       with it the supply tracking.
+     - critical
+     - The netlister computes R_dz = k R_b / m from whole resistor segments.
+       Step 4 sweeps R_b, and step 5 scales R_dz together with M7 and M8.
+     - ``tests/netlist.test`` checks the relation in the written netlist. A
+       method test checks every sizes dict that the method writes and that
+       step 5 never raises the output quiescent current.
+     - Netlist half built in this step. The method test belongs to the
+       sizing-method step.
+   * - OP2
+     - The noise bench held its operating point with a noisy 1 TOhm resistor.
+       Beside ngspice's gmin it let ``out`` rest 0.28 V low, and its own noise
+       added 38 uV to 44 uV at the input.
+     - major
+     - A noiseless hold resistor of at most 1 GOhm (``noisy=0``).
+     - A noise bench case that compares the held operating point with the
+       settled transient and bounds the hold element's noise.
+     - Later step. The noise bench and its test are not built.
+   * - OP3
+     - The step bench's only phase 1 started from the DC solution with S3
+       closed, so ``az_residual_mv`` read 0 at every corner whatever the
+       auto-zero did.
+     - major
+     - The step bench (``staramp::benches``, deck ``build/bench/step.sp``)
+       runs one full cycle at the opposite extreme before each measured
+       phase 1, with both directions in one ngspice process.
+     - A case in ``tests/step.test`` with a deliberately shortened phase 1
+       that must read a non-zero ``az_residual_mv``.
+     - Built in this step.
+   * - OP4
+     - CI signed off the committed sizes without running ``staramp size``, so
+       a change to the method that picks a ringing design could land.
+     - major
+     - ``make test`` sizes both specifications, and a ``[[rebuilt]]`` entry
+       holds the committed sizes to the fresh ones.
+     - The CI run, and a test that a changed method output fails the rebuilt
+       check.
+     - Later step. The sizing run in CI and the rebuilt check of the sizes
+       are not built.
+   * - OP5
+     - Grid keys for supply, temperature and process gave 45 points against
+       the 25 then locked and could not express the R and C corners. The
+       architecture also gave the wrong R and C direction for the ss corner
+       at 125 C.
+     - major
+     - A ``corners`` list of dicts, compared entry by entry with the locked
+       limits. The text of the architecture is corrected.
+     - A tcltest that compares the default specification with the locked
+       limits file, with a case where one corner differs.
+     - Later step. The specification reader and its comparison with the
+       locked limits are not built.
+
+1.2 Limits, errors and mode changes
+-----------------------------------
+
+The findings on limits, errors and mode changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - LM1
+     - At ss, 1.62 V and -40 C a minimum transmission gate measures 1.3 MOhm
+       to 2.5 MOhm at mid-scale, while S6 alone must stay under 12.8 kOhm to
+       settle 0.5 pF to 1 mV in 25 ns. The ideal switches of the first study
+       hid this.
+     - critical
+     - Bootstrapped nfet_01v8 switches, each sized at ss, 1.62 V and -40 C.
+       The bench models the bootstrap as a controlled source that holds the
+       gate one ``vdd`` above the switch's source.
+     - A switch settling case at ss_1v62_m40 in ``tests/fixture.test``. The
+       step bench runs every corner with the same switches.
+     - Built in this step.
+   * - LM2
+     - ``settle_ns`` was measured against the output's own final value, so an
+       output that stalled 41 mV to 55 mV short of its target read a few ns
+       and ``settle_ok`` = 1. Step 4 was drawn towards the largest R_dz.
+     - critical
+     - ``settle_ok`` also needs both final values within 1 mV of the ideal
+       output, and the method judges candidates by the same figure.
+     - A case in ``tests/step.test`` with a stalled output (large R_b) that
+       must read ``settle_ok`` = 0.
+     - Bench and test built in this step. The method's use of the figure
+       belongs to the sizing-method step.
+   * - LM3
+     - After a 1.4 V phase 2 the next phase 1 kicks the summing node by
+       0.31 V, which the auto-zero must remove to 0.31 mV in 9.5 ns. No bench
+       set up that history.
+     - critical
+     - The step bench precedes each measured phase 1 with an opposite-extreme
+       cycle. The static bench alternates its points between the ends of the
+       output range, and the method rejects a candidate whose phase 1
+       residual exceeds the limit of SR1 (section 2).
+     - The OP3 case in ``tests/step.test``, the static bench order in its
+       test, and a method test with a candidate whose auto-zero is too slow.
+     - Opposite-extreme cycle built in this step. The static bench order and
+       the method's residual limit belong to later steps.
+   * - LM4
+     - The yield row sampled mismatch at tt only, with 14 ns of settling
+       margin, while the cold corner has 5 ns and a dead zone of about 60 mV
+       that 10 mV of threshold mismatch moves.
+     - critical
+     - The row samples tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, and the
+       locked limits state the reason.
+     - The 40-sample Monte Carlo of the settle_yield row in signoff at those
+       four corners in CI, and ``make mc`` with 500 samples.
+     - CI run built in this step. ``make mc`` belongs to a later step.
+   * - LM5
+     - The resistor corners paired low R and C with -40 C only, so low C at
+       125 C (the worst noise case) and low R at ff, 1.98 V and 125 C (the
+       worst current case) never ran.
+     - major
+     - Eight resistor corners put ss at 1.62 V and ff at 1.98 V at both
+       temperatures, with R and C both low and both high.
+     - Signoff runs the step bench at all 29 locked corners on the extracted
+       netlist in CI.
+     - Built in this step for the step bench. The noise and supply benches,
+       which the two worst cases need, belong to later steps.
+
+1.3 Budgets
+-----------
+
+The findings on the budgets are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - BG1
+     - The auto-zero stores the amplifier's own noise at about 2.6 times the
+       phase 2 term in power. With 190 uV given to phase 2 the total reached
+       384 uV, and the hand formula left the stored term out.
+     - critical
+     - The noise budget gives the stored term its own share, and the hand
+       analysis includes it.
+     - A hand-versus-ngspice test of the stored term within a factor of 1.3.
+     - Later step. The hand analysis and the noise bench are not built.
+   * - BG2
+     - The budget gave stage 1 500 uA, yet the unclamped 6/12 um stage 1 of
+       the first study drew about 560 uA at ff, 1.98 V and 125 C, and the
+       doubled stage took the total to 1.2 mA.
+     - critical
+     - A stage 1 clamp that limits only at fast corners, and a budget from
+       the measured figures. The first form is built as triode devices M11
+       and M12 in series with the input inverter's sources, gates on the
+       rails, which degenerate the stage more where its current is high.
+     - A supply bench run at the ff corners with low R, and a
+       hand-versus-ngspice test of the clamped current.
+     - Clamp in its first form built in this step. The supply bench and the
+       hand check belong to later steps, and the clamp is still under study
+       (issue 3).
+   * - BG3
+     - The budget gave 0.5 mV to finite gain while the first study measured
+       2.4 mV of settled error with every device at L = 0.15 um, and no step
+       of the method set a length.
+     - critical
+     - Step 1a sets the lengths for A beta of at least 2500 at the worst
+       design corner and counts the added gate capacitance in beta and in the
+       noise. The auto-zero residual has its own share of the static budget.
+     - A hand-versus-ngspice test of the loop gain, and the static bench over
+       the 29 corners.
+     - Later step. The hand analysis and the static bench are not built.
+   * - BG4
+     - The noisy 1 TOhm hold resistor of OP2 adds 44 uV at the input above
+       1 Hz, which left 28 uV of headroom in the old noise split.
+     - major
+     - The fix of OP2.
+     - The test of OP2.
+     - Later step. The noise bench is not built.
+
+2 Second review
+===============
+
+A second review of the architecture followed the first and raised the two
+cases below, numbered SR1 and SR2. Both held for the architecture as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 22 18
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - SR1
+     - Sizing accepts ten times the budgeted auto-zero residual. The
+       candidate limit of 0.3 mV at the summing node allows about 0.9 mV at
+       the output, while the static budget gives the residual 0.1 mV at the
+       output. Step 5 shrinks stage 2 towards that limit, and sizing checks
+       the output only at 0.7 V and 1.3 V.
+     - A candidate limit of 0.03 mV at the summing node after a full-swing
+       cycle. Step 4 or step 5 accepts a size only when the static bench
+       passes at the design corners.
+     - The method test of LM3, and the static bench at the design corners
+       inside the sizing run.
+     - Later step. The sizing method is not built, and its pending row stays
+       open.
+   * - SR2
+     - Capacitor mismatch has no budget, so the yield row could charge a
+       ratio error of the MIM array to the amplifier. At a matching
+       coefficient of 1 % um the 16-unit to 8-unit ratio can cost about
+       0.65 mV on a 0.6 V step.
+     - The step bench measures each sample's own C_s and C_f in the deck,
+       takes the ideal output from that sample's ratio, and prints the ratio
+       error as ``ratio_error_pct``. The 1 mV limit stays on the amplifier.
+     - The Monte Carlo of the step bench in signoff, which prints
+       ``ratio_error_pct`` for every sample.
+     - Built in this step.

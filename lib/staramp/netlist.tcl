@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------
+# netlist.tcl         block netlist and switched-capacitor stage
+# ----------------------------------------------------------------------
+
+package provide staramp::netlist 1.0
+
+namespace eval ::staramp::netlist {
+    namespace export block fixture read_sizes dead_zone_segments
+}
+
+# ----------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------
+
+# device table: name, kind, drain, gate, source, bulk
+variable ::staramp::netlist::devices {
+    M12 p p1  vss vdd vdd
+    M2  p a   in  p1  vdd
+    M1  n a   in  n1  vss
+    M11 n n1  vdd vss vss
+    M8  p t2p bp  vdd vdd
+    M4  p vp  a   t2p vdd
+    M3  n vn  a   t2n vss
+    M7  n t2n bn  vss vss
+    M5  p out vp  vdd vdd
+    M6  n out vn  vss vss
+    M9  p bp  bp  vdd vdd
+    M10 n bn  bn  vss vss
+}
+
+variable ::staramp::netlist::models {
+    n sky130_fd_pr__nfet_01v8
+    p sky130_fd_pr__pfet_01v8
+}
+
+variable ::staramp::netlist::resistor_model sky130_fd_pr__res_xhigh_po
+
+# sizes file
+proc ::staramp::netlist::read_sizes {path} {
+    if {![file readable $path]} {
+        error "sizes file $path: cannot be read"
+    }
+    set sizes [namespace eval ::staramp::netlist::sandbox [list source $path]]
+    foreach key {cell k m segment rb_segments devices} {
+        if {![dict exists $sizes $key]} {
+            error "sizes file $path: key $key is missing"
+        }
+    }
+    return $sizes
+}
+
+# R_dz = k R_b / m in whole segments
+proc ::staramp::netlist::dead_zone_segments {sizes} {
+    set k [dict get $sizes k]
+    set m [dict get $sizes m]
+    set nb [dict get $sizes rb_segments]
+    if {![string is double -strict $m] || $m <= 0} {
+        error "mirror ratio m = $m is not a positive number"
+    }
+    set ndz [expr {double($k) * $nb / $m}]
+    set whole [expr {round($ndz)}]
+    if {$whole < 1 || abs($ndz - $whole) > 1e-9} {
+        error "R_dz = k R_b / m gives $ndz segments, which is not a whole number"
+    }
+    return $whole
+}
+
+# resistor model of the segment width
+proc ::staramp::netlist::segment_model {width} {
+    variable resistor_model
+    set fixed {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    foreach {value suffix} $fixed {
+        if {abs($width - $value) < 1e-6} {
+            return ${resistor_model}_$suffix
+        }
+    }
+    error "segment width $width um is not one of the fixed res_xhigh_po widths"
+}
+
+# width of one device, the tails scaled from the bias branch
+proc ::staramp::netlist::device_size {sizes name} {
+    set devices [dict get $sizes devices]
+    set m [dict get $sizes m]
+    switch -- $name {
+        M7 { set size [dict get $devices M10]; set scale $m }
+        M8 { set size [dict get $devices M9];  set scale $m }
+        default {
+            if {![dict exists $devices $name]} {
+                error "sizes: device $name is missing"
+            }
+            set size [dict get $devices $name]
+            set scale 1
+        }
+    }
+    foreach key {w l nf} {
+        if {![dict exists $size $key]} {
+            error "sizes: device $name has no $key"
+        }
+    }
+    dict set size mult $scale
+    return $size
+}
+
+proc ::staramp::netlist::format_number {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
+}
+
+# subcircuit of the block
+proc ::staramp::netlist::block {sizes} {
+    variable devices
+    variable models
+    set cell [dict get $sizes cell]
+    set lines [list ".subckt $cell vdd vss in out"]
+
+    foreach {name kind drain gate source bulk} $devices {
+        set size [device_size $sizes $name]
+        set mult [dict get $size mult]
+        set line [format "X%-4s %-4s %-4s %-4s %-4s %s" \
+            $name $drain $gate $source $bulk [dict get $models $kind]]
+        append line " L=[format_number [dict get $size l]]"
+        append line " W=[format_number [dict get $size w]]"
+        append line " nf=[dict get $size nf]"
+        if {$mult != 1} {
+            append line " m=[format_number $mult]"
+        }
+        lappend lines $line
+    }
+
+    set segment [dict get $sizes segment]
+    set model [segment_model [dict get $segment w]]
+    set length [format_number [dict get $segment l]]
+    foreach {label from to count} [list \
+            RB  bp bn [dict get $sizes rb_segments] \
+            RDZ vp vn [dead_zone_segments $sizes]] {
+        for {set i 1} {$i <= $count} {incr i} {
+            set a [expr {$i == 1 ? $from : "[string tolower $label]_[expr {$i - 1}]"}]
+            set b [expr {$i == $count ? $to : "[string tolower $label]_$i"}]
+            lappend lines [format "X%-4s %-4s %-4s %-4s %s L=%s" \
+                ${label}$i $a $b vss $model $length]
+        }
+    }
+
+    lappend lines ".ends $cell"
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------
+# Switched-capacitor stage
+# ----------------------------------------------------------------------
+
+# sampling array of the stage-1 CDAC, scaled by four, in 32 fF units
+variable ::staramp::netlist::sampling_units {8 4 2 1 1}
+variable ::staramp::netlist::unit_fF        32.0
+
+# switch table: name, phase, the node the bootstrap follows, other node
+variable ::staramp::netlist::switches {
+    S1 ph1  vin  cs_b
+    S2 ph2  vcm  cs_b
+    S3 ph1e sum  out
+    S4 ph1  vrst cf_b
+    S5 ph2  out  cf_b
+    S6 ph2  out  load
+    S7 ph1  vrst load
+}
+
+# MIM unit drawn as a square; the model adds sw_cap_mim_dw to each side
+proc ::staramp::netlist::unit_side {} {
+    variable unit_fF
+    set area [expr {$unit_fF / 2.0}]
+    return [format %.4f [expr {sqrt($area) - 0.15}]]
+}
+
+proc ::staramp::netlist::sampling_total_fF {} {
+    variable sampling_units
+    variable unit_fF
+    set units 0
+    foreach count $sampling_units {
+        incr units $count
+    }
+    return [expr {$units * $unit_fF}]
+}
+
+proc ::staramp::netlist::feedback_units {gain} {
+    variable unit_fF
+    set units [expr {[sampling_total_fF] / $gain / $unit_fF}]
+    if {$units < 1 || abs($units - round($units)) > 1e-9} {
+        error "gain $gain does not give a whole number of feedback units"
+    }
+    return [expr {round($units)}]
+}
+
+proc ::staramp::netlist::feedback_total_fF {gain} {
+    variable unit_fF
+    return [expr {[feedback_units $gain] * $unit_fF}]
+}
+
+# the stage around the block, with bootstrapped nfet_01v8 switches
+proc ::staramp::netlist::fixture {sizes gain} {
+    variable sampling_units
+    variable switches
+    set cell [dict get $sizes cell]
+    set side [unit_side]
+    set lines [list \
+        ".subckt sc_stage vdd vss vin vcm vrst ph1 ph1e ph2 sum out load" \
+        "xdut vdd vss sum out $cell"]
+
+    # capacitor units, top plate first
+    set index 0
+    foreach count $sampling_units {
+        for {set i 0} {$i < $count} {incr i} {
+            incr index
+            lappend lines [format "xcs%-3d sum  cs_b sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" \
+                $index $side $side]
+        }
+    }
+    for {set i 1} {$i <= [feedback_units $gain]} {incr i} {
+        lappend lines [format "xcf%-3d sum  cf_b sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" \
+            $i $side $side]
+    }
+
+    # The bootstrap circuit is modelled by a behavioural source that holds
+    # each closed switch's gate one vdd above the node it follows.
+    set switch_sizes [dict get $sizes switches]
+    foreach {name phase follow other} $switches {
+        set w [dict get $switch_sizes $name w]
+        set l [dict get $switch_sizes $name l]
+        set gate g[string tolower $name]
+        lappend lines "b$gate $gate vss v = v($phase, vss) * (v($follow, vss) + v(vdd, vss))"
+        lappend lines "x$name $follow $gate $other vss sky130_fd_pr__nfet_01v8 L=[format_number $l] W=[format_number $w]"
+    }
+
+    # dummies of S3, driven by the complement of its phase
+    set w3 [dict get $switch_sizes S3 dummy]
+    set l3 [dict get $switch_sizes S3 l]
+    lappend lines "bgs3d gs3d vss v = (1 - v(ph1e, vss)) * (v(sum, vss) + v(vdd, vss))"
+    foreach node {sum out} {
+        lappend lines "xS3d_$node $node gs3d $node vss sky130_fd_pr__nfet_01v8 L=[format_number $l3] W=[format_number $w3]"
+    }
+
+    lappend lines ".ends sc_stage"
+    return [join $lines \n]
+}

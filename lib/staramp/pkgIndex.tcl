@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+# pkgIndex.tcl        package index of staramp
+# ----------------------------------------------------------------------
+
+foreach module {ngspice netlist benches} {
+    package ifneeded staramp::$module 1.0 [list source [file join $dir $module.tcl]]
+}

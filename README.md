@@ -1,0 +1,44 @@
+# staramp
+
+Staramp sizes a single-ended ring amplifier for SKY130 switched-capacitor ADC stages from a specification file, and later a StrongARM comparator. It writes the block netlist, the switched-capacitor stage around it and the testbench decks as SPICE text, runs ngspice in batch, reads the measured figures back, and draws the layout through Magic's Tcl interface. The first block, `ringamp`, is the residue amplifier of a gain-of-2 stage at 50 MHz with a 0.5 pF load.
+
+## 1 Commands
+
+The two commands below are run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
+| `make test` | runs the tcltest suites, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
+
+`make design` copies the freshly written block netlist over the committed `design/ringamp.spice` after a change of sizes. `.ci/run` installs what CI needs and then runs `make test`.
+
+## 2 Tools
+
+The flow needs the tools below on `PATH`, with `PDK_ROOT` pointing at a folder that holds `sky130A`.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 with tcllib | the tool itself and its tcltest suites |
+| ngspice 45 | every simulation, one thread a run |
+| Magic 8.3 | layout generation, DRC and extraction |
+| netgen | LVS |
+| KLayout's Python module in `$PYTHON_EXE` | layout checks of the project |
+| OpenVAF | the Verilog-A settling model |
+| `signoff` | the project's sign-off command |
+
+The sign-off command `signoff` judges the block on its extracted layout at every locked corner and under mismatch. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not built yet.
+
+## 3 Layout of the repository
+
+The folders below hold the sources. Build products go to `build/`, which is not committed.
+
+| Path | Content |
+|---|---|
+| `bin/staramp` | command line |
+| `lib/staramp/` | Tcl package: ngspice runner, netlister, benches |
+| `design/` | sizes and the generated block netlist |
+| `layout/` | Magic Tcl layout generator |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review table, study and CI time |
+| `tests/` | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` with planted patches |
