@@ -248,6 +248,10 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "echo \"az_residual_mv = \$&az_residual_mv\"" \
         "echo \"final_error_mv = \$&final_error_mv\"" \
         "echo \"ratio_error_pct = \$&ratio_error_pct\"" \
+        "let c_sampled_ff = 1e15 * c_sampled" \
+        "let c_feedback_ff = 1e15 * c_feedback" \
+        "echo \"c_sampled_ff = \$&c_sampled_ff\"" \
+        "echo \"c_feedback_ff = \$&c_feedback_ff\"" \
         ".endc" \
         "" \
         ".end"
@@ -255,7 +259,8 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
 }
 
 variable ::staramp::benches::step_figures {
-    settle_ns settle_ok phase_error_mv az_residual_mv final_error_mv ratio_error_pct
+    settle_ns settle_ok phase_error_mv az_residual_mv final_error_mv
+    ratio_error_pct c_sampled_ff c_feedback_ff
 }
 
 # ----------------------------------------------------------------------

@@ -40,10 +40,21 @@ proc ::staramp::netlist::read_sizes {path} {
     if {![file readable $path]} {
         error "sizes file $path: cannot be read"
     }
-    set sizes [namespace eval ::staramp::netlist::sandbox [list source $path]]
-    foreach key {cell k m segment rb_segments devices} {
+    if {[catch {namespace eval ::staramp::netlist::sandbox [list source $path]} sizes]} {
+        error "sizes file $path: $sizes"
+    }
+    if {[catch {dict size $sizes}]} {
+        error "sizes file $path: does not give a dict"
+    }
+    foreach key {cell k m segment rb_segments devices switches} {
         if {![dict exists $sizes $key]} {
             error "sizes file $path: key $key is missing"
+        }
+    }
+    foreach key {m rb_segments} {
+        set value [dict get $sizes $key]
+        if {![string is entier -strict $value] || $value < 1} {
+            error "sizes file $path: $key = $value is not a whole number of at least 1"
         }
     }
     return $sizes
@@ -54,8 +65,11 @@ proc ::staramp::netlist::dead_zone_segments {sizes} {
     set k [dict get $sizes k]
     set m [dict get $sizes m]
     set nb [dict get $sizes rb_segments]
-    if {![string is double -strict $m] || $m <= 0} {
-        error "mirror ratio m = $m is not a positive number"
+    if {![string is entier -strict $m] || $m < 1} {
+        error "mirror ratio m = $m is not a whole number of at least 1"
+    }
+    if {![string is entier -strict $nb] || $nb < 1} {
+        error "rb_segments = $nb is not a whole number of at least 1"
     }
     set ndz [expr {double($k) * $nb / $m}]
     set whole [expr {round($ndz)}]
@@ -137,7 +151,7 @@ proc ::staramp::netlist::block {sizes} {
         for {set i 1} {$i <= $count} {incr i} {
             set a [expr {$i == 1 ? $from : "[string tolower $label]_[expr {$i - 1}]"}]
             set b [expr {$i == $count ? $to : "[string tolower $label]_$i"}]
-            lappend lines [format "X%-4s %-4s %-4s %-4s %s L=%s" \
+            lappend lines [format "X%-5s %-5s %-5s %-4s %s L=%s" \
                 ${label}$i $a $b vss $model $length]
         }
     }
@@ -184,6 +198,9 @@ proc ::staramp::netlist::sampling_total_fF {} {
 
 proc ::staramp::netlist::feedback_units {gain} {
     variable unit_fF
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "gain $gain is not a positive number"
+    }
     set units [expr {[sampling_total_fF] / $gain / $unit_fF}]
     if {$units < 1 || abs($units - round($units)) > 1e-9} {
         error "gain $gain does not give a whole number of feedback units"
