@@ -25,10 +25,10 @@ dict create \
         M12 {w 16.0 l 0.15 nf 8}
         M3  {w 4.0 l 0.15 nf 2}
         M4  {w 8.0 l 0.15 nf 4}
-        M5  {w 4.0 l 0.15 nf 2}
-        M6  {w 2.0 l 0.15 nf 1}
-        M9  {w 4.0 l 0.15 nf 2}
-        M10 {w 2.0 l 0.15 nf 1}
+        M5  {w 4.0 l 0.25 nf 2}
+        M6  {w 2.0 l 0.25 nf 1}
+        M9  {w 4.0 l 0.25 nf 2}
+        M10 {w 2.0 l 0.25 nf 1}
     } \
     switches {
         S1 {w 2.0 l 0.15}
