@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 SHELL   := /bin/bash
+PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES   := design/ringamp.sizes.tcl
 SOURCES := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 
-.PHONY: all netlist design layout signoff test unit clean
+.PHONY: all netlist design layout check-guard signoff test unit clean
 
 all: netlist layout
 
@@ -35,6 +36,10 @@ build/layout/ringamp.gds: layout/ringamp.tcl $(SOURCES)
 	$(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	test -s $@
 
+# closed tap rings around the input inverter
+check-guard: build/layout/ringamp.gds
+	$(PYTHON_EXE) layout/check_guard.py build/layout/ringamp.gds
+
 # ----------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------
@@ -45,7 +50,7 @@ signoff: netlist layout
 unit:
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit check-guard signoff
 	@echo "open rows of signoff/pending:"
 	@cat signoff/pending
 

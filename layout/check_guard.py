@@ -38,7 +38,7 @@ NAME_PROPERTY = 61
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-# pieces of open tap this far from the gates count as their ring
+# reach of an open ring from the gates, in um
 OPEN_REACH = 1.0
 
 PASS, FAIL, ERROR = 0, 1, 2

@@ -195,7 +195,7 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         ".csparam window      = {settle_window}" \
         ".csparam band        = {settle_band}" \
         ".csparam vcm_level   = {vcm}" \
-        ".tran 10p {tstop} 0 20p uic" \
+        ".tran 10p {tstop} 0 50p uic" \
         ""
 
     # capacitor sums of this sample
