@@ -196,7 +196,7 @@ The findings on the budgets are listed below.
        hand-versus-ngspice test of the clamped current.
      - Clamp in its first form built in this step. The supply bench and the
        hand check belong to later steps, and the clamp is still under study
-       (issue 3).
+       in the corner study of the cold corners.
    * - BG3
      - The budget gave 0.5 mV to finite gain while the first study measured
        2.4 mV of settled error with every device at L = 0.15 um, and no step
@@ -253,5 +253,7 @@ cases below, numbered SR1 and SR2. Both held for the architecture as written.
        takes the ideal output from that sample's ratio, and prints the ratio
        error as ``ratio_error_pct``. The 1 mV limit stays on the amplifier.
      - The Monte Carlo of the step bench in signoff, which prints
-       ``ratio_error_pct`` for every sample.
+       ``ratio_error_pct`` for every sample, and a case in
+       ``tests/step.test`` that holds the deck's capacitor sums to the hand
+       values of 512 fF and 256 fF at the nominal corner.
      - Built in this step.

@@ -31,6 +31,7 @@ set rule [dict create \
     bar               [steps 0.32] \
     m2_space          [steps 0.14] \
     m3_space          [steps 0.30] \
+    m4_space          [steps 0.30] \
     gate_line         [steps 0.26] \
     gate_clearance    [steps 0.20] \
     band_metal        [steps 0.115] \
@@ -47,6 +48,7 @@ set rule [dict create \
     rail              [steps 0.70] \
     output_strap      [steps 1.00] \
     pin               [steps 0.40] \
+    shortest_segment  [steps 0.505] \
 ]
 
 proc rule {name} {
@@ -110,19 +112,22 @@ proc via_stack {x y from to} {
     }
 }
 
-# straight wire between two centre points
-proc line {layer x0 y0 x1 y1 width} {
+# outline of a straight wire between two centre points
+proc wire {x0 y0 x1 y1 width} {
     set low  [expr {$width / 2}]
     set high [expr {$width - $low}]
     if {$y0 == $y1} {
-        paint_rect $layer [expr {min($x0, $x1) - $low}] [expr {$y0 - $low}] \
-            [expr {max($x0, $x1) + $high}] [expr {$y0 + $high}]
+        return [list [expr {min($x0, $x1) - $low}] [expr {$y0 - $low}] \
+            [expr {max($x0, $x1) + $high}] [expr {$y0 + $high}]]
     } elseif {$x0 == $x1} {
-        paint_rect $layer [expr {$x0 - $low}] [expr {min($y0, $y1) - $low}] \
-            [expr {$x0 + $high}] [expr {max($y0, $y1) + $high}]
-    } else {
-        error "line from $x0,$y0 to $x1,$y1 is not straight"
+        return [list [expr {$x0 - $low}] [expr {min($y0, $y1) - $low}] \
+            [expr {$x0 + $high}] [expr {max($y0, $y1) + $high}]]
     }
+    error "line from $x0,$y0 to $x1,$y1 is not straight"
+}
+
+proc line {layer x0 y0 x1 y1 width} {
+    paint_list $layer [wire $x0 $y0 $x1 $y1 $width]
 }
 
 proc port_label {name layer rectangle} {
@@ -186,6 +191,12 @@ proc overlapping {a b} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
     return [expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}]
+}
+
+proc grow {rectangle margin} {
+    lassign $rectangle x0 y0 x1 y1
+    return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+        [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
 }
 
 proc bounds {rectangles} {
@@ -643,49 +654,83 @@ proc chain {first count} {
     return [list [list top $first] [list $end_side $last]]
 }
 
-# Head via at the outer end of the head and the metal 3 drop to a metal 4
-# line at height y. Both ends of a one-segment chain drop on the same
-# column, so the drops are kept and checked for overlap.
-proc head_drop {end y} {
+# Metal 3 and metal 4 over the array are claimed by net, and a shape is
+# drawn only where it keeps the spacing to every other net.
+proc clear_of {layer net rectangle} {
+    set margin [rule ${layer}_space]
+    foreach {owner shape} [dict get $::claims $layer] {
+        if {$owner ne $net && [overlapping [grow $rectangle $margin] $shape]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc claim {layer net rectangle} {
+    if {![clear_of $layer $net $rectangle]} {
+        error "$net: [dict get {m3 "metal 3" m4 "metal 4"} $layer] at\
+            [lmap value $rectangle {microns $value}] is too close to another net"
+    }
+    dict lappend ::claims $layer $net $rectangle
+}
+
+# metal 4 line of a net across the array
+proc array_line {net x0 x1 y} {
+    set rectangle [wire $x0 $y $x1 $y [rule line_m4]]
+    claim m4 $net $rectangle
+    paint_list m4 $rectangle
+}
+
+# Head via at the outer end of the head and the drop to the metal 4 line
+# at height y. Both ends of a one-segment chain sit on one column, where
+# the metal 3 drop of the second end would run into that of the first.
+# The second end then runs on metal 4 instead.
+proc head_drop {net end y} {
     lassign $end side index
     set rectangle [head $side $index]
     set x [centre_x $rectangle]
-    set half [expr {[rule pad_m3] / 2}]
+    set pad [rule pad_m3]
+    set half [expr {$pad / 2}]
     if {$side eq "top"} {
         set y_head [expr {[lindex $rectangle 3] - $half}]
     } else {
         set y_head [expr {[lindex $rectangle 1] + $half}]
     }
-    set low [expr {min($y, $y_head) - $half}]
-    set high [expr {max($y, $y_head) + $half}]
-    if {[dict exists $::drops $x]} {
-        foreach span [dict get $::drops $x] {
-            lassign $span other_low other_high
-            if {$low < $other_high + [rule m3_space] && $other_low < $high + [rule m3_space]} {
-                error "resistor segment $index: two metal 3 drops overlap"
-            }
-        }
+    set drop [wire $x $y_head $x $y $pad]
+    set riser [wire $x $y_head $x $y [rule pad_m4]]
+    set head_pad [wire $x $y_head $x $y_head $pad]
+    set line_pad [wire $x $y $x $y [rule pad_m4]]
+
+    if {[clear_of m3 $net $drop] && [clear_of m4 $net $line_pad]} {
+        claim m3 $net $drop
+        claim m4 $net $line_pad
+        via_stack $x $y_head m1 m3
+        paint_list m3 $drop
+        paint_square via3 $x $y [rule via3]
+        paint_square m3 $x $y $pad
+        paint_square m4 $x $y [rule pad_m4]
+    } elseif {[clear_of m3 $net $head_pad] && [clear_of m4 $net $riser]} {
+        claim m3 $net $head_pad
+        claim m4 $net $riser
+        via_stack $x $y_head m1 m4
+        paint_list m4 $riser
+    } else {
+        error "resistor segment $index: no room for the drop of $net on metal 3 or metal 4"
     }
-    dict lappend ::drops $x [list $low $high]
-    via_stack $x $y_head m1 m3
-    line m3 $x $y_head $x $y [rule pad_m3]
-    paint_square via3 $x $y [rule via3]
-    paint_square m3 $x $y [rule pad_m3]
-    paint_square m4 $x $y [rule pad_m4]
     return $x
 }
 
 # drain bar over the array to a gate
-proc drain_to_gate {unit device place end gate_unit} {
+proc drain_to_gate {net unit device place end gate_unit} {
     set rectangle [bar $unit $device $place]
     set x [lindex [dict get $unit ring] 2]
     set y [centre_y $rectangle]
     paint_rect m2 [lindex $rectangle 0] [lindex $rectangle 1] \
         [expr {$x + [rule pad_m2] / 2}] [lindex $rectangle 3]
     via_stack $x $y m2 m4
-    head_drop $end $y
+    head_drop $net $end $y
     lassign [gate_tap $gate_unit] x_gate y_gate
-    line m4 $x $y $x_gate $y [rule line_m4]
+    array_line $net $x $x_gate $y
     paint_square via3 $x_gate $y [rule via3]
     paint_square m3 $x_gate $y [rule pad_m3]
     line m3 $x_gate $y $x_gate $y_gate [rule pad_m3]
@@ -745,6 +790,10 @@ if {[catch {
 
     # resistor array of dummy, R_b, R_dz, dummy
     set segment [dict get $sizes segment]
+    if {[steps [dict get $segment l]] < [rule shortest_segment]} {
+        error "resistor segment length [dict get $segment l] um is under\
+            [microns [rule shortest_segment]] um, where the generated array fails P+poly.1a"
+    }
     set bias_count [dict get $sizes rb_segments]
     set dead_zone_count [::staramp::netlist::dead_zone_segments $sizes]
     set segment_count [expr {$bias_count + $dead_zone_count + 2}]
@@ -917,23 +966,23 @@ if {[catch {
             [lindex $rectangle 2] [lindex $rectangle 3]
     }
 
-    set drops [dict create]
+    set claims [dict create m3 {} m4 {}]
 
     # ----------------------------------------------------------------------
     # Bias and dead zone nets
     # ----------------------------------------------------------------------
 
     # bp and bn: from the diodes to the ends of R_b
-    foreach {tap end} [list $tap_bp [lindex $bias_ends 0] $tap_bn [lindex $bias_ends 1]] {
+    foreach {net tap end} [list bp $tap_bp [lindex $bias_ends 0] bn $tap_bn [lindex $bias_ends 1]] {
         lassign $tap x y
         via_stack $x $y m2 m4
-        set x_head [head_drop $end $y]
-        line m4 $x $y $x_head $y [rule line_m4]
+        set x_head [head_drop $net $end $y]
+        array_line $net $x $x_head $y
     }
 
     # vp and vn: from M4 and M3 to R_dz and the gates of M5 and M6
-    drain_to_gate $M4 M4 lower [lindex $dead_zone_ends 0] $M5
-    drain_to_gate $M3 M3 upper [lindex $dead_zone_ends 1] $M6
+    drain_to_gate vp $M4 M4 lower [lindex $dead_zone_ends 0] $M5
+    drain_to_gate vn $M3 M3 upper [lindex $dead_zone_ends 1] $M6
 
     # ----------------------------------------------------------------------
     # Output stage

@@ -211,7 +211,18 @@ test layout-input-output-coupling {out couples less than 0.03 fF into in} -body 
 # Other sizes
 # ----------------------------------------------------------------------
 
-foreach case {odd_counts wide_devices minimum long_gates} {
+test layout-single-segment-cases {the edge cases keep their segment counts and lengths} -setup {
+    source [file join $root lib staramp netlist.tcl]
+} -body {
+    lmap case {single_dead_zone single_segments eight_tails sixteen_tails short_segments long_segments} {
+        set sizes [::staramp::netlist::read_sizes [file join $cases $case.sizes.tcl]]
+        list [dict get $sizes rb_segments] [::staramp::netlist::dead_zone_segments $sizes] \
+            [dict get $sizes segment l]
+    }
+} -result {{4 1 1.0} {1 1 0.6} {8 1 0.6} {16 1 0.6} {4 1 0.52} {1 1 20.0}}
+
+foreach case {odd_counts wide_devices minimum long_gates single_dead_zone
+        single_segments eight_tails sixteen_tails short_segments long_segments} {
     test layout-sizes-$case "the layout of $case passes DRC and LVS" -body {
         set result [built $case [file join $cases $case.sizes.tcl] drc,lvs]
         lassign [dict get $result signoff] status text
@@ -224,6 +235,13 @@ test layout-off-grid {a finger off the 5 nm grid stops the build} -body {
     set folder [project off_grid [file join $cases off_grid.sizes.tcl]]
     lassign [magic_build $folder] status text
     list $status [regexp {M1: finger width \S+ um is off the 5 nm grid} $text] \
+        [file exists [file join $folder build layout ringamp.gds]]
+} -result {1 1 0}
+
+test layout-short-segment {a segment of 0.5 um stops the build} -body {
+    set folder [project too_short [file join $cases too_short.sizes.tcl]]
+    lassign [magic_build $folder] status text
+    list $status [regexp {segment length 0.5 um is under 0.505 um} $text] \
         [file exists [file join $folder build layout ringamp.gds]]
 } -result {1 1 0}
 

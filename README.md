@@ -9,9 +9,9 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
-| `make test` | runs the tcltest suites, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
+| `make test` | runs the tcltest suites and the guard ring check, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
 
-`make design` copies the freshly written block netlist over the committed `design/ringamp.spice` after a change of sizes. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written block netlist over the committed `design/ringamp.spice` after a change of sizes. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
