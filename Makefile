@@ -50,7 +50,14 @@ signoff: netlist layout
 unit:
 	tclsh tests/all.tcl
 
-test: unit check-guard signoff
+# each step prints its wall time for the CI time record
+timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	@$(call timed,tests,$(MAKE) --no-print-directory unit)
+	@$(call timed,build,$(MAKE) --no-print-directory netlist layout)
+	@$(call timed,guard check,$(MAKE) --no-print-directory check-guard)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@echo "open rows of signoff/pending:"
 	@cat signoff/pending
 
