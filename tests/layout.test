@@ -17,8 +17,9 @@ file mkdir $scratch
 # Scratch projects
 # ----------------------------------------------------------------------
 
-# Each case builds in its own copy of the sources with its sizes file in
-# place of the design's, so the project's build folder is never touched.
+# Each case builds in its own copy of the sources with its sizes in place
+# of the design's, so the project's build folder is never touched. A case
+# file reads the base sizes beside it, so the copy holds the resolved dict.
 proc project {name sizes} {
     set folder [file join $::scratch $name]
     file delete -force $folder
@@ -26,7 +27,10 @@ proc project {name sizes} {
     foreach part {bin lib layout signoff design} {
         file copy [file join $::root $part] $folder
     }
-    file copy -force $sizes [file join $folder design ringamp.sizes.tcl]
+    set resolved [namespace eval ::case_sizes [list source $sizes]]
+    set channel [open [file join $folder design ringamp.sizes.tcl] w]
+    puts $channel [list set sizes $resolved]
+    close $channel
     return $folder
 }
 

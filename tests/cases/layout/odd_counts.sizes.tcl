@@ -2,30 +2,33 @@
 # odd_counts.sizes.tcl  odd finger and segment counts, narrow fingers
 # ----------------------------------------------------------------------
 
-dict create \
-    cell        ringamp \
-    k           2 \
-    m           2 \
-    segment     {w 0.69 l 5.0} \
-    rb_segments 5 \
-    devices {
-        M1  {w 0.84 l 0.15 nf 2}
-        M2  {w 3.0 l 0.3 nf 3}
-        M11 {w 2.0 l 0.5 nf 2}
-        M12 {w 3.0 l 0.15 nf 3}
-        M3  {w 1.26 l 0.15 nf 3}
-        M4  {w 2.52 l 0.3 nf 3}
-        M5  {w 6.0 l 0.15 nf 5}
-        M6  {w 0.42 l 0.15 nf 1}
-        M9  {w 1.5 l 0.3 nf 1}
-        M10 {w 0.5 l 0.5 nf 1}
-    } \
-    switches {
-        S1 {w 2.0 l 0.15}
-        S2 {w 2.0 l 0.15}
-        S3 {w 1.0 l 0.15 dummy 0.6}
-        S4 {w 1.0 l 0.15}
-        S5 {w 2.0 l 0.15}
-        S6 {w 4.0 l 0.15}
-        S7 {w 4.0 l 0.15}
-    }
+set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
+dict set sizes k 2
+dict set sizes m 2
+dict set sizes segment {w 0.69 l 5.0}
+dict set sizes rb_segments 5
+dict set sizes devices M1 w 0.84
+dict set sizes devices M2 w 3.0
+dict set sizes devices M2 l 0.3
+dict set sizes devices M2 nf 3
+dict set sizes devices M11 w 2.0
+dict set sizes devices M11 l 0.5
+dict set sizes devices M11 nf 2
+dict set sizes devices M12 w 3.0
+dict set sizes devices M12 nf 3
+dict set sizes devices M3 w 1.26
+dict set sizes devices M3 nf 3
+dict set sizes devices M4 w 2.52
+dict set sizes devices M4 l 0.3
+dict set sizes devices M4 nf 3
+dict set sizes devices M5 w 6.0
+dict set sizes devices M5 l 0.15
+dict set sizes devices M5 nf 5
+dict set sizes devices M6 w 0.42
+dict set sizes devices M6 l 0.15
+dict set sizes devices M9 w 1.5
+dict set sizes devices M9 l 0.3
+dict set sizes devices M9 nf 1
+dict set sizes devices M10 w 0.5
+dict set sizes devices M10 l 0.5
+set sizes

@@ -2,30 +2,11 @@
 # off_grid.sizes.tcl  4 um over three fingers is off the 5 nm grid
 # ----------------------------------------------------------------------
 
-dict create \
-    cell        ringamp \
-    k           1 \
-    m           4 \
-    segment     {w 0.35 l 2.0} \
-    rb_segments 8 \
-    devices {
-        M1  {w 4.0 l 0.15 nf 3}
-        M2  {w 8.0 l 0.15 nf 4}
-        M11 {w 8.0 l 0.15 nf 4}
-        M12 {w 16.0 l 0.15 nf 8}
-        M3  {w 4.0 l 0.15 nf 2}
-        M4  {w 8.0 l 0.15 nf 4}
-        M5  {w 4.0 l 0.15 nf 2}
-        M6  {w 2.0 l 0.15 nf 1}
-        M9  {w 4.0 l 0.15 nf 2}
-        M10 {w 2.0 l 0.15 nf 1}
-    } \
-    switches {
-        S1 {w 2.0 l 0.15}
-        S2 {w 2.0 l 0.15}
-        S3 {w 1.0 l 0.15 dummy 0.6}
-        S4 {w 1.0 l 0.15}
-        S5 {w 2.0 l 0.15}
-        S6 {w 4.0 l 0.15}
-        S7 {w 4.0 l 0.15}
-    }
+set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
+dict set sizes segment {w 0.35 l 2.0}
+dict set sizes devices M1 nf 3
+dict set sizes devices M5 l 0.15
+dict set sizes devices M6 l 0.15
+dict set sizes devices M9 l 0.15
+dict set sizes devices M10 l 0.15
+set sizes

@@ -2,30 +2,7 @@
 # short_segments.sizes.tcl  0.52 um segments, R_dz of one segment
 # ----------------------------------------------------------------------
 
-dict create \
-    cell        ringamp \
-    k           1 \
-    m           4 \
-    segment     {w 0.35 l 0.52} \
-    rb_segments 4 \
-    devices {
-        M1  {w 4.0 l 0.15 nf 2}
-        M2  {w 8.0 l 0.15 nf 4}
-        M11 {w 8.0 l 0.15 nf 4}
-        M12 {w 16.0 l 0.15 nf 8}
-        M3  {w 4.0 l 0.15 nf 2}
-        M4  {w 8.0 l 0.15 nf 4}
-        M5  {w 4.0 l 0.25 nf 2}
-        M6  {w 2.0 l 0.25 nf 1}
-        M9  {w 4.0 l 0.25 nf 2}
-        M10 {w 2.0 l 0.25 nf 1}
-    } \
-    switches {
-        S1 {w 2.0 l 0.15}
-        S2 {w 2.0 l 0.15}
-        S3 {w 1.0 l 0.15 dummy 0.6}
-        S4 {w 1.0 l 0.15}
-        S5 {w 2.0 l 0.15}
-        S6 {w 4.0 l 0.15}
-        S7 {w 4.0 l 0.15}
-    }
+set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
+dict set sizes segment {w 0.35 l 0.52}
+dict set sizes rb_segments 4
+set sizes
