@@ -2,11 +2,11 @@
 # Makefile            build, sign-off and tests of staramp
 # ----------------------------------------------------------------------
 
-SHELL   := /bin/bash
+SHELL      := /bin/bash
 PYTHON_EXE ?= python3
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SIZES   := design/ringamp.sizes.tcl
-SOURCES := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZES      := design/ringamp.sizes.tcl
+SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 
 .PHONY: all netlist design layout check-guard signoff test unit clean
 

@@ -256,4 +256,9 @@ cases below, numbered SR1 and SR2. Both held for the architecture as written.
        ``ratio_error_pct`` for every sample, and a case in
        ``tests/step.test`` that holds the deck's capacitor sums to the hand
        values of 512 fF and 256 fF at the nominal corner.
-     - Built in this step.
+     - Built in this step. A stretch row of the project, ratio_error, prints
+       mean plus three sigma of the ratio error over the 40 typical samples:
+       0.176 % in ``signoff run signoff/ringamp.toml --only spec`` at commit
+       887bceb with that row added, against 0.17 % for 1 mV on a 0.6 V step.
+       The kit's MIM mismatch model gives a ratio sigma of 0.053 %, less than
+       the 1 % um that the case assumed, yet three sigma still reaches 1 mV.

@@ -123,7 +123,12 @@ The 40-sample Monte Carlo of the settle_yield row gave the shares below. The
 one sample that missed at the typical corner settled in time and ended
 1.03 mV from its ideal output. The capacitor-ratio error of the samples had a
 mean of 0.015 % and a standard deviation of 0.053 %, which the bench takes
-out of the ideal output of each sample.
+out of the ideal output of each sample. The project's stretch row
+ratio_error reads 0.176 % for the mean plus three sigma, from the same
+samples in ``signoff run signoff/ringamp.toml --only spec`` at commit
+887bceb with that row added. That is just over 1 mV on a 0.6 V step, so a
+bench that took the ideal output from the nominal ratio would charge about
+1 mV of capacitor mismatch to the amplifier.
 
 ===========  =======  =======  =====
 Corner       Samples  Settled  Yield
