@@ -6,8 +6,4 @@ set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
 dict set sizes m 2
 dict set sizes segment {w 1.41 l 2.0}
 dict set sizes rb_segments 6
-dict set sizes devices M5 l 0.15
-dict set sizes devices M6 l 0.15
-dict set sizes devices M9 l 0.15
-dict set sizes devices M10 l 0.15
 set sizes
