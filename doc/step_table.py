@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-FIGURES = ["settle_ns", "settle_ok", "phase_error_mv", "az_residual_mv", "final_error_mv"]
+FIGURES = ["settle_ns", "settle_ok", "phase_error_mv", "az_residual_mv", "final_error_mv", "iavg_ua"]
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 

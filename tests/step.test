@@ -43,6 +43,18 @@ proc stand_in_deck {rise fall} {
     return [join $lines \n]
 }
 
+# deck with a stand-in that draws a known supply current
+proc supply_deck {early late} {
+    set deck [::staramp::benches::step $::sizes]
+    set amplifier [string map [list iearly=0 iearly=$early ilate=0 ilate=$late] \
+        [read_text [file join $::cases supply_amplifier.sp]]]
+    set lines [split $deck \n]
+    set control [lsearch -exact $lines .control]
+    set lines [linsert $lines $control \
+        [::staramp::benches::corner_header $::typical] $amplifier ""]
+    return [join $lines \n]
+}
+
 proc block_deck {sizes {overrides {}}} {
     return [::staramp::benches::own_deck [::staramp::benches::step $sizes $overrides] \
         $::typical $sizes]
@@ -106,7 +118,12 @@ set jobs [list \
     [dict create name stalled figures $figures deck \
         [block_deck [::staramp::netlist::read_sizes [file join $cases stalled.sizes.tcl]]]] \
     [dict create name short_phase figures $figures deck \
-        [block_deck $sizes {fclk 400meg}]]]
+        [block_deck $sizes {fclk 400meg}]] \
+    [dict create name quiet deck [supply_deck 0 0] figures $figures] \
+    [dict create name early_high deck [supply_deck 200u 100u] figures $figures] \
+    [dict create name late_high deck [supply_deck 100u 200u] figures $figures] \
+    [dict create name no_current figures $figures deck \
+        [string map {{echo "iavg_ua = $&iavg_ua"} {}} [supply_deck 0 0]]]]
 set results {}
 foreach result [::staramp::ngspice::run_all $jobs] {
     dict set results [dict get $result name] $result
@@ -169,6 +186,30 @@ test step-2.4 {the capacitor sums match the hand values at the nominal corner} -
         [format %.1f [figure rise_slow c_feedback_ff]] \
         [expr {abs([figure rise_slow ratio_error_pct]) < 1e-9}]
 } -result {512.0 256.0 1}
+
+# The stand-in's supply current is exact, so the bound only covers the
+# edges of its current steps on the time grid.
+proc near_current {run expected} {
+    set measured [figure $run iavg_ua]
+    expr {abs($measured / $expected - 1) < 0.01 ? "ok" : "measured $measured uA, expected $expected uA"}
+}
+
+test step-2.5 {iavg_ua reads a constant supply current} -body {
+    near_current quiet 100
+} -result ok
+
+test step-2.6 {iavg_ua takes the largest cycle when the early one draws more} -body {
+    near_current early_high 300
+} -result ok
+
+test step-2.7 {iavg_ua takes the largest cycle when the late one draws more} -body {
+    near_current late_high 300
+} -result ok
+
+test step-2.8 {a deck that does not print iavg_ua fails its run} -body {
+    set result [dict get $results no_current]
+    list [dict get $result status] [string match *iavg_ua* [dict get $result reason]]
+} -result {failed 1}
 
 test step-3.1 {the committed sizes settle at the typical corner} -body {
     list [figure committed settle_ok] [expr {[figure committed settle_ns] < 25}] \

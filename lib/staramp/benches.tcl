@@ -123,6 +123,7 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
     set vin_points {}
     set vrst_points {}
     set marks {}
+    set cycles {}
     foreach {phase levels} $sequence {
         lassign $phase number duration
         set start t$index
@@ -152,6 +153,9 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
             lappend clock1 "$end - tedge" 1 $end 0
             lappend clock1e "$end - tearly - tedge" 1 "$end - tearly" 0
             lappend marks $role [list $index $reset $input]
+            if {$role ne "reference"} {
+                lappend cycles $index
+            }
         } else {
             lappend clock2 $start 0 "$start + tedge" 1 "$end - tedge" 1 $end 0
         }
@@ -192,11 +196,16 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         ".csparam t_fall      = {t$fall_phase2}" \
         ".csparam t_fall_end  = {e$fall_phase2 - tedge}" \
         ".csparam t_phase     = {tph}" \
+        ".csparam period      = {1/fclk}" \
         ".csparam window      = {settle_window}" \
         ".csparam band        = {settle_band}" \
         ".csparam vcm_level   = {vcm}" \
         ".tran 10p {tstop} 0 50p uic" \
         ""
+    foreach index $cycles {
+        lappend lines ".csparam t_cycle_$index = {t$index}"
+    }
+    lappend lines ""
 
     # capacitor sums of this sample
     set sampled {}
@@ -225,6 +234,20 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "meas tran v_az_fall find v(sum) at=\$&t_az_fall" \
         "let az_residual_mv = 1000 * max(abs(v_az_rise - v_reference), abs(v_az_fall - v_reference))" \
         ""
+
+    # Each cycle runs one clock period from the start of its phase 1, so the
+    # measured steps count with their first 50 MHz period only.
+    set largest {}
+    foreach index $cycles {
+        lappend lines \
+            "let t_cycle_end_$index = t_cycle_$index + period" \
+            "meas tran charge_$index integ i(vdd) from=\$&t_cycle_$index to=\$&t_cycle_end_$index"
+        set current "(-charge_$index)"
+        set largest [expr {$largest eq "" ? $current : "max($largest, $current)"}]
+    }
+    lappend lines \
+        "let iavg_ua = 1e6 * $largest / period" \
+        ""
     foreach {edge reset input} [list rise $rise_reset $rise_input fall $fall_reset $fall_input] {
         lappend lines \
             "* $edge" \
@@ -248,6 +271,7 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "echo \"az_residual_mv = \$&az_residual_mv\"" \
         "echo \"final_error_mv = \$&final_error_mv\"" \
         "echo \"ratio_error_pct = \$&ratio_error_pct\"" \
+        "echo \"iavg_ua = \$&iavg_ua\"" \
         "let c_sampled_ff = 1e15 * c_sampled" \
         "let c_feedback_ff = 1e15 * c_feedback" \
         "echo \"c_sampled_ff = \$&c_sampled_ff\"" \
@@ -260,7 +284,7 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
 
 variable ::staramp::benches::step_figures {
     settle_ns settle_ok phase_error_mv az_residual_mv final_error_mv
-    ratio_error_pct c_sampled_ff c_feedback_ff
+    ratio_error_pct iavg_ua c_sampled_ff c_feedback_ff
 }
 
 # ----------------------------------------------------------------------
