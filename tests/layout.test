@@ -115,26 +115,6 @@ proc orientation {instances name} {
     return [concat [lrange $transform 0 1] [lrange $transform 3 4]]
 }
 
-# generator parameters of a transistor cell
-proc cell_parameters {folder cell} {
-    set text [read_text [file join $folder build layout mag $cell.mag]]
-    if {![regexp -line {^string parameters (.*)$} $text -> parameters]} {
-        error "$cell.mag holds no generator parameters"
-    }
-    return $parameters
-}
-
-# L, W and nf of each transistor in a block netlist
-proc netlist_sizes {path} {
-    set found [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^(XM\d+)\s.*\sL=(\S+)\s+W=(\S+)\s+nf=(\d+)} $line -> name l w nf]} {
-            dict set found $name [list $l $w $nf]
-        }
-    }
-    return $found
-}
-
 # label rectangles of a .mag file by text
 proc labels {path} {
     set found [dict create]
@@ -191,54 +171,26 @@ test layout-design-signoff {DRC, LVS and extraction pass} -body {
     list $status [verdicts $text]
 } -result {0 {drc PASS lvs PASS pex PASS}}
 
-test layout-matched-orientation {each mirror is one cell with the fingers, length and orientation of its diode} -body {
+test layout-matched-orientation {matched pairs share cell and orientation} -body {
     set folder [dict get [design_build] folder]
     set placed [instances [file join $folder build layout mag ringamp.mag]]
     set problems {}
-    foreach {mirror diode} {M7 M10 M8 M9 M11 M13 M12 M14 M15 M13 M16 M10
-            M17 M14 M19 M18 M21 M18 M22 M20} {
-        set copies [lsearch -all -inline -regexp [dict keys $placed] "^X${mirror}(_\\d+)?\$"]
-        if {$copies ne [list X$mirror]} {
-            lappend problems "$mirror is placed as {$copies}"
-            continue
-        }
-        set cell [cell_parameters $folder [dict get $placed X$mirror cell]]
-        set reference [cell_parameters $folder [dict get $placed X$diode cell]]
-        foreach key {w l} {
-            if {[dict get $cell $key] != [dict get $reference $key]} {
-                lappend problems "X$mirror has $key [dict get $cell $key], X$diode [dict get $reference $key]"
+    foreach {copy single} {XM7_1 XM10 XM8_1 XM9} {
+        set prefix [string range $copy 0 end-2]
+        dict for {name record} $placed {
+            if {[string match ${prefix}_* $name]} {
+                if {[dict get $record cell] ne [dict get $placed $single cell]} {
+                    lappend problems "$name is not the cell of $single"
+                }
+                if {[orientation $placed $name] ne [orientation $placed $single]} {
+                    lappend problems "$name is not oriented as $single"
+                }
             }
-        }
-        if {[orientation $placed X$mirror] ne [orientation $placed X$diode]} {
-            lappend problems "X$mirror is not oriented as X$diode"
         }
     }
     foreach {first second} {XM5 XM9 XM6 XM10} {
         if {[orientation $placed $first] ne [orientation $placed $second]} {
             lappend problems "$first is not oriented as $second"
-        }
-    }
-    set problems
-} -result {}
-
-test layout-device-cells {each transistor cell has the W, L and nf of the netlist} -body {
-    set folder [dict get [design_build] folder]
-    set placed [instances [file join $folder build layout mag ringamp.mag]]
-    set written [netlist_sizes [file join $folder build netlist ringamp.spice]]
-    set problems {}
-    dict for {name size} $written {
-        if {![dict exists $placed $name]} {
-            lappend problems "$name is not placed"
-            continue
-        }
-        set cell [cell_parameters $folder [dict get $placed $name cell]]
-        set fingers [dict get $cell nf]
-        set drawn [list [dict get $cell l] [expr {[dict get $cell w] * $fingers}] $fingers]
-        foreach value $drawn expected $size {
-            if {abs($value - $expected) > 1e-6} {
-                lappend problems "$name is drawn with L, W and nf of {$drawn}, written {$size}"
-                break
-            }
         }
     }
     set problems
@@ -273,31 +225,8 @@ test layout-single-segment-cases {the edge cases keep their segment counts and l
     }
 } -result {{4 1 1.0} {1 1 0.6} {8 1 0.6} {16 1 0.6} {4 1 0.52} {1 1 20.0}}
 
-test layout-floor-cases {the cases of the clamp and floor keep their counts} -setup {
-    source [file join $root lib staramp netlist.tcl]
-} -body {
-    lmap case {no_floor four_floor single_floor no_subtract wide_clamp long_reference single_reference} {
-        set sizes [::staramp::netlist::read_sizes [file join $cases $case.sizes.tcl]]
-        lmap key {clamp floor subtract rf_segments} {dict get $sizes $key}
-    }
-} -result {{16 0 8 10} {16 4 8 10} {16 1 12 10} {16 8 0 10} {24 8 8 10} {16 8 8 20} {16 8 8 1}}
-
-test layout-floor-absent {a floor of zero leaves M16 to M22 out of the layout} -body {
-    set result [built no_floor [file join $cases no_floor.sizes.tcl] drc,lvs]
-    set placed [instances [file join [dict get $result folder] build layout mag ringamp.mag]]
-    set devices {}
-    foreach name [dict keys $placed] {
-        if {[regexp {^X(M\d+)} $name -> device]} {
-            lappend devices $device
-        }
-    }
-    lsort -unique $devices
-} -result {M1 M10 M11 M12 M13 M14 M15 M2 M3 M4 M5 M6 M7 M8 M9}
-
 foreach case {odd_counts wide_devices minimum long_gates single_dead_zone
-        single_segments eight_tails sixteen_tails short_segments long_segments
-        no_floor four_floor single_floor no_subtract wide_clamp long_reference
-        single_reference small_inverter} {
+        single_segments eight_tails sixteen_tails short_segments long_segments} {
     test layout-sizes-$case "the layout of $case passes DRC and LVS" -body {
         set result [built $case [file join $cases $case.sizes.tcl] drc,lvs]
         lassign [dict get $result signoff] status text

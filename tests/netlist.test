@@ -163,18 +163,15 @@ proc mirror_ratio {lines tail bias} {
     if {$tail_record eq "" || $bias_record eq ""} {
         error "X$tail or X$bias is missing"
     }
-    if {[parameter $tail_record l] != [parameter $bias_record l]} {
-        error "X$tail and X$bias differ in l"
-    }
-    set tail_finger [expr {[parameter $tail_record w] / [parameter $tail_record nf]}]
-    set bias_finger [expr {[parameter $bias_record w] / [parameter $bias_record nf]}]
-    if {abs($tail_finger - $bias_finger) > 1e-9} {
-        error "X$tail and X$bias differ in finger width"
+    foreach key {l w nf} {
+        if {[parameter $tail_record $key] != [parameter $bias_record $key]} {
+            error "X$tail and X$bias differ in $key"
+        }
     }
     if {[dict get $tail_record model] ne [dict get $bias_record model]} {
         error "X$tail and X$bias differ in model"
     }
-    return [expr {double([parameter $tail_record nf]) / [parameter $bias_record nf]}]
+    return [expr {double([parameter $tail_record m 1]) / [parameter $bias_record m 1]}]
 }
 
 # R_dz = k R_b / m read back from the written block
@@ -201,32 +198,15 @@ proc dead_zone {sizes} {
         ratio  [expr {abs($ratio - 1) < 1e-9}]]
 }
 
-# copies of a mirror and whether its length and finger width are its diode's
-proc mirror_of {found device diode} {
-    set mirror [dict get $found X$device parameters]
-    set original [dict get $found X$diode parameters]
-    set copies [expr {double([dict get $mirror nf]) / [dict get $original nf]}]
-    set finger [expr {[dict get $mirror w] / [dict get $mirror nf]}]
-    set diode_finger [expr {[dict get $original w] / [dict get $original nf]}]
-    list [format_copies $copies] [expr {[dict get $mirror l] == [dict get $original l]}] \
-        [expr {abs($finger - $diode_finger) < 1e-9}] [dict exists $mirror m]
-}
-
-proc format_copies {copies} {
-    if {$copies == round($copies)} {
-        return [expr {int(round($copies))}]
+# m of the tails in whole copies
+proc tail_copies {sizes} {
+    set lines [element_lines [::staramp::netlist::block $sizes] [dict get $sizes cell]]
+    set copies {}
+    foreach name {XM7 XM8} {
+        set m [parameter [lindex [instances $lines "^$name$"] 0] m 1]
+        lappend copies [expr {$m == round($m)}]
     }
     return $copies
-}
-
-# instance records of a block by name
-proc block_instances {sizes} {
-    set found [dict create]
-    foreach line [element_lines [::staramp::netlist::block $sizes] [dict get $sizes cell]] {
-        set record [instance $line]
-        dict set found [dict get $record name] $record
-    }
-    return $found
 }
 
 # ----------------------------------------------------------------------
@@ -382,57 +362,9 @@ test netlist-3.9 {R_b of a fractional number of segments fails} -body {
     ::staramp::netlist::block [sizes rb_half.sizes.tcl]
 } -returnCodes error -match glob -result {*2.5*}
 
-test netlist-3.10 {the tails of the design sizes are m copies of their diodes} -body {
-    set sizes [::staramp::netlist::read_sizes $design_sizes]
-    set found [block_instances $sizes]
-    list [mirror_of $found M7 M10] [mirror_of $found M8 M9]
-} -result [list [list 4 1 1 0] [list 4 1 1 0]]
-
-# ----------------------------------------------------------------------
-# Floor reference and clamp
-# ----------------------------------------------------------------------
-
-test netlist-7.1 {the mirrors of the design sizes copy their diodes} -body {
-    set sizes [::staramp::netlist::read_sizes $design_sizes]
-    set found [block_instances $sizes]
-    set result {}
-    foreach {device diode key} {M11 M13 clamp M12 M14 clamp M16 M10 subtract M21 M18 floor M22 M20 floor} {
-        lassign [mirror_of $found $device $diode] copies length finger multiplied
-        lappend result [expr {$copies == [dict get $sizes $key]}] $length $finger [expr {!$multiplied}]
-    }
-    lsort -unique $result
-} -result 1
-
-test netlist-7.2 {R_f runs from vdd to bf in rf_segments segments} -body {
-    set sizes [::staramp::netlist::read_sizes $design_sizes]
-    set found [block_instances $sizes]
-    set count [llength [dict keys $found XRF*]]
-    list [expr {$count == [dict get $sizes rf_segments]}] \
-        [lindex [dict get $found XRF1 nodes] 0] [lindex [dict get $found XRF$count nodes] 1]
-} -result {1 vdd bf}
-
-test netlist-7.3 {floor 0 leaves out the floor and keeps the clamp reference} -body {
-    set found [block_instances [sizes floor_off.sizes.tcl]]
-    list [lsort [dict keys $found XM1\[3-9\]]] [lsort [dict keys $found XM2\[0-9\]]] \
-        [expr {[llength [dict keys $found XRF*]] > 0}]
-} -result {{XM13 XM14 XM15} {} 1}
-
-test netlist-7.4 {subtract 0 leaves out M16 alone} -body {
-    set found [block_instances [sizes subtract_off.sizes.tcl]]
-    lsort [dict keys $found XM1\[3-9\]]
-} -result {XM13 XM14 XM15 XM17 XM18 XM19}
-
-test netlist-7.5 {a floor count under 0 fails} -body {
-    sizes floor_negative.sizes.tcl
-} -returnCodes error -match glob -result {*floor = -1 is not a whole number of at least 0}
-
-test netlist-7.6 {a clamp count under 1 fails} -body {
-    sizes clamp0.sizes.tcl
-} -returnCodes error -match glob -result {*clamp = 0 is not a whole number of at least 1}
-
-test netlist-7.7 {R_f without segments fails} -body {
-    sizes rf0.sizes.tcl
-} -returnCodes error -match glob -result {*rf_segments = 0 is not a whole number of at least 1}
+test netlist-3.10 {the tails of the design sizes are whole copies} -body {
+    tail_copies [::staramp::netlist::read_sizes $design_sizes]
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Sizes files

@@ -14,46 +14,19 @@ namespace eval ::staramp::netlist {
 
 # device table: name, kind, drain, gate, source, bulk
 variable ::staramp::netlist::devices {
-    M12 p p1  bpf vdd vdd
+    M12 p p1  vss vdd vdd
     M2  p a   in  p1  vdd
     M1  n a   in  n1  vss
-    M11 n n1  bf  vss vss
+    M11 n n1  vdd vss vss
     M8  p t2p bp  vdd vdd
-    M22 p t2p bpl vdd vdd
     M4  p vp  a   t2p vdd
     M3  n vn  a   t2n vss
     M7  n t2n bn  vss vss
-    M21 n t2n bfl vss vss
     M5  p out vp  vdd vdd
     M6  n out vn  vss vss
     M9  p bp  bp  vdd vdd
     M10 n bn  bn  vss vss
-    M13 n bf  bf  vss vss
-    M15 n bpf bf  vss vss
-    M14 p bpf bpf vdd vdd
-    M17 p bfl bpf vdd vdd
-    M16 n bfl bn  vss vss
-    M18 n bfl bfl vss vss
-    M19 n bpl bfl vss vss
-    M20 p bpl bpl vdd vdd
 }
-
-# mirror table: device, the diode it copies, the key that counts copies
-variable ::staramp::netlist::mirrors {
-    M7  M10 m
-    M8  M9  m
-    M11 M13 clamp
-    M12 M14 clamp
-    M15 M13 1
-    M17 M14 1
-    M16 M10 subtract
-    M19 M18 1
-    M21 M18 floor
-    M22 M20 floor
-}
-
-# devices of the stage 2 floor, left out when floor is 0
-variable ::staramp::netlist::floor_devices {M16 M17 M18 M19 M20 M21 M22}
 
 variable ::staramp::netlist::models {
     n sky130_fd_pr__nfet_01v8
@@ -73,21 +46,15 @@ proc ::staramp::netlist::read_sizes {path} {
     if {[catch {dict size $sizes}]} {
         error "sizes file $path: does not give a dict"
     }
-    foreach key {cell k m clamp floor subtract segment rb_segments rf_segments devices switches} {
+    foreach key {cell k m segment rb_segments devices switches} {
         if {![dict exists $sizes $key]} {
             error "sizes file $path: key $key is missing"
         }
     }
-    foreach key {m clamp rb_segments rf_segments} {
+    foreach key {m rb_segments} {
         set value [dict get $sizes $key]
         if {![string is entier -strict $value] || $value < 1} {
             error "sizes file $path: $key = $value is not a whole number of at least 1"
-        }
-    }
-    foreach key {floor subtract} {
-        set value [dict get $sizes $key]
-        if {![string is entier -strict $value] || $value < 0} {
-            error "sizes file $path: $key = $value is not a whole number of at least 0"
         }
     }
     return $sizes
@@ -124,36 +91,24 @@ proc ::staramp::netlist::segment_model {width} {
     error "segment width $width um is not one of the fixed res_xhigh_po widths"
 }
 
-# devices that the block holds for these sizes
-proc ::staramp::netlist::present {sizes name} {
-    variable floor_devices
-    if {[dict get $sizes floor] == 0 && $name in $floor_devices} {
-        return 0
-    }
-    return [expr {[dict get [device_size $sizes $name] mult] > 0}]
-}
-
-# Size of one copy and the number of copies. A mirror is drawn and written
-# as one device with the fingers of all its copies, so its fingers match
-# those of its diode.
+# width of one device, the tails scaled from the bias branch
 proc ::staramp::netlist::device_size {sizes name} {
-    variable mirrors
     set devices [dict get $sizes devices]
-    set original $name
-    set scale 1
-    foreach {device diode key} $mirrors {
-        if {$device eq $name} {
-            set original $diode
-            set scale [expr {$key eq "1" ? 1 : [dict get $sizes $key]}]
+    set m [dict get $sizes m]
+    switch -- $name {
+        M7 { set size [dict get $devices M10]; set scale $m }
+        M8 { set size [dict get $devices M9];  set scale $m }
+        default {
+            if {![dict exists $devices $name]} {
+                error "sizes: device $name is missing"
+            }
+            set size [dict get $devices $name]
+            set scale 1
         }
     }
-    if {![dict exists $devices $original]} {
-        error "sizes: device $original is missing"
-    }
-    set size [dict get $devices $original]
     foreach key {w l nf} {
         if {![dict exists $size $key]} {
-            error "sizes: device $original has no $key"
+            error "sizes: device $name has no $key"
         }
     }
     dict set size mult $scale
@@ -174,16 +129,16 @@ proc ::staramp::netlist::block {sizes} {
     set lines [list ".subckt $cell vdd vss in out"]
 
     foreach {name kind drain gate source bulk} $devices {
-        if {![present $sizes $name]} {
-            continue
-        }
         set size [device_size $sizes $name]
         set mult [dict get $size mult]
         set line [format "X%-4s %-4s %-4s %-4s %-4s %s" \
             $name $drain $gate $source $bulk [dict get $models $kind]]
         append line " L=[format_number [dict get $size l]]"
-        append line " W=[format_number [expr {$mult * [dict get $size w]}]]"
-        append line " nf=[expr {$mult * [dict get $size nf]}]"
+        append line " W=[format_number [dict get $size w]]"
+        append line " nf=[dict get $size nf]"
+        if {$mult != 1} {
+            append line " m=[format_number $mult]"
+        }
         lappend lines $line
     }
 
@@ -191,9 +146,8 @@ proc ::staramp::netlist::block {sizes} {
     set model [segment_model [dict get $segment w]]
     set length [format_number [dict get $segment l]]
     foreach {label from to count} [list \
-            RB  bp  bn [dict get $sizes rb_segments] \
-            RDZ vp  vn [dead_zone_segments $sizes] \
-            RF  vdd bf [dict get $sizes rf_segments]] {
+            RB  bp bn [dict get $sizes rb_segments] \
+            RDZ vp vn [dead_zone_segments $sizes]] {
         for {set i 1} {$i <= $count} {incr i} {
             set a [expr {$i == 1 ? $from : "[string tolower $label]_[expr {$i - 1}]"}]
             set b [expr {$i == $count ? $to : "[string tolower $label]_$i"}]

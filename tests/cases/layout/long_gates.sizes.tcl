@@ -13,10 +13,10 @@ dict set sizes devices M1 nf 4
 dict set sizes devices M2 w 16.0
 dict set sizes devices M2 l 1.0
 dict set sizes devices M2 nf 8
-dict set sizes clamp 2
-dict set sizes devices M13 w 1.5
-dict set sizes devices M14 w 16.0
-dict set sizes devices M14 nf 8
+dict set sizes devices M11 w 3.0
+dict set sizes devices M11 nf 2
+dict set sizes devices M12 w 32.0
+dict set sizes devices M12 nf 16
 dict set sizes devices M3 w 0.84
 dict set sizes devices M4 w 1.26
 dict set sizes devices M4 nf 3

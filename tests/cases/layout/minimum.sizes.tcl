@@ -6,21 +6,14 @@ set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
 dict set sizes m 1
 dict set sizes segment {w 0.35 l 1.0}
 dict set sizes rb_segments 1
-dict set sizes rf_segments 1
 dict set sizes devices M1 w 0.42
 dict set sizes devices M1 nf 1
 dict set sizes devices M2 w 0.42
 dict set sizes devices M2 nf 1
-dict set sizes devices M13 w 0.42
-dict set sizes devices M13 l 0.15
-dict set sizes devices M14 w 0.42
-dict set sizes devices M14 l 0.15
-dict set sizes devices M14 nf 1
-dict set sizes devices M18 w 0.42
-dict set sizes devices M18 l 0.15
-dict set sizes devices M20 w 0.42
-dict set sizes devices M20 l 0.15
-dict set sizes devices M20 nf 1
+dict set sizes devices M11 w 0.42
+dict set sizes devices M11 nf 1
+dict set sizes devices M12 w 0.42
+dict set sizes devices M12 nf 1
 dict set sizes devices M3 w 0.42
 dict set sizes devices M3 nf 1
 dict set sizes devices M4 w 0.42

@@ -8,15 +8,14 @@ dict set sizes m 2
 dict set sizes segment {w 0.69 l 5.0}
 dict set sizes rb_segments 5
 dict set sizes devices M1 w 0.84
-dict set sizes devices M1 nf 2
 dict set sizes devices M2 w 3.0
 dict set sizes devices M2 l 0.3
 dict set sizes devices M2 nf 3
-dict set sizes devices M13 w 2.0
-dict set sizes devices M13 l 0.5
-dict set sizes devices M13 nf 2
-dict set sizes devices M14 w 3.0
-dict set sizes devices M14 nf 3
+dict set sizes devices M11 w 2.0
+dict set sizes devices M11 l 0.5
+dict set sizes devices M11 nf 2
+dict set sizes devices M12 w 3.0
+dict set sizes devices M12 nf 3
 dict set sizes devices M3 w 1.26
 dict set sizes devices M3 nf 3
 dict set sizes devices M4 w 2.52

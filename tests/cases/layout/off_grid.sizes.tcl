@@ -4,7 +4,6 @@
 
 set sizes [source [file join [file dirname [info script]] .. base.sizes.tcl]]
 dict set sizes segment {w 0.35 l 2.0}
-dict set sizes devices M1 w 4.0
 dict set sizes devices M1 nf 3
 dict set sizes devices M5 l 0.15
 dict set sizes devices M6 l 0.15

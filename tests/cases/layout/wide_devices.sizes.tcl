@@ -10,11 +10,10 @@ dict set sizes devices M1 w 6.0
 dict set sizes devices M1 nf 4
 dict set sizes devices M2 w 12.0
 dict set sizes devices M2 nf 6
-dict set sizes clamp 2
-dict set sizes devices M13 w 6.0
-dict set sizes devices M13 nf 3
-dict set sizes devices M14 w 12.0
-dict set sizes devices M14 nf 6
+dict set sizes devices M11 w 12.0
+dict set sizes devices M11 nf 6
+dict set sizes devices M12 w 24.0
+dict set sizes devices M12 nf 12
 dict set sizes devices M3 w 1.0
 dict set sizes devices M3 nf 1
 dict set sizes devices M4 w 2.0
