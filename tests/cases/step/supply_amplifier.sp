@@ -5,9 +5,9 @@
 
 * Test stand-in only: the transconductor of slew_amplifier.sp, drawing
 * iquiet from vdd at all times, iearly more during the clock period from
-* t2 and ilate more during the one from t8. The bench's cycles start at the
-* phases 1 t2, t4, t6 and t8, so the largest cycle average is iquiet plus
-* the larger of iearly and ilate.
+* t2 and ilate more during the one from t8. The bench's cycles start with
+* the phases 1 at t2, t4, t6 and t8, so the largest cycle average is iquiet
+* plus the larger of iearly and ilate.
 .subckt ringamp vdd vss in out iquiet=100u iearly=0 ilate=0
 bout vss out i = (0.9 - v(in, vss) > 0) ?
 + min(50u, 10m * (0.9 - v(in, vss))) * max(0, min(1, v(vdd, out) / 50m)) :
