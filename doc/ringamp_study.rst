@@ -136,7 +136,14 @@ tt                 8.475      1          0.384           0.0197          0.47   
 =================  =========  =========  ==============  ==============  ==============  =======
 
 The 40-sample Monte Carlo of the settle_yield row gave the shares below, from
-the same run.
+the same run. The one sample that missed at the typical corner settled in
+8.2 ns and ended 1.03 mV from its ideal output. The capacitor-ratio error of
+the samples had a mean of 0.015 % and a standard deviation of 0.054 %, which
+the bench takes out of the ideal output of each sample, and the project's
+stretch row ratio_error reads 0.176 % for the mean plus three sigma. That is
+just over 1 mV on a 0.6 V step, so a bench that took the ideal output from
+the nominal ratio would charge about 1 mV of capacitor mismatch to the
+amplifier.
 
 ===========  =======  =======  =====
 Corner       Samples  Settled  Yield
@@ -249,10 +256,12 @@ netlister writes no drain and source areas, so the schematic runs leave out
 the junction capacitance of every drain, and the extraction adds the wiring
 on top. Both slow stages 1 and 2 by more than the cold-corner margin of the
 schematic runs. One step run at the typical corner on an extracted netlist
-of this topology, with stage 1 at 24 um and 48 um, took 96 s of one core,
-against 27 s for a run of the hand sizes in the CI run of commit 3c6a552, and
-the 189 runs of CI on 2 cores could not hold that. The hand sizes therefore stay the block, and the study's
-netlister and layout generator remain at commit ebccaf5.
+of this topology took 96 s of one core (``signoff sim -j 1 --corner tt
+--samples 0 signoff/ringamp.toml step`` in the working copy just before commit
+ebccaf5, with stage 1 at 24 um and 48 um), against 27 s for a run of the hand
+sizes in the CI run of commit 3c6a552, and the 189 runs of CI on 2 cores
+could not hold that. The hand sizes therefore stay the block, and the
+study's netlister and layout generator remain at commit ebccaf5.
 
 4.4 What stops the cold corners
 -------------------------------
@@ -293,9 +302,9 @@ offset would need its own sizing against the auto-zero. The probe with
 nfet_01v8_lvt and pfet_01v8_lvt devices (the pfet at L = 0.35 um) for M1 to
 M6 settles every cold corner that it ran in under 8 ns within 0.4 mV, and
 misses tt and ff_1v98_125 only because its output stage was not resized. The
-low-threshold
-devices are the stronger way out, but they are not among the plan's devices,
-so they need a change of the plan before a block can use them. Both probes
+low-threshold devices are the stronger way out, but they are not among the
+plan's devices, so they need a change of the plan before a block can use
+them. Both probes
 ran in schematic only and hold ideal or untuned parts.
 
 5 Misses

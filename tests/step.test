@@ -32,27 +32,23 @@ proc read_text {path} {
 }
 
 # deck with a stand-in amplifier in place of the block
-proc stand_in_deck {rise fall} {
-    set deck [::staramp::benches::step $::sizes]
-    set amplifier [string map [list irise=50u irise=$rise ifall=100u ifall=$fall] \
-        [read_text [file join $::cases slew_amplifier.sp]]]
-    set lines [split $deck \n]
+proc deck_with {amplifier} {
+    set lines [split [::staramp::benches::step $::sizes] \n]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control \
         [::staramp::benches::corner_header $::typical] $amplifier ""]
     return [join $lines \n]
 }
 
-# deck with a stand-in that draws a known supply current
+proc stand_in_deck {rise fall} {
+    return [deck_with [string map [list irise=50u irise=$rise ifall=100u ifall=$fall] \
+        [read_text [file join $::cases slew_amplifier.sp]]]]
+}
+
+# stand-in that draws a known supply current
 proc supply_deck {early late} {
-    set deck [::staramp::benches::step $::sizes]
-    set amplifier [string map [list iearly=0 iearly=$early ilate=0 ilate=$late] \
-        [read_text [file join $::cases supply_amplifier.sp]]]
-    set lines [split $deck \n]
-    set control [lsearch -exact $lines .control]
-    set lines [linsert $lines $control \
-        [::staramp::benches::corner_header $::typical] $amplifier ""]
-    return [join $lines \n]
+    return [deck_with [string map [list iearly=0 iearly=$early ilate=0 ilate=$late] \
+        [read_text [file join $::cases supply_amplifier.sp]]]]
 }
 
 proc block_deck {sizes {overrides {}}} {
