@@ -6,11 +6,30 @@ SHELL      := /bin/bash
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES      := design/ringamp.sizes.tcl
+SPEC       := specs/ringamp_g2.tcl
+SPECS      := $(SPEC) specs/ringamp_g4_1p.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 
-.PHONY: all netlist design layout check-guard signoff test unit clean
+.PHONY: all devices size netlist design layout check-guard check-spec signoff test unit clean
 
 all: netlist layout
+
+# ----------------------------------------------------------------------
+# Device fits and hand sizing
+# ----------------------------------------------------------------------
+
+devices: build/devices/devices.tcl
+
+build/devices/devices.tcl: bin/staramp $(wildcard lib/staramp/*.tcl) $(SPEC)
+	tclsh bin/staramp devices $(SPEC)
+
+# hand first cut of each specification, with its predicted figures
+size:
+	@for spec in $(SPECS); do tclsh bin/staramp size --hand $$spec || exit 1; echo; done
+
+# the default specification against the locked limits
+check-spec:
+	set -o pipefail; tclsh bin/staramp spec $(SPEC) | $(PYTHON_EXE) specs/compare_limits.py - signoff/ringamp.limits.toml
 
 # ----------------------------------------------------------------------
 # Netlists and benches
@@ -21,9 +40,10 @@ netlist: build/netlist/ringamp.spice
 build/netlist/ringamp.spice build/bench/step.sp &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
-# copies the fresh block netlist over the committed one
-design: build/netlist/ringamp.spice
+# copies the fresh block netlist and device fits over the committed ones
+design: build/netlist/ringamp.spice build/devices/devices.tcl
 	cp build/netlist/ringamp.spice design/ringamp.spice
+	cp build/devices/devices.tcl design/devices.tcl
 
 # ----------------------------------------------------------------------
 # Layout
@@ -44,7 +64,7 @@ check-guard: build/layout/ringamp.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: devices netlist layout
 	signoff run signoff/ringamp.toml
 
 unit:
@@ -55,7 +75,9 @@ timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s)
 
 test:
 	@$(call timed,tests,$(MAKE) --no-print-directory unit)
-	@$(call timed,build,$(MAKE) --no-print-directory netlist layout)
+	@$(call timed,specification,$(MAKE) --no-print-directory check-spec)
+	@$(call timed,build,$(MAKE) --no-print-directory devices netlist layout)
+	@$(call timed,hand sizing,$(MAKE) --no-print-directory size)
 	@$(call timed,guard check,$(MAKE) --no-print-directory check-guard)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@echo "open rows of signoff/pending:"

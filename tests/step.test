@@ -40,9 +40,15 @@ proc deck_with {amplifier} {
     return [join $lines \n]
 }
 
-proc stand_in_deck {rise fall} {
-    return [deck_with [string map [list irise=50u irise=$rise ifall=100u ifall=$fall] \
+proc stand_in_deck {rise fall {resistance 100meg}} {
+    return [deck_with [string map [list irise=50u irise=$rise ifall=100u ifall=$fall \
+        "rout out vss 100meg" "rout out vss $resistance"] \
         [read_text [file join $::cases slew_amplifier.sp]]]]
+}
+
+proc ringing_deck {rise fall} {
+    return [deck_with [string map [list irise=50u irise=$rise ifall=100u ifall=$fall] \
+        [read_text [file join $::cases ringing_amplifier.sp]]]]
 }
 
 # stand-in that draws a known supply current
@@ -110,6 +116,9 @@ set figures [concat $::staramp::benches::step_figures \
 set jobs [list \
     [dict create name rise_slow deck [stand_in_deck 50u 100u] figures $figures] \
     [dict create name fall_slow deck [stand_in_deck 100u 50u] figures $figures] \
+    [dict create name finite_gain deck [stand_in_deck 50u 100u 100k] figures $figures] \
+    [dict create name ring_fast_fall deck [ringing_deck 50u 200u] figures $figures] \
+    [dict create name ring_fast_rise deck [ringing_deck 200u 50u] figures $figures] \
     [dict create name committed deck [block_deck $sizes] figures $figures] \
     [dict create name stalled figures $figures deck \
         [block_deck [::staramp::netlist::read_sizes [file join $cases stalled.sizes.tcl]]]] \
@@ -206,6 +215,38 @@ test step-2.8 {a deck that does not print iavg_ua fails its run} -body {
     set result [dict get $results no_current]
     list [dict get $result status] [string match *iavg_ua* [dict get $result reason]]
 } -result {failed 1}
+
+# By hand the stand-in with 100 kOhm has A = 1000 and beta = 1/3, so each
+# settled output falls short of its target by its distance from the phase 1
+# level over 1 + A beta. The two edges end 0.6 V apart, so the falling
+# error exceeds the rising one by 0.6 V / 334 = 1.796 mV. Both also carry
+# the offset of the charge that S3 leaves on the summing node, which the
+# difference removes.
+test step-2.9 {the signed final errors of a finite-gain stand-in, against a hand estimate} -body {
+    set difference [expr {[figure finite_gain error_fall_mv] - [figure finite_gain error_rise_mv]}]
+    list [expr {abs($difference / 1.796 - 1) < 0.05}] \
+        [expr {abs([figure finite_gain final_error_mv] - max(abs([figure finite_gain error_rise_mv]), \
+            abs([figure finite_gain error_fall_mv]))) < 1e-6}]
+} -result {1 1}
+
+# a transconductor that leaves its current limit settles without ringing
+test step-2.10 {overshoot_mv reads no overshoot of a first-order stand-in} -body {
+    list [expr {[figure rise_slow overshoot_mv] < 0.5}] [expr {[figure fall_slow overshoot_mv] < 0.5}]
+} -result {1 1}
+
+# Behind its delay the stand-in overshoots by about the slew current times
+# the delay over the load, so the faster edge overshoots about four times
+# as much, and overshoot_mv takes it in both orders.
+test step-2.11 {overshoot_mv takes the edge that overshoots more, in both orders} -body {
+    set picked {}
+    foreach {run faster slower} {ring_fast_fall fall rise ring_fast_rise rise fall} {
+        set large [figure $run overshoot_${faster}_mv]
+        set small [figure $run overshoot_${slower}_mv]
+        lappend picked [expr {$large > 2 * $small}] \
+            [expr {abs([figure $run overshoot_mv] - $large) < 1e-6}]
+    }
+    set picked
+} -result {1 1 1 1}
 
 test step-3.1 {the committed sizes settle at the typical corner} -body {
     list [figure committed settle_ok] [expr {[figure committed settle_ns] < 25}] \

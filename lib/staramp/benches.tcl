@@ -42,6 +42,13 @@ proc ::staramp::benches::value {name {overrides {}}} {
 
 # models, temperature and supply for the tool's own runs
 proc ::staramp::benches::corner_header {corner} {
+    # The combined library pairs R and C corners with tt devices only, so
+    # the tool's own runs refuse them rather than drop them.
+    foreach key {res cap} {
+        if {[dict exists $corner $key]} {
+            error "corner [dict get $corner name] sets $key, which the tool's own runs do not model"
+        }
+    }
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set process [dict get $corner process]
     set lines [list ".lib $library $process" \
@@ -255,13 +262,22 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
             "meas tran final_$edge find v(load) at=\$&t_${edge}_end" \
             "let t_${edge}_phase = t_$edge + t_phase" \
             "meas tran phase_$edge find v(load) at=\$&t_${edge}_phase" \
-            "let outside_$edge = (abs(v(load) - final_$edge) ge band) * (time ge t_$edge) * (time le t_${edge}_end)" \
+            "let inside_$edge = (time ge t_$edge) * (time le t_${edge}_end)" \
+            "let outside_$edge = (abs(v(load) - final_$edge) ge band) * inside_$edge" \
             "let settle_$edge = vecmax(outside_$edge * time) - t_$edge" \
             ""
     }
     lappend lines \
+        "* overshoot past the final value, rising output up and falling down" \
+        "let over_rise = vecmax((v(load) - final_rise) * inside_rise)" \
+        "let over_fall = vecmax((final_fall - v(load)) * inside_fall)" \
+        "let overshoot_rise_mv = 1000 * over_rise" \
+        "let overshoot_fall_mv = 1000 * over_fall" \
+        "let overshoot_mv = max(overshoot_rise_mv, overshoot_fall_mv)" \
         "let settle_ns = 1e9 * max(settle_rise, settle_fall)" \
-        "let final_error_mv = 1000 * max(abs(final_rise - ideal_rise), abs(final_fall - ideal_fall))" \
+        "let error_rise_mv = 1000 * (final_rise - ideal_rise)" \
+        "let error_fall_mv = 1000 * (final_fall - ideal_fall)" \
+        "let final_error_mv = max(abs(error_rise_mv), abs(error_fall_mv))" \
         "let phase_error_mv = 1000 * max(abs(phase_rise - ideal_rise), abs(phase_fall - ideal_fall))" \
         "let settle_ok = (settle_ns le 1e9 * window) * (final_error_mv lt 1000 * band)" \
         "" \
@@ -270,8 +286,13 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "echo \"phase_error_mv = \$&phase_error_mv\"" \
         "echo \"az_residual_mv = \$&az_residual_mv\"" \
         "echo \"final_error_mv = \$&final_error_mv\"" \
+        "echo \"error_rise_mv = \$&error_rise_mv\"" \
+        "echo \"error_fall_mv = \$&error_fall_mv\"" \
         "echo \"ratio_error_pct = \$&ratio_error_pct\"" \
         "echo \"iavg_ua = \$&iavg_ua\"" \
+        "echo \"overshoot_mv = \$&overshoot_mv\"" \
+        "echo \"overshoot_rise_mv = \$&overshoot_rise_mv\"" \
+        "echo \"overshoot_fall_mv = \$&overshoot_fall_mv\"" \
         "let c_sampled_ff = 1e15 * c_sampled" \
         "let c_feedback_ff = 1e15 * c_feedback" \
         "echo \"c_sampled_ff = \$&c_sampled_ff\"" \
@@ -284,7 +305,173 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
 
 variable ::staramp::benches::step_figures {
     settle_ns settle_ok phase_error_mv az_residual_mv final_error_mv
-    ratio_error_pct iavg_ua c_sampled_ff c_feedback_ff
+    ratio_error_pct iavg_ua overshoot_mv overshoot_rise_mv overshoot_fall_mv
+    error_rise_mv error_fall_mv
+    c_sampled_ff c_feedback_ff
+}
+
+# ----------------------------------------------------------------------
+# Small-signal deck
+# ----------------------------------------------------------------------
+
+# The block sits in a wrapper with an AC source between the summing node
+# and its input, where the capacitor array drives a small gate, so the
+# ratio of the two sides is the loop gain. A second source at its output
+# gives the feedback factor with the input capacitance in place. A
+# noiseless 1 GOhm resistor from out to sum holds the operating point of
+# the floating summing node.
+proc ::staramp::benches::small_signal {sizes {overrides {}}} {
+    set gain [value gain $overrides]
+    set vcm  [value vcm $overrides]
+    set cell [dict get $sizes cell]
+    set probe $sizes
+    dict set probe cell ${cell}_probe
+    set switch_sizes [dict get $sizes switches]
+    set side [::staramp::netlist::unit_side]
+    set sampled_units 0
+    foreach count $::staramp::netlist::sampling_units {
+        incr sampled_units $count
+    }
+    set feedback_units [::staramp::netlist::feedback_units $gain]
+
+    set lines [list \
+        "* ring amplifier operating point, loop gain and noise" \
+        "* ----------------------------------------------------------------------" \
+        "* small_signal.sp     held operating point, loop gain and noise" \
+        "* ----------------------------------------------------------------------" \
+        "* generated by the staramp package from the sizes, do not edit" \
+        "" \
+        ".param cload = [value cload $overrides]" \
+        ".param vdd   = 1.8" \
+        ".param vcm   = $vcm" \
+        "" \
+        ".subckt ${cell}_probe vdd vss in out" \
+        "xamp   vdd vss gate drive $cell" \
+        "vbreak gate in 0 ac 1" \
+        "vdrive drive out 0 ac 0" \
+        ".ends ${cell}_probe" \
+        "" \
+        "vdd   vdd   0 {vdd}" \
+        "vss   vss   0 0" \
+        "vcm   vcm   0 {vcm}" \
+        "vin   vin   0 {vcm}" \
+        "vrst  vrst  0 {vcm}" \
+        "vph1  ph1   0 0" \
+        "vph1e ph1e  0 0" \
+        "vph2  ph2   0 1" \
+        "xsc vdd vss vin vcm vrst ph1 ph1e ph2 sum out load sc_stage" \
+        "cl    load  0 {cload}" \
+        "rhold out   sum 1g noisy=0" \
+        "" \
+        [::staramp::netlist::fixture $probe $gain] \
+        ""]
+
+    # sampling switches alone on their capacitors, for the kT/C terms
+    foreach {name node units} [list S1 ps $sampled_units S4 pf $feedback_units] {
+        set w [dict get $switch_sizes $name w]
+        set l [dict get $switch_sizes $name l]
+        lappend lines \
+            "v${node}_in  ${node}_in  0 {vcm} ac 1" \
+            "v${node}_g   ${node}_g   0 {vcm + vdd}" \
+            "x${node}_switch ${node}_in ${node}_g $node 0 sky130_fd_pr__nfet_01v8 L=[::staramp::netlist::format_number $l] W=[::staramp::netlist::format_number $w]"
+        for {set i 1} {$i <= $units} {incr i} {
+            lappend lines "x${node}_c$i $node 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+        }
+    }
+    lappend lines ""
+
+    set amp xsc.xdut.xamp
+    set nfet msky130_fd_pr__nfet_01v8
+    set pfet msky130_fd_pr__pfet_01v8
+    set m1 "m.$amp.xm1.$nfet"
+    set m2 "m.$amp.xm2.$pfet"
+    set sampled {}
+    for {set i 1} {$i <= $sampled_units} {incr i} {
+        lappend sampled "@c.xsc.xcs$i.c1\[capacitance\]"
+    }
+    set feedback {}
+    for {set i 1} {$i <= $feedback_units} {incr i} {
+        lappend feedback "@c.xsc.xcf$i.c1\[capacitance\]"
+    }
+
+    # A noise analysis leaves its integrated plot current, so each term is
+    # printed before the next analysis.
+    set thermal "sqrt(onoise_total.$m1.id^2 + onoise_total.$m2.id^2)"
+    set flicker "sqrt(onoise_total.$m1.1overf^2 + onoise_total.$m2.1overf^2)"
+    lappend lines \
+        ".control" \
+        "save all @$m1\[id\] @$m1\[gm\] @$m2\[gm\] @m.$amp.xm9.$pfet\[id\] @m.$amp.xm3.$nfet\[id\] @m.$amp.xm5.$pfet\[id\]" \
+        "op" \
+        "let c_sampled  = [join $sampled { + }]" \
+        "let c_feedback = [join $feedback { + }]" \
+        "let gain_sample = c_sampled / c_feedback" \
+        "let trip_v = v(sum)" \
+        "let stage1_ua = 1e6 * @$m1\[id\]" \
+        "let gm_in_us = 1e6 * (@$m1\[gm\] + @$m2\[gm\])" \
+        "let bias_ua = 1e6 * @m.$amp.xm9.$pfet\[id\]" \
+        "let stage2_ua = 1e6 * @m.$amp.xm3.$nfet\[id\]" \
+        "let output_ua = 1e6 * @m.$amp.xm5.$pfet\[id\]" \
+        "let dead_zone_mv = 1000 * (v($amp.vp) - v($amp.vn))"
+    foreach figure {trip_v stage1_ua gm_in_us bias_ua stage2_ua output_ua dead_zone_mv gain_sample} {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines \
+        "" \
+        "ac dec 20 1k 10g" \
+        "let loop = -v(sum) / v(xsc.xdut.gate)" \
+        "let loop_db = db(loop)" \
+        "let loop_deg = 180 / pi * cph(loop)" \
+        "meas ac loop_low find loop_db at=1e4" \
+        "meas ac crossover_hz when loop_db=0" \
+        "meas ac crossover_deg find loop_deg at=crossover_hz" \
+        "let phase_margin_deg = 180 + crossover_deg" \
+        "echo \"crossover_hz = \$&crossover_hz\"" \
+        "echo \"phase_margin_deg = \$&phase_margin_deg\"" \
+        "" \
+        "alter v.xsc.xdut.vbreak acmag = 0" \
+        "alter v.xsc.xdut.vdrive acmag = 1" \
+        "ac lin 1 1meg 1meg" \
+        "let beta = mag(v(sum) / v(out))" \
+        "let open_gain = 10^(ac1.loop_low / 20) / beta" \
+        "echo \"beta = \$&beta\"" \
+        "echo \"open_gain = \$&open_gain\"" \
+        "alter v.xsc.xdut.vbreak acmag = 1" \
+        "alter v.xsc.xdut.vdrive acmag = 0" \
+        "" \
+        "* phase 2, thermal and flicker noise of the input inverter at out" \
+        "noise v(out) v.xsc.xdut.vbreak dec 20 1k 100g 1" \
+        "let amp_out_uv = 1e6 * $thermal" \
+        "let amp_uv = amp_out_uv / op1.gain_sample" \
+        "let flicker_out_uv = 1e6 * $flicker" \
+        "let all_out_uv = 1e6 * onoise_total" \
+        "echo \"amp_out_uv = \$&amp_out_uv\"" \
+        "echo \"amp_uv = \$&amp_uv\"" \
+        "echo \"flicker_out_uv = \$&flicker_out_uv\"" \
+        "echo \"all_out_uv = \$&all_out_uv\"" \
+        "" \
+        "* phase 1, noise held on the summing node, referred to the input" \
+        "alter vph1 dc = 1" \
+        "alter vph1e dc = 1" \
+        "alter vph2 dc = 0" \
+        "noise v(sum) v.xsc.xdut.vbreak dec 20 1k 100g 1" \
+        "let az_uv = 1e6 * $thermal * (op1.c_sampled + op1.c_feedback) / op1.c_sampled" \
+        "echo \"az_uv = \$&az_uv\"" \
+        "" \
+        "* sampling switches on their capacitors" \
+        "noise v(ps) vps_in dec 20 1k 100g 1" \
+        "let s1_uv = 1e6 * onoise_total" \
+        "echo \"s1_uv = \$&s1_uv\"" \
+        "noise v(pf) vpf_in dec 20 1k 100g 1" \
+        "let s4_uv = 1e6 * onoise_total * op1.c_feedback / op1.c_sampled" \
+        "echo \"s4_uv = \$&s4_uv\"" \
+        ".endc" "" ".end"
+    return [join $lines \n]
+}
+
+variable ::staramp::benches::small_signal_figures {
+    trip_v stage1_ua gm_in_us bias_ua stage2_ua output_ua dead_zone_mv gain_sample
+    beta open_gain crossover_hz phase_margin_deg
+    amp_uv amp_out_uv flicker_out_uv all_out_uv az_uv s1_uv s4_uv
 }
 
 # ----------------------------------------------------------------------

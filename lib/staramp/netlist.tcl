@@ -5,7 +5,7 @@
 package provide staramp::netlist 1.0
 
 namespace eval ::staramp::netlist {
-    namespace export block fixture read_sizes dead_zone_segments
+    namespace export block fixture read_sizes dead_zone_segments sizes_text
 }
 
 # ----------------------------------------------------------------------
@@ -258,4 +258,46 @@ proc ::staramp::netlist::fixture {sizes gain} {
 
     lappend lines ".ends sc_stage"
     return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------
+# Sizes file
+# ----------------------------------------------------------------------
+
+# sizes dict as a file in the manner of the committed one
+proc ::staramp::netlist::sizes_text {sizes banner comment} {
+    set lines [list \
+        "# ----------------------------------------------------------------------" \
+        [format "# %-19s %s" [lindex $banner 0] [lindex $banner 1]] \
+        "# ----------------------------------------------------------------------" \
+        ""]
+    foreach line $comment {
+        lappend lines [string trimright "# $line"]
+    }
+    lappend lines "" "dict create \\"
+    foreach key {cell k m segment rb_segments} {
+        lappend lines [format "    %-11s %s \\" $key [list [dict get $sizes $key]]]
+    }
+    lappend lines "    devices \{"
+    dict for {name size} [dict get $sizes devices] {
+        set fields {}
+        foreach key {w l nf} {
+            set value [format_number [dict get $size $key]]
+            if {$key ne "nf" && [string first . $value] < 0} {
+                append value .0
+            }
+            lappend fields "$key $value"
+        }
+        lappend lines [format "        %-3s \{%s\}" $name [join $fields { }]]
+    }
+    lappend lines "    \} \\" "    switches \{"
+    dict for {name size} [dict get $sizes switches] {
+        set fields {}
+        dict for {key value} $size {
+            lappend fields "$key [format_number $value]"
+        }
+        lappend lines [format "        %-3s \{%s\}" $name [join $fields { }]]
+    }
+    lappend lines "    \}"
+    return "[join $lines \n]\n"
 }

@@ -9,9 +9,18 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
-| `make test` | runs the tcltest suites and the guard ring check, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
+| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, prints the hand first cut of both specifications, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
 
-`make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written block netlist over the committed `design/ringamp.spice` after a change of sizes. `.ci/run` installs what CI needs and then runs `make test`.
+The tool's own commands are listed below.
+
+| Command | What it does |
+|---|---|
+| `bin/staramp spec SPEC` | reads and checks a specification file and prints it as JSON |
+| `bin/staramp devices [SPEC]` | fits the device parameters of the hand analysis from ngspice sweeps at the design corners into `build/devices/devices.tcl` |
+| `bin/staramp size --hand SPEC` | sizes the input inverter for the noise budget and prints the predicted figures of the hand first cut against the specification's limits, writing `build/size/NAME.hand.sizes.tcl` |
+| `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks |
+
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row. `make size` prints the hand first cut of both specifications. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written block netlist and device fits over the committed `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
@@ -20,6 +29,7 @@ The flow needs the tools below on `PATH`, with `PDK_ROOT` pointing at a folder t
 | Tool | Use |
 |---|---|
 | tclsh 8.6 with tcllib | the tool itself and its tcltest suites |
+| Python 3.11 or later in `$PYTHON_EXE` | the comparison of the specification with the locked limits, through `tomllib` |
 | ngspice 45 | every simulation, one thread a run |
 | Magic 8.3 | layout generation, DRC and extraction |
 | netgen | LVS |
@@ -36,8 +46,9 @@ The folders below hold the sources. Build products go to `build/`, which is not 
 | Path | Content |
 |---|---|
 | `bin/staramp` | command line |
-| `lib/staramp/` | Tcl package: ngspice runner, netlister, benches |
-| `design/` | sizes and the generated block netlist |
+| `lib/staramp/` | Tcl package: specification reader, device fits, hand analysis, ngspice runner, netlister, benches |
+| `specs/` | specifications and their comparison with the locked limits |
+| `design/` | sizes, the generated device fits and the generated block netlist |
 | `layout/` | Magic Tcl layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table, study and CI time |
