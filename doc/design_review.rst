@@ -83,8 +83,11 @@ The findings on ordinary operation are listed below.
        limits. The text of the architecture is corrected.
      - A tcltest that compares the default specification with the locked
        limits file, with a case where one corner differs.
-     - Later step. The specification reader and its comparison with the
-       locked limits are not built.
+     - Built in the specification step. ``tests/spec.test`` pipes ``bin/staramp
+       spec specs/ringamp_g2.tcl`` into ``specs/compare_limits.py``, which reads
+       the limits through Python's ``tomllib``, and holds a case with
+       ss_1v62_m40 at -30 C and one with a changed noise limit, both of which
+       must fail. ``make test`` runs the comparison as ``make check-spec``.
 
 1.2 Limits, errors and mode changes
 -----------------------------------
@@ -182,7 +185,9 @@ The findings on the budgets are listed below.
      - The noise budget gives the stored term its own share, and the hand
        analysis includes it.
      - A hand-versus-ngspice test of the stored term within a factor of 1.3.
-     - Later step. The hand analysis and the noise bench are not built.
+     - Built in the hand-analysis step: test hand-1.4 of ``tests/hand.test``
+       reads 0.80 of ngspice at tt (``doc/hand_analysis.rst``). The noise
+       bench belongs to a later step.
    * - BG2
      - The budget gave stage 1 500 uA, yet the unclamped 6/12 um stage 1 of
        the first study drew about 560 uA at ff, 1.98 V and 125 C, and the
@@ -194,9 +199,10 @@ The findings on the budgets are listed below.
        rails, which degenerate the stage more where its current is high.
      - A supply bench run at the ff corners with low R, and a
        hand-versus-ngspice test of the clamped current.
-     - Clamp in its first form built in this step. The supply bench and the
-       hand check belong to later steps, and the clamp is still under study
-       in the corner study of the cold corners.
+     - Clamp in its first form built with the first layout. The hand check is
+       test hand-2.1 of ``tests/hand.test``, 1.06 of ngspice at tt. The hand
+       first cut predicts 672 uA for stage 1 at ff_1v98_125, above its share.
+       The supply bench belongs to a later step.
    * - BG3
      - The budget gave 0.5 mV to finite gain while the first study measured
        2.4 mV of settled error with every device at L = 0.15 um, and no step
@@ -207,7 +213,10 @@ The findings on the budgets are listed below.
        noise. The auto-zero residual has its own share of the static budget.
      - A hand-versus-ngspice test of the loop gain, and the static bench over
        the 29 corners.
-     - Later step. The hand analysis and the static bench are not built.
+     - Hand test built: hand-3.2 of ``tests/hand.test`` reads 1.12 of the loop
+       gain that ngspice measures at tt, and hand-4.2 compares the
+       finite-gain error per volt with the step bench. Step 1a and the static
+       bench belong to later steps.
    * - BG4
      - The noisy 1 TOhm hold resistor of OP2 adds 44 uV at the input above
        1 Hz, which left 28 uV of headroom in the old noise split.
