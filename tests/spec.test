@@ -7,13 +7,13 @@ namespace import ::tcltest::*
 
 set here  [file dirname [file normalize [info script]]]
 set root  [file dirname $here]
-set cases [file join $here cases spec]
 lappend auto_path [file join $root lib]
 package require staramp::spec
 
 close [file tempfile scratch staramp-spec]
 file delete $scratch
-file mkdir $scratch
+set cases [file join $scratch cases]
+file mkdir $cases
 
 set default_spec [file join $root specs ringamp_g2.tcl]
 set gain4_spec   [file join $root specs ringamp_g4_1p.tcl]
@@ -85,16 +85,31 @@ proc edited_spec {name edits} {
     return $path
 }
 
-# default spec with the text OLD, found once, replaced by NEW
-proc replaced_spec {name old new} {
-    set text [read_text $::default_spec]
+# TEXT with OLD, found once, replaced by NEW
+proc replaced_text {text old new} {
     set start [string first $old $text]
     if {$start < 0 || [string first $old $text [expr {$start + 1}]] >= 0} {
         error "\"$old\" is not found exactly once in the spec text"
     }
+    return [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+}
+
+# default spec with the text OLD, found once, replaced by NEW
+proc replaced_spec {name old new} {
     set path [file join $::scratch $name.tcl]
-    write_text $path [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+    write_text $path [replaced_text [read_text $::default_spec] $old $new]
     return $path
+}
+
+# one case file of the default spec for each row of name, old text and new text
+proc write_cases {rows} {
+    set text [read_text $::default_spec]
+    foreach {name old new} $rows {
+        if {[catch {replaced_text $text $old $new} edited]} {
+            error "case $name: $edited"
+        }
+        write_text [case $name] $edited
+    }
 }
 
 # exit status, output and error output of a command
@@ -185,6 +200,54 @@ test spec-1.6 {a corner that is not there fails} -body {
 } -returnCodes error -result {no corner named tt_1v50_27}
 
 # ----------------------------------------------------------------------
+# Case files
+# ----------------------------------------------------------------------
+
+# corner list of the default spec
+set default_text [read_text $default_spec]
+if {![regexp {    corners \{\n.*?\n    \}} $default_text corner_list]} {
+    error "no corner list in $default_spec"
+}
+
+# name and the text of the default spec, then the text that replaces it
+write_cases [list \
+    unknown_key.tcl            "    output_range" \
+                               "    supply         1.8 \\\n    output_range" \
+    unknown_limit.tcl          "startup         2\n" \
+                               "startup         2\n        offset          1m\n" \
+    unknown_corner_key.tcl     "vdd 1.8  temp 27" \
+                               "vdd 1.8  temp 27 vcm 0.9" \
+    missing_key.tcl            "    settle_band    1m \\\n" \
+                               "" \
+    missing_limit.tcl          "        startup         2\n" \
+                               "" \
+    missing_corner_key.tcl     "ss_1v62_125       process ss vdd 1.62 temp 125" \
+                               "ss_1v62_125       process ss vdd 1.62" \
+    no_number.tcl              "gain           2" \
+                               "gain           two" \
+    bad_suffix.tcl             "50meg" \
+                               "50mhz" \
+    process_nokit.tcl          "ff_1v62_m40       process ff" \
+                               "ff_1v62_m40       process nokit" \
+    res_without_cap.tcl        "ss vdd 1.62 temp -40 res low  cap low" \
+                               "ss vdd 1.62 temp -40 res low" \
+    cap_without_res.tcl        "ff vdd 1.98 temp 125 res high cap high" \
+                               "ff vdd 1.98 temp 125 cap high" \
+    res_low_cap_high.tcl       "ss vdd 1.62 temp -40 res low  cap low" \
+                               "ss vdd 1.62 temp -40 res low  cap high" \
+    duplicate_corner.tcl       "sf_1v98_m40" \
+                               "sf_1v62_m40" \
+    unknown_design_corner.tcl  "{tt ss_1v62_m40" \
+                               "{tt ss_1v50_m40" \
+    empty_corners.tcl          $corner_list \
+                               "    corners {}" \
+    tcl_error.tcl              "50meg \\" \
+                               "50meg" \
+    not_dict.tcl               "dict create" \
+                               "list ringamp" \
+]
+
+# ----------------------------------------------------------------------
 # Bad specification files
 # ----------------------------------------------------------------------
 
@@ -226,6 +289,8 @@ foreach {name key reason} {
     } -result [list "specification [case $name]: key $key: $reason" {STARAMP SPEC}]
 }
 
+# The Tcl error is reported at the line after clock in the default spec and
+# moves with it.
 set number 20
 foreach {name reason} {
     absent.tcl    {no such file}
@@ -244,6 +309,11 @@ test spec-2.24 {the absent case file is really absent} -body {
 test spec-2.25 {a folder in place of the file cannot be read} -body {
     refusal $cases
 } -result [list "specification $cases: cannot be read" {STARAMP SPEC}]
+
+test spec-2.26 {a case whose text is not in the default spec is not written} -body {
+    list [catch {write_cases {lost_text.tcl "clock          50mhz" "clock          50meg"}} message] \
+        $message [file exists [case lost_text.tcl]]
+} -result {1 {case lost_text.tcl: "clock          50mhz" is not found exactly once in the spec text} 0}
 
 # ----------------------------------------------------------------------
 # Ranges

@@ -12,7 +12,7 @@ package require staramp::spec
 namespace eval ::staramp::devices {
     namespace export sweep_deck fit_corner fit_spec read_fits write_fits \
         corner_fits transistor current gm gds vgs_for vds_for \
-        triode_conductance gate_capacitance drain_capacitance gamma \
+        triode_conductance gate_capacitance gate_drain_capacitance gamma \
         resistance thermal_voltage
 
     # Every fit is taken at one finger width, because the kit's models are
@@ -457,7 +457,6 @@ proc ::staramp::devices::corner_fits {fits name} {
 
 # one transistor's fit with the corner's thermal voltage
 proc ::staramp::devices::transistor {corner_fits type length} {
-    set key [format %g $length]
     set found ""
     dict for {fitted fit} [dict get $corner_fits $type] {
         if {abs($fitted - $length) < 1e-6} {
@@ -588,7 +587,7 @@ proc ::staramp::devices::gate_capacitance {device w} {
     return [expr {$w * [dict get $device cgg]}]
 }
 
-proc ::staramp::devices::drain_capacitance {device w} {
+proc ::staramp::devices::gate_drain_capacitance {device w} {
     return [expr {$w * [dict get $device cgd]}]
 }
 

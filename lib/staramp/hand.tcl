@@ -123,8 +123,8 @@ proc ::staramp::hand::stage1 {sizes corner_fits} {
         clamp_n $rn clamp_p $rp output $output gain [expr {$gm_total * $output}] \
         cgg [expr {[::staramp::devices::gate_capacitance $n $wn] \
             + [::staramp::devices::gate_capacitance $p $wp]}] \
-        cgd [expr {[::staramp::devices::drain_capacitance $n $wn] \
-            + [::staramp::devices::drain_capacitance $p $wp]}]]
+        cgd [expr {[::staramp::devices::gate_drain_capacitance $n $wn] \
+            + [::staramp::devices::gate_drain_capacitance $p $wp]}]]
 }
 
 # ----------------------------------------------------------------------
@@ -253,8 +253,8 @@ proc ::staramp::hand::output_stage {sizes corner_fits stage2 level} {
         slew_up $slew_up slew_down $slew_down \
         gate_p [::staramp::devices::gate_capacitance $p5 $w5] \
         gate_n [::staramp::devices::gate_capacitance $n6 $w6] \
-        miller [expr {[::staramp::devices::drain_capacitance $p5 $w5] \
-            + [::staramp::devices::drain_capacitance $n6 $w6]}] \
+        miller [expr {[::staramp::devices::gate_drain_capacitance $p5 $w5] \
+            + [::staramp::devices::gate_drain_capacitance $n6 $w6]}] \
         vt_p [dict get $p5 vt] vt_n [dict get $n6 vt]]
 }
 
