@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------
 
 # Prints an RST table of the hand first cut of the default specification
-# beside its small-signal and step decks at the typical corner, from the
-# same runs as tests/hand.test. Run from the repository root.
+# beside its small-signal and step decks, from the same runs as
+# tests/hand.test. With one corner it gives hand value, ngspice value and
+# ratio; with several, the ratio at each. Run from the repository root:
+#   tclsh doc/hand_table.tcl [CORNER ...]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -18,14 +20,18 @@ set spec  [::staramp::spec::read [file join $root specs ringamp_g2.tcl]]
 set fits  [::staramp::devices::read_fits [file join $root design devices.tcl]]
 set base  [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
 set sizes [::staramp::hand::input_width $spec $base $fits [dict get $spec design_corners]]
-set corner [::staramp::spec::corner $spec tt]
-set hand [::staramp::hand::analyse $spec $sizes [::staramp::devices::corner_fits $fits tt]]
+set names [expr {[llength $argv] > 0 ? $argv : "tt"}]
 
-set jobs [list \
-    [dict create name hand_small_signal figures $::staramp::benches::small_signal_figures deck \
-        [::staramp::benches::own_deck [::staramp::benches::small_signal $sizes] $corner $sizes]] \
-    [dict create name hand_step figures $::staramp::benches::step_figures deck \
-        [::staramp::benches::own_deck [::staramp::benches::step $sizes] $corner $sizes]]]
+# runs
+set jobs {}
+foreach name $names {
+    set corner [::staramp::spec::corner $spec $name]
+    lappend jobs \
+        [dict create name hand_small_signal_$name figures $::staramp::benches::small_signal_figures \
+            deck [::staramp::benches::own_deck [::staramp::benches::small_signal $sizes] $corner $sizes]] \
+        [dict create name hand_step_$name figures $::staramp::benches::step_figures \
+            deck [::staramp::benches::own_deck [::staramp::benches::step $sizes] $corner $sizes]]
+}
 set figures {}
 foreach result [::staramp::ngspice::run_all $jobs] {
     if {[dict get $result status] ne "ok"} {
@@ -35,22 +41,43 @@ foreach result [::staramp::ngspice::run_all $jobs] {
     dict set figures [dict get $result name] [dict get $result figures]
 }
 
+# rows of each corner
+set tables {}
+foreach name $names {
+    set hand [::staramp::hand::analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]]
+    dict set tables $name [::staramp::hand::against $hand \
+        [dict get $figures hand_small_signal_$name] [dict get $figures hand_step_$name]]
+}
+
+proc ratio_text {value measured} {
+    set ratio [expr {$value / $measured}]
+    set mark [expr {$ratio > 1.3 || $ratio < 1.0 / 1.3 ? " (miss)" : ""}]
+    return "[format %.3f $ratio]$mark"
+}
+
 puts ".. list-table::"
 puts "   :header-rows: 1"
 puts ""
-puts "   * - Quantity"
-puts "     - Unit"
-puts "     - Hand"
-puts "     - ngspice"
-puts "     - Ratio"
-dict for {key row} [::staramp::hand::against $hand \
-        [dict get $figures hand_small_signal] [dict get $figures hand_step]] {
-    lassign $row label unit value measured
-    set ratio [expr {$value / $measured}]
-    set mark [expr {$ratio > 1.3 || $ratio < 1.0 / 1.3 ? " (miss)" : ""}]
-    puts "   * - $label"
-    puts "     - [expr {$unit eq {} ? {} : $unit}]"
-    puts "     - [format %.4g $value]"
-    puts "     - [format %.4g $measured]"
-    puts "     - [format %.3f $ratio]$mark"
+if {[llength $names] == 1} {
+    puts "   * - Quantity\n     - Unit\n     - Hand\n     - ngspice\n     - Ratio"
+    dict for {key row} [dict get $tables $names] {
+        lassign $row label unit value measured
+        puts "   * - $label"
+        puts "     - $unit"
+        puts "     - [format %.4g $value]"
+        puts "     - [format %.4g $measured]"
+        puts "     - [ratio_text $value $measured]"
+    }
+} else {
+    puts "   * - Quantity"
+    foreach name $names {
+        puts "     - $name"
+    }
+    foreach key [dict keys [dict get $tables [lindex $names 0]]] {
+        puts "   * - [lindex [dict get $tables [lindex $names 0] $key] 0]"
+        foreach name $names {
+            lassign [dict get $tables $name $key] label unit value measured
+            puts "     - [ratio_text $value $measured]"
+        }
+    }
 }
