@@ -5,38 +5,54 @@ CI time
 CI runs ``.ci/run``, which installs what it needs and runs ``make test``.
 Each step of ``make test`` prints its wall time, and signoff prints the time
 of each of its checks. CI must end within 60 minutes on a machine with 2
-cores, so the split below comes from one run of
+cores. Each split below comes from one run of
 ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` in a fresh clone of
-commit 3c6a552 with a copy of the locked files beside it, on 2 of this
-machine's cores with nothing else on them.
+the commit named, with a copy of the locked files beside it, on 2 of this
+machine's cores with nothing else on the machine but the three short decks
+named in section 2.
 
 1 Split
 =======
 
-The times of the run are listed below.
+The times of the two runs are listed below. The run of commit cbbc119 adds
+the specification comparison, the device fits, the hand sizing of both
+specifications and the specification, device and hand-analysis suites.
 
-=====================================  ========  =============================================
-Step                                   Time (s)  Content
-=====================================  ========  =============================================
-Tests                                  122       tcltest suites, 187 tests, of which the step,
-                                                 fixture, layout and guard suites run ngspice,
-                                                 Magic and signoff
-Build                                  1         block netlist, step deck and layout
-Guard ring check                       0         KLayout reading of the GDS
-DRC, LVS and extraction                8         drc 5 s, lvs 1 s, pex 2 s
-Bench runs                             2552      step bench at 29 corners and 160 Monte Carlo
-                                                 samples on the extracted netlist
-Planted faults                         9         three layout faults
-Whole ``make test``                    2685
-=====================================  ========  =============================================
+=====================================  ===========  ===========  ==================================================
+Step                                   3c6a552 (s)  cbbc119 (s)  Content at cbbc119
+=====================================  ===========  ===========  ==================================================
+Tests                                  122          436          tcltest suites, 394 tests, of which the step,
+                                                                 hand, fixture, layout and guard suites run
+                                                                 ngspice, Magic and signoff
+Specification against the lock        --           0            ``make check-spec``
+Build                                  1            43           device fits at four corners, block netlist,
+                                                                 step deck and layout
+Hand sizing                            --           28           ``make size`` for both specifications
+Guard ring check                       0            1            KLayout reading of the GDS
+DRC, LVS and extraction                8            19           drc 12 s, lvs 2 s, pex 5 s
+Bench runs                             2552         5892         step bench at 29 corners and 160 Monte Carlo
+                                                                 samples on the extracted netlist
+Planted faults                         9            13           three layout faults
+Whole ``make test``                    2685         6414
+=====================================  ===========  ===========  ==================================================
 
 2 Budget
 ========
 
-The run took 44.8 minutes of the 60. The bench runs take most of it: the
-189 runs of the step bench cost 27 s of one core each on the extracted
-netlist with its 2075 wiring resistors. The static, noise, supply and
-start-up benches, the sizing runs, the views and the fault that shorts the
-dead zone are not built yet and will add to the total, so the step run must
-become cheaper before they land. An extracted netlist of the cold-corner
-study's topology cost 96 s a run, which the budget could not hold.
+The run of cbbc119 took 107 minutes and misses the 60. Its 189 step runs
+cost 62 s of one core each against 27 s at 3c6a552, although this change
+leaves the step run as it was: the step deck of the typical corner, with the
+block of ``design/ringamp.sizes.tcl`` in schematic, took 16.6 s at both
+c663888 and cbbc119 when the two ran side by side on cores 6 and 7 during
+that CI run. The machine itself ran slower that day: the device sweep deck
+of the typical corner took 7.5 s in the morning and 10.3 s during the run.
+By the build and hand sizing steps above and by separate runs of the hand
+and step suites on 2 cores, the additions of this change cost about 2.5
+minutes of the run at that speed.
+
+The bench runs decide the budget. The static, noise, supply and start-up
+benches, the sizing runs, the views and the fault that shorts the dead zone
+are not built yet and will add to the total, so the step run must become
+cheaper before they land, by a shorter long phase and fewer stored points.
+An extracted netlist of the cold-corner study's topology cost 96 s a run,
+which the budget could not hold.
