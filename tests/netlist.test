@@ -467,6 +467,43 @@ test netlist-6.2 {the committed body is the block of the design sizes} -body {
 } -result 1
 
 # ----------------------------------------------------------------------
+# Sizes file
+# ----------------------------------------------------------------------
+
+# every number of a sizes dict, in order, for a comparison by value
+proc numbers {sizes} {
+    set values {}
+    foreach key {k m rb_segments} {
+        lappend values [expr {double([dict get $sizes $key])}]
+    }
+    foreach group {segment} {
+        dict for {key value} [dict get $sizes $group] {
+            lappend values $key [expr {double($value)}]
+        }
+    }
+    foreach group {devices switches} {
+        dict for {name size} [dict get $sizes $group] {
+            dict for {key value} $size {
+                lappend values $name $key [expr {double($value)}]
+            }
+        }
+    }
+    return $values
+}
+
+test netlist-7.1 {a written sizes file reads back with the same values} -body {
+    set sizes [sizes width.sizes.tcl]
+    set path [file join $scratch again.sizes.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [::staramp::netlist::sizes_text $sizes \
+        {again.sizes.tcl "sizes written by the test"} {"Written by netlist.test."}]
+    close $channel
+    set again [::staramp::netlist::read_sizes $path]
+    list [expr {[numbers $again] eq [numbers $sizes]}] [dict get $again cell] \
+        [regexp -line {^# again\.sizes\.tcl +sizes written by the test$} [read_text $path]]
+} -result {1 ringamp 1}
+
+# ----------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------
 
