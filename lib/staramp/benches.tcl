@@ -92,6 +92,24 @@ proc ::staramp::benches::pwl {points} {
     return "$text )"
 }
 
+# sums of the sampling and feedback capacitors of the stage, as read from
+# the devices of each run
+proc ::staramp::benches::capacitor_sums {gain} {
+    set sampled {}
+    set units 0
+    foreach count $::staramp::netlist::sampling_units {
+        incr units $count
+    }
+    for {set i 1} {$i <= $units} {incr i} {
+        lappend sampled "@c.xsc.xcs$i.c1\[capacitance\]"
+    }
+    set feedback {}
+    for {set i 1} {$i <= [::staramp::netlist::feedback_units $gain]} {incr i} {
+        lappend feedback "@c.xsc.xcf$i.c1\[capacitance\]"
+    }
+    return [list [join $sampled { + }] [join $feedback { + }]]
+}
+
 # closed-loop step settling deck; overrides change conditions for test cases
 proc ::staramp::benches::step {sizes {overrides {}}} {
     set gain [value gain $overrides]
@@ -214,25 +232,13 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
     }
     lappend lines ""
 
-    # capacitor sums of this sample
-    set sampled {}
-    set units 0
-    foreach count $::staramp::netlist::sampling_units {
-        incr units $count
-    }
-    for {set i 1} {$i <= $units} {incr i} {
-        lappend sampled "@c.xsc.xcs$i.c1\[capacitance\]"
-    }
-    set feedback {}
-    for {set i 1} {$i <= [::staramp::netlist::feedback_units $gain]} {incr i} {
-        lappend feedback "@c.xsc.xcf$i.c1\[capacitance\]"
-    }
+    lassign [capacitor_sums $gain] sampled feedback
 
     lappend lines \
         ".control" \
         "run" \
-        "let c_sampled  = [join $sampled { + }]" \
-        "let c_feedback = [join $feedback { + }]" \
+        "let c_sampled  = $sampled" \
+        "let c_feedback = $feedback" \
         "let gain_sample = c_sampled / c_feedback" \
         "let ratio_error_pct = 100 * (gain_sample / $gain - 1)" \
         "" \
@@ -255,7 +261,11 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
     lappend lines \
         "let iavg_ua = 1e6 * $largest / period" \
         ""
-    foreach {edge reset input} [list rise $rise_reset $rise_input fall $fall_reset $fall_input] {
+    # Slewing lasts until the output first comes within the band of its
+    # final value from the side it starts on. A crossing through the band
+    # counts, because a ringing output passes it between two time points.
+    foreach {edge reset input toward} [list rise $rise_reset $rise_input "v(load) - final_rise" \
+            fall $fall_reset $fall_input "final_fall - v(load)"] {
         lappend lines \
             "* $edge" \
             "let ideal_$edge = $reset + gain_sample * ($input - vcm_level)" \
@@ -265,6 +275,8 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
             "let inside_$edge = (time ge t_$edge) * (time le t_${edge}_end)" \
             "let outside_$edge = (abs(v(load) - final_$edge) ge band) * inside_$edge" \
             "let settle_$edge = vecmax(outside_$edge * time) - t_$edge" \
+            "let reached_$edge = ($toward gt -band) * inside_$edge" \
+            "let slew_$edge = vecmin(time + (1 - reached_$edge)) - t_$edge" \
             ""
     }
     lappend lines \
@@ -275,6 +287,10 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "let overshoot_fall_mv = 1000 * over_fall" \
         "let overshoot_mv = max(overshoot_rise_mv, overshoot_fall_mv)" \
         "let settle_ns = 1e9 * max(settle_rise, settle_fall)" \
+        "let settle_rise_ns = 1e9 * settle_rise" \
+        "let settle_fall_ns = 1e9 * settle_fall" \
+        "let slew_rise_ns = 1e9 * slew_rise" \
+        "let slew_fall_ns = 1e9 * slew_fall" \
         "let error_rise_mv = 1000 * (final_rise - ideal_rise)" \
         "let error_fall_mv = 1000 * (final_fall - ideal_fall)" \
         "let final_error_mv = max(abs(error_rise_mv), abs(error_fall_mv))" \
@@ -293,6 +309,10 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         "echo \"overshoot_mv = \$&overshoot_mv\"" \
         "echo \"overshoot_rise_mv = \$&overshoot_rise_mv\"" \
         "echo \"overshoot_fall_mv = \$&overshoot_fall_mv\"" \
+        "echo \"settle_rise_ns = \$&settle_rise_ns\"" \
+        "echo \"settle_fall_ns = \$&settle_fall_ns\"" \
+        "echo \"slew_rise_ns = \$&slew_rise_ns\"" \
+        "echo \"slew_fall_ns = \$&slew_fall_ns\"" \
         "let c_sampled_ff = 1e15 * c_sampled" \
         "let c_feedback_ff = 1e15 * c_feedback" \
         "echo \"c_sampled_ff = \$&c_sampled_ff\"" \
@@ -307,6 +327,7 @@ variable ::staramp::benches::step_figures {
     settle_ns settle_ok phase_error_mv az_residual_mv final_error_mv
     ratio_error_pct iavg_ua overshoot_mv overshoot_rise_mv overshoot_fall_mv
     error_rise_mv error_fall_mv
+    settle_rise_ns settle_fall_ns slew_rise_ns slew_fall_ns
     c_sampled_ff c_feedback_ff
 }
 
@@ -385,14 +406,7 @@ proc ::staramp::benches::small_signal {sizes {overrides {}}} {
     set pfet msky130_fd_pr__pfet_01v8
     set m1 "m.$amp.xm1.$nfet"
     set m2 "m.$amp.xm2.$pfet"
-    set sampled {}
-    for {set i 1} {$i <= $sampled_units} {incr i} {
-        lappend sampled "@c.xsc.xcs$i.c1\[capacitance\]"
-    }
-    set feedback {}
-    for {set i 1} {$i <= $feedback_units} {incr i} {
-        lappend feedback "@c.xsc.xcf$i.c1\[capacitance\]"
-    }
+    lassign [capacitor_sums $gain] sampled feedback
 
     # A noise analysis leaves its integrated plot current, so each term is
     # printed before the next analysis.
@@ -402,8 +416,8 @@ proc ::staramp::benches::small_signal {sizes {overrides {}}} {
         ".control" \
         "save all @$m1\[id\] @$m1\[gm\] @$m2\[gm\] @m.$amp.xm9.$pfet\[id\] @m.$amp.xm3.$nfet\[id\] @m.$amp.xm5.$pfet\[id\]" \
         "op" \
-        "let c_sampled  = [join $sampled { + }]" \
-        "let c_feedback = [join $feedback { + }]" \
+        "let c_sampled  = $sampled" \
+        "let c_feedback = $feedback" \
         "let gain_sample = c_sampled / c_feedback" \
         "let trip_v = v(sum)" \
         "let stage1_ua = 1e6 * @$m1\[id\]" \
@@ -472,6 +486,206 @@ variable ::staramp::benches::small_signal_figures {
     trip_v stage1_ua gm_in_us bias_ua stage2_ua output_ua dead_zone_mv gain_sample
     beta open_gain crossover_hz phase_margin_deg
     amp_uv amp_out_uv flicker_out_uv all_out_uv az_uv s1_uv s4_uv
+}
+
+# ----------------------------------------------------------------------
+# Static bench
+# ----------------------------------------------------------------------
+
+# Output levels of the eleven cycles, from both ends of the range inwards
+# to the middle in five equal steps a side.
+proc ::staramp::benches::static_levels {overrides} {
+    set low  [value range_low $overrides]
+    set high [value range_high $overrides]
+    set mid  [value vmid $overrides]
+    set levels {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend levels \
+            [format %.6g [expr {$low + $i * ($mid - $low) / 5.0}]] \
+            [format %.6g [expr {$high - $i * ($high - $mid) / 5.0}]]
+    }
+    lappend levels [format %.6g $mid]
+    return $levels
+}
+
+# Each phase 1 is as short as the clock's and each phase 2 lasts tlong,
+# so the error keeps the auto-zero residual after the swing before it and
+# leaves out slow settling.
+proc ::staramp::benches::static_sequence {overrides} {
+    set mid [value vmid $overrides]
+    set levels [static_levels $overrides]
+    set last [expr {[llength $levels] - 1}]
+
+    # phase, duration, reset level, output target, role
+    set sequence [list {1 tlong} [list $mid $mid precondition] {2 tlong} {}]
+    set position 0
+    foreach target $levels {
+        switch -- $position {
+            0       { set role low }
+            1       { set role high }
+            default { set role [expr {$position == $last ? "mid" : "level"}] }
+        }
+        lappend sequence {1 tph} [list $mid $target $role] {2 tlong} {}
+        incr position
+    }
+    return $sequence
+}
+
+# static error deck, with condition overrides for test cases
+proc ::staramp::benches::static {sizes {overrides {}}} {
+    set gain [value gain $overrides]
+    set vcm  [value vcm $overrides]
+    set lines [list \
+        "* ring amplifier static error" \
+        "* ----------------------------------------------------------------------" \
+        "* static.sp           settled output error over the input range" \
+        "* ----------------------------------------------------------------------" \
+        "* generated by the staramp package from the sizes, do not edit" \
+        ""]
+
+    # conditions
+    lappend lines \
+        ".param cload  = [value cload $overrides]" \
+        ".param fclk   = [value fclk $overrides]" \
+        ".param vdd    = 1.8" \
+        ".param vcm    = $vcm" \
+        ".param vrst   = [value vmid $overrides]" \
+        ".param tgap   = [value tgap $overrides]" \
+        ".param tedge  = [value tedge $overrides]" \
+        ".param tearly = [value tearly $overrides]" \
+        ".param tlong  = [value tlong $overrides]" \
+        ".param tramp  = [value tramp $overrides]" \
+        ".param tph    = {0.5/fclk-tgap}" \
+        ""
+
+    # timeline
+    set index 0
+    set previous ""
+    set clock1 {}
+    set clock1e {}
+    set clock2 {}
+    set vin_points {}
+    set cycles {}
+    set marks {}
+    foreach {phase levels} [static_sequence $overrides] {
+        lassign $phase number duration
+        set start t$index
+        if {$previous eq ""} {
+            lappend lines ".param $start = 0"
+        } else {
+            lappend lines ".param $start = {$previous + tgap}"
+        }
+        set end e$index
+        lappend lines ".param $end = {$start + $duration}"
+
+        if {$number == 1} {
+            lassign $levels reset target role
+            set input [format %.6g [expr {$vcm + ($target - $reset) / double($gain)}]]
+            if {$previous eq ""} {
+                lappend vin_points 0 0 tramp $input
+                lappend clock1 0 1
+                lappend clock1e 0 1
+            } else {
+                set change "$previous + tgap / 2"
+                lappend vin_points $change [lindex $vin_points end] "$change + tedge" $input
+                lappend clock1 $start 0 "$start + tedge" 1
+                lappend clock1e $start 0 "$start + tedge" 1
+            }
+            lappend clock1 "$end - tedge" 1 $end 0
+            lappend clock1e "$end - tearly - tedge" 1 "$end - tearly" 0
+            if {$role ne "precondition"} {
+                lappend cycles [list [expr {$index + 1}] $target $input]
+                dict set marks $role [llength $cycles]
+            }
+        } else {
+            lappend clock2 $start 0 "$start + tedge" 1 "$end - tedge" 1 $end 0
+        }
+        set previous $end
+        incr index
+    }
+    lappend lines ".param tstop = {$previous + tgap}" ""
+
+    # sources
+    lappend lines \
+        "vdd  vdd  0 pwl(0 0 {tramp} {vdd})" \
+        "vss  vss  0 0" \
+        "vcm  vcm  0 pwl(0 0 {tramp} {vcm})" \
+        "vin  vin  0 [pwl $vin_points]" \
+        "vrst vrst 0 pwl(0 0 {tramp} {vrst})" \
+        "vph1  ph1  0 [pwl $clock1]" \
+        "vph1e ph1e 0 [pwl $clock1e]" \
+        "vph2  ph2  0 [pwl [linsert $clock2 0 0 0]]" \
+        "" \
+        "xsc vdd vss vin vcm vrst ph1 ph1e ph2 sum out load sc_stage" \
+        "cl load 0 {cload}" \
+        "" \
+        [::staramp::netlist::fixture $sizes $gain] \
+        ""
+
+    # ends of the phases 2
+    lappend lines \
+        ".csparam vcm_level  = {vcm}" \
+        ".csparam vrst_level = {vrst}"
+    set cycle 0
+    foreach entry $cycles {
+        lassign $entry phase2
+        incr cycle
+        lappend lines [format {.csparam %-10s = {e%d - tedge}} t_final_$cycle $phase2]
+    }
+    lappend lines ".tran 10p {tstop} 0 50p uic" ""
+
+    lassign [capacitor_sums $gain] sampled feedback
+
+    lappend lines \
+        ".control" \
+        "run" \
+        "let c_sampled  = $sampled" \
+        "let c_feedback = $feedback" \
+        "let gain_sample = c_sampled / c_feedback" \
+        ""
+
+    # settled output of each cycle against its ideal
+    set cycle 0
+    foreach entry $cycles {
+        lassign $entry phase2 target input
+        incr cycle
+        lappend lines \
+            "* cycle $cycle, output $target V" \
+            "meas tran final_$cycle find v(load) at=\$&t_final_$cycle" \
+            "let ideal_$cycle = vrst_level + gain_sample * ($input - vcm_level)" \
+            "let error_$cycle = final_$cycle - ideal_$cycle"
+    }
+    lappend lines ""
+
+    # largest error and its level
+    lappend lines \
+        "let largest = abs(error_1)" \
+        "let worst = ideal_1"
+    for {set cycle 2} {$cycle <= [llength $cycles]} {incr cycle} {
+        lappend lines \
+            "let pick = abs(error_$cycle) gt largest" \
+            "let worst = pick * ideal_$cycle + (1 - pick) * worst" \
+            "let largest = max(largest, abs(error_$cycle))"
+    }
+
+    set low  [dict get $marks low]
+    set high [dict get $marks high]
+    set mid  [dict get $marks mid]
+    lappend lines \
+        "let error_mv = 1000 * largest" \
+        "let error_worst_v = worst" \
+        "let gain_error_pct = 100 * ((final_$high - final_$low) / (ideal_$high - ideal_$low) - 1)" \
+        "let offset_mv = 1000 * error_$mid" \
+        ""
+    foreach figure $::staramp::benches::static_figures {
+        lappend lines "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc" "" ".end"
+    return [join $lines \n]
+}
+
+variable ::staramp::benches::static_figures {
+    error_mv error_worst_v gain_error_pct offset_mv
 }
 
 # ----------------------------------------------------------------------

@@ -537,25 +537,32 @@ proc ::staramp::devices::gds {device vgs w {vds ""}} {
         - [current $device $vgs $w [expr {max($vds - $step, 0.0)}]]) / ($vds + $step - max($vds - $step, 0.0))}]
 }
 
-# |V_GS| that carries the current, by bisection; vds may be "diode"
-proc ::staramp::devices::vgs_for {device target w {vds ""}} {
-    if {$target <= 0} {
-        error "current $target is not positive"
-    }
-    set low -0.5
-    set high 3.0
-    if {[drain_current $device $high $w $vds] < $target} {
-        error "current $target A needs more than $high V of gate drive at w = $w um"
-    }
-    for {set i 0} {$i < 80} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[drain_current $device $middle $w $vds] < $target} {
+# Root of a rising function between low and high by bisection, to the
+# tolerance given, which is a ratio when the steps are logarithmic.
+proc ::staramp::devices::bisect {function low high tolerance {logarithmic 0}} {
+    while {$logarithmic ? $high > $low * (1.0 + $tolerance) : $high - $low > $tolerance} {
+        set middle [expr {$logarithmic ? sqrt($low * $high) : 0.5 * ($low + $high)}]
+        if {[{*}$function $middle] < 0} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [expr {0.5 * ($low + $high)}]
+    return [expr {$logarithmic ? sqrt($low * $high) : 0.5 * ($low + $high)}]
+}
+
+# |V_GS| that carries the current, by bisection; vds may be "diode"
+proc ::staramp::devices::vgs_for {device target w {vds ""}} {
+    if {$target <= 0} {
+        error "current $target is not positive"
+    }
+    set high 3.0
+    if {[drain_current $device $high $w $vds] < $target} {
+        error "current $target A needs more than $high V of gate drive at w = $w um"
+    }
+    return [bisect [list apply {{device target w vds vgs} {
+        expr {[drain_current $device $vgs $w $vds] - $target}
+    } ::staramp::devices} $device $target $w $vds] -0.5 $high 1e-9]
 }
 
 proc ::staramp::devices::drain_current {device vgs w vds} {
@@ -570,17 +577,9 @@ proc ::staramp::devices::vds_for {device vgs target w limit} {
     if {[current $device $vgs $w $limit] < $target} {
         return ""
     }
-    set low 0.0
-    set high $limit
-    for {set i 0} {$i < 80} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[current $device $vgs $w $middle] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
+    return [bisect [list apply {{device vgs target w vds} {
+        expr {[current $device $vgs $w $vds] - $target}
+    } ::staramp::devices} $device $vgs $target $w] 0.0 $limit 1e-9]
 }
 
 proc ::staramp::devices::gate_capacitance {device w} {
@@ -596,17 +595,24 @@ proc ::staramp::devices::gamma {device} {
 }
 
 # one res_xhigh_po segment
-proc ::staramp::devices::resistance {corner_fits width length} {
-    set found ""
+proc ::staramp::devices::resistor_fit {corner_fits width} {
     dict for {fitted fit} [dict get $corner_fits res_xhigh_po] {
         if {abs($fitted - $width) < 1e-6} {
-            set found $fit
+            return $fit
         }
     }
-    if {$found eq ""} {
-        error "res_xhigh_po width $width um is not fitted"
-    }
-    return [expr {[dict get $found square] * $length / $width + [dict get $found end]}]
+    error "res_xhigh_po width $width um is not fitted"
+}
+
+proc ::staramp::devices::resistance {corner_fits width length} {
+    set fit [resistor_fit $corner_fits $width]
+    return [expr {[dict get $fit square] * $length / $width + [dict get $fit end]}]
+}
+
+# segment length of one resistance
+proc ::staramp::devices::length_for {corner_fits width resistance} {
+    set fit [resistor_fit $corner_fits $width]
+    return [expr {($resistance - [dict get $fit end]) * $width / [dict get $fit square]}]
 }
 
 # ----------------------------------------------------------------------

@@ -56,19 +56,13 @@ proc ::staramp::hand::solve {function low high {logarithmic 0}} {
     if {[evaluate $function $low] > 0 || [evaluate $function $high] < 0} {
         return ""
     }
-    for {set i 0} {$i < 100} {incr i} {
-        if {$logarithmic} {
-            set middle [expr {sqrt($low * $high)}]
-        } else {
-            set middle [expr {0.5 * ($low + $high)}]
-        }
-        if {[evaluate $function $middle] < 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    if {$logarithmic} {
+        set tolerance 1e-9
+    } else {
+        set tolerance [expr {1e-9 * ($high - $low)}]
     }
-    return [expr {$logarithmic ? sqrt($low * $high) : 0.5 * ($low + $high)}]
+    return [::staramp::devices::bisect [list ::staramp::hand::evaluate $function] \
+        $low $high $tolerance $logarithmic]
 }
 
 proc ::staramp::hand::evaluate {function x} {
