@@ -6,8 +6,9 @@ SHELL      := /bin/bash
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES      := design/ringamp.sizes.tcl
+HAND_SIZES := design/ringamp.hand.sizes.tcl
 SPEC       := specs/ringamp_g2.tcl
-SPECS      := $(SPEC) specs/ringamp_g4_1p.tcl
+SECOND     := specs/ringamp_g4_1p.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 
 .PHONY: all devices size netlist design layout check-guard check-spec signoff test unit clean
@@ -15,7 +16,7 @@ SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 all: netlist layout
 
 # ----------------------------------------------------------------------
-# Device fits and hand sizing
+# Device fits and sizing
 # ----------------------------------------------------------------------
 
 devices: build/devices/devices.tcl
@@ -23,9 +24,14 @@ devices: build/devices/devices.tcl
 build/devices/devices.tcl: bin/staramp $(wildcard lib/staramp/*.tcl) $(SPEC)
 	tclsh bin/staramp devices $(SPEC)
 
-# hand first cut of each specification, with its predicted figures
-size:
-	@for spec in $(SPECS); do tclsh bin/staramp size --hand $$spec || exit 1; echo; done
+# The default specification is sized by the method, and the second one
+# gets its hand first cut with the predicted misses.
+size: build/size/ringamp.sizes.tcl
+	tclsh bin/staramp size --hand $(SECOND) --base $(HAND_SIZES) --devices design/devices.tcl
+
+build/size/ringamp.sizes.tcl: bin/staramp $(wildcard lib/staramp/*.tcl) $(SPEC) $(HAND_SIZES) design/devices.tcl
+	tclsh bin/staramp size $(SPEC) --base $(HAND_SIZES) --devices design/devices.tcl
+	@echo
 
 # the default specification against the locked limits
 check-spec:
@@ -40,8 +46,10 @@ netlist: build/netlist/ringamp.spice
 build/netlist/ringamp.spice build/bench/step.sp &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
-# copies the fresh block netlist and device fits over the committed ones
+# copies the fresh sizes, block netlist and device fits over the committed ones
 design: build/netlist/ringamp.spice build/devices/devices.tcl
+	test -s build/size/ringamp.sizes.tcl
+	cp build/size/ringamp.sizes.tcl $(SIZES)
 	cp build/netlist/ringamp.spice design/ringamp.spice
 	cp build/devices/devices.tcl design/devices.tcl
 
@@ -64,7 +72,7 @@ check-guard: build/layout/ringamp.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: devices netlist layout
+signoff: devices netlist layout build/size/ringamp.sizes.tcl
 	signoff run signoff/ringamp.toml
 
 unit:
@@ -77,7 +85,7 @@ test:
 	@$(call timed,tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,specification,$(MAKE) --no-print-directory check-spec)
 	@$(call timed,build,$(MAKE) --no-print-directory devices netlist layout)
-	@$(call timed,hand sizing,$(MAKE) --no-print-directory size)
+	@$(call timed,sizing,$(MAKE) --no-print-directory size)
 	@$(call timed,guard check,$(MAKE) --no-print-directory check-guard)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@echo "open rows of signoff/pending:"

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
-# ringamp.sizes.tcl   hand sizes of the ring amplifier
+# ringamp.hand.sizes.tcl  hand sizes of the ring amplifier
 # ----------------------------------------------------------------------
 
-# Written by hand for the first layout and sign-off run. The sizing tool
-# replaces this file with its own output in a later step.
+# Written by hand for the first layout and sign-off run. The sizing method
+# starts from these sizes, and the hand analysis compares its first cut
+# with them.
 
 # Widths and lengths are in um. A device with nf fingers has a total width
 # of w. The tails M7 and M8 are m copies of M10 and M9, and R_dz is

@@ -41,8 +41,13 @@ The findings on ordinary operation are listed below.
      - ``tests/netlist.test`` checks the relation in the written netlist. A
        method test checks every sizes dict that the method writes and that
        step 5 never raises the output quiescent current.
-     - Netlist half built in this step. The method test belongs to the
-       sizing-method step.
+     - Built in the sizing-method step. Step 5 lowers m to a whole number
+       near 0.8 of the last, scales M3 and M4 with it, and redraws R_b in a
+       segment count that keeps R_dz = k R_b / m in whole segments of the
+       same length. Tests method-3.4 to method-3.7 of ``tests/method.test``
+       check k R_b / (m R_dz) = 1 within 1e-9 for every step 5 sizes dict,
+       that the hand output current rises by no more than 1 % a step, and
+       that the same check flags a step that leaves R_dz alone.
    * - OP2
      - The noise bench held its operating point with a noisy 1 TOhm resistor.
        Beside ngspice's gmin it let ``out`` rest 0.28 V low, and its own noise
@@ -71,8 +76,12 @@ The findings on ordinary operation are listed below.
        holds the committed sizes to the fresh ones.
      - The CI run, and a test that a changed method output fails the rebuilt
        check.
-     - Later step. The sizing run in CI and the rebuilt check of the sizes
-       are not built.
+     - Built in the sizing-method step for the default specification.
+       ``make test`` runs ``bin/staramp size specs/ringamp_g2.tcl`` and a
+       ``[[rebuilt]]`` entry holds ``design/ringamp.sizes.tcl`` to
+       ``build/size/ringamp.sizes.tcl``. The second specification still gets
+       its hand first cut only. The rebuilt check is signoff's own and has no
+       project test.
    * - OP5
      - Grid keys for supply, temperature and process gave 45 points against
        the 25 then locked and could not express the R and C corners. The
@@ -125,8 +134,9 @@ The findings on limits, errors and mode changes are listed below.
        output, and the method judges candidates by the same figure.
      - A case in ``tests/step.test`` with a stalled output (large R_b) that
        must read ``settle_ok`` = 0.
-     - Bench and test built in this step. The method's use of the figure
-       belongs to the sizing-method step.
+     - Bench and test built in the step bench's step. The method judges a
+       candidate by the same ``settle_ns`` and final error against the band,
+       tested by method-1.3 of ``tests/method.test``.
    * - LM3
      - After a 1.4 V phase 2 the next phase 1 kicks the summing node by
        0.31 V, which the auto-zero must remove to 0.31 mV in 9.5 ns. No bench
@@ -138,8 +148,10 @@ The findings on limits, errors and mode changes are listed below.
        residual exceeds the limit of SR1 (section 2).
      - The OP3 case in ``tests/step.test``, the static bench order in its
        test, and a method test with a candidate whose auto-zero is too slow.
-     - Opposite-extreme cycle built in this step. The static bench order and
-       the method's residual limit belong to later steps.
+     - Opposite-extreme cycle built in the step bench's step. The static
+       deck with its alternating order and the method's residual limit of
+       0.03 mV are built in the sizing-method step, tested by
+       ``tests/static.test`` and by method-1.1 of ``tests/method.test``.
    * - LM4
      - The yield row sampled mismatch at tt only, with 14 ns of settling
        margin, while the cold corner has 5 ns and a dead zone of about 60 mV
@@ -215,8 +227,14 @@ The findings on the budgets are listed below.
        the 29 corners.
      - Hand test built: hand-3.2 of ``tests/hand.test`` reads 1.12 of the loop
        gain that ngspice measures at tt, and hand-4.2 compares the
-       finite-gain error per volt with the step bench. Step 1a and the static
-       bench belong to later steps.
+       finite-gain error per volt with the step bench. Step 1a is built in the
+       sizing-method step. It finds no pair of lengths that reaches A beta of
+       2500 at ff_1v98_125 without lowering the phase 2 crossover or
+       breaking the noise or supply row by hand, so it keeps L = 0.15 um and
+       0.25 um. The static deck at the design corners reads 1.038 mV at
+       ff_1v98_125 for the method's sizes in schematic, a miss that the
+       method prints. The static bench of signoff over the 29 corners
+       belongs to the benches step.
    * - BG4
      - The noisy 1 TOhm hold resistor of OP2 adds 44 uV at the input above
        1 Hz, which left 28 uV of headroom in the old noise split.
@@ -251,8 +269,11 @@ cases below, numbered SR1 and SR2. Both held for the architecture as written.
        passes at the design corners.
      - The method test of LM3, and the static bench at the design corners
        inside the sizing run.
-     - Later step. The sizing method is not built, and its pending row stays
-       open.
+     - Built in the sizing-method step. Method-1.1 and method-1.2 of
+       ``tests/method.test`` reject a candidate with 0.031 mV of residual or
+       1.01 mV of static error and keep one just inside. The method's choice
+       misses at ss_1v62_m40 and sf_1v62_m40, so its pending row stays open
+       as not met.
    * - SR2
      - Capacitor mismatch has no budget, so the yield row could charge a
        ratio error of the MIM array to the amplifier. At a matching

@@ -18,7 +18,7 @@ package require staramp::ngspice
 
 set spec  [::staramp::spec::read [file join $root specs ringamp_g2.tcl]]
 set fits  [::staramp::devices::read_fits [file join $root design devices.tcl]]
-set base  [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
+set base  [::staramp::netlist::read_sizes [file join $root design ringamp.hand.sizes.tcl]]
 set sizes [::staramp::hand::input_width $spec $base $fits [dict get $spec design_corners]]
 set names [expr {[llength $argv] > 0 ? $argv : "tt"}]
 

@@ -48,7 +48,6 @@ set rule [dict create \
     rail              [steps 0.70] \
     output_strap      [steps 1.00] \
     pin               [steps 0.40] \
-    shortest_segment  [steps 0.505] \
 ]
 
 proc rule {name} {
@@ -790,9 +789,9 @@ if {[catch {
 
     # resistor array of dummy, R_b, R_dz, dummy
     set segment [dict get $sizes segment]
-    if {[steps [dict get $segment l]] < [rule shortest_segment]} {
+    if {[steps [dict get $segment l]] < [steps $::staramp::netlist::shortest_segment]} {
         error "resistor segment length [dict get $segment l] um is under\
-            [microns [rule shortest_segment]] um, where the generated array fails P+poly.1a"
+            $::staramp::netlist::shortest_segment um, where the generated array fails P+poly.1a"
     }
     set bias_count [dict get $sizes rb_segments]
     set dead_zone_count [::staramp::netlist::dead_zone_segments $sizes]

@@ -316,9 +316,11 @@ foreach {gain feedback_count feedback_total} {2 8 256.0 4 4 128.0} {
 test netlist-3.1 {R_dz = k R_b / m for the design sizes} -body {
     set sizes [::staramp::netlist::read_sizes $design_sizes]
     set found [dead_zone $sizes]
-    list [dict get $found ratio] [dict get $found model] \
+    set width [string map {. p} [format %.2f [dict get $sizes segment w]]]
+    list [dict get $found ratio] \
+        [expr {[dict get $found model] eq "sky130_fd_pr__res_xhigh_po_$width"}] \
         [expr {[dict get $found length] == [dict get $sizes segment l]}]
-} -result {1 sky130_fd_pr__res_xhigh_po_0p35 1}
+} -result {1 1 1}
 
 test netlist-3.2 {R_dz = k R_b / m for k 2, m 4, 8 segments of R_b} -body {
     dead_zone [sizes k2_m4.sizes.tcl]

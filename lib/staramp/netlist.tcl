@@ -35,6 +35,9 @@ variable ::staramp::netlist::models {
 
 variable ::staramp::netlist::resistor_model sky130_fd_pr__res_xhigh_po
 
+# The kit's generated resistor array fails P+poly.1a with shorter segments.
+variable ::staramp::netlist::shortest_segment 0.505
+
 # sizes file
 proc ::staramp::netlist::read_sizes {path} {
     if {![file readable $path]} {
@@ -121,8 +124,10 @@ proc ::staramp::netlist::format_number {value} {
     return $text
 }
 
-# subcircuit of the block
-proc ::staramp::netlist::block {sizes} {
+# Subcircuit of the block. The sizing runs give the resistor segments a
+# parameter for their length, so one ngspice process can sweep R_b with
+# R_dz following it.
+proc ::staramp::netlist::block {sizes {segment_length ""}} {
     variable devices
     variable models
     set cell [dict get $sizes cell]
@@ -145,6 +150,9 @@ proc ::staramp::netlist::block {sizes} {
     set segment [dict get $sizes segment]
     set model [segment_model [dict get $segment w]]
     set length [format_number [dict get $segment l]]
+    if {$segment_length ne ""} {
+        set length "{$segment_length}"
+    }
     foreach {label from to count} [list \
             RB  bp bn [dict get $sizes rb_segments] \
             RDZ vp vn [dead_zone_segments $sizes]] {

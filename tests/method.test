@@ -1,0 +1,487 @@
+# ----------------------------------------------------------------------
+# method.test         five-step sizing method and its choices
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here  [file dirname [file normalize [info script]]]
+set root  [file dirname $here]
+set cases [file join $here cases]
+lappend auto_path [file join $root lib]
+package require staramp::method
+
+close [file tempfile scratch staramp-method]
+file delete $scratch
+file mkdir $scratch
+set ::staramp::ngspice::runs_root [file join $scratch runs]
+
+set saved_jobs [expr {[info exists env(STARAMP_JOBS)] ? $env(STARAMP_JOBS) : ""}]
+set env(STARAMP_JOBS) 4
+
+set spec  [::staramp::spec::read [file join $root specs ringamp_g2.tcl]]
+set fits  [::staramp::devices::read_fits [file join $root design devices.tcl]]
+set base  [::staramp::netlist::read_sizes [file join $root design ringamp.hand.sizes.tcl]]
+set typical {name tt process tt vdd 1.8 temp 27}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# figures of one design corner, good unless changed
+proc corner_figures {args} {
+    return [dict merge {
+        settle_ns 5.0 settle_ok 1 final_error_mv 0.2 az_residual_mv 0.01 iavg_ua 300
+        settle_rise_ns 5.0 settle_fall_ns 4.0 slew_rise_ns 2.0 slew_fall_ns 1.5
+    } $args]
+}
+
+proc candidate {args} {
+    set figures [dict create]
+    foreach name [dict get $::spec design_corners] {
+        dict set figures $name [corner_figures {*}$args]
+    }
+    return $figures
+}
+
+proc static_figures {error} {
+    set figures [dict create]
+    foreach name [dict get $::spec design_corners] {
+        dict set figures $name [dict create error_mv $error]
+    }
+    return $figures
+}
+
+# k R_b / (m R_dz) of a sizes dict at one corner
+proc tracking {sizes corner_fits} {
+    set segment [dict get $sizes segment]
+    set each [::staramp::devices::resistance $corner_fits [dict get $segment w] [dict get $segment l]]
+    set bias [expr {[dict get $sizes rb_segments] * $each}]
+    set dead_zone [expr {[::staramp::netlist::dead_zone_segments $sizes] * $each}]
+    return [expr {[dict get $sizes k] * $bias / ([dict get $sizes m] * $dead_zone)}]
+}
+
+# ----------------------------------------------------------------------
+# Stand-in runners
+# ----------------------------------------------------------------------
+
+# Settling time of a stand-in candidate from its output width and R_b:
+# every step 4 width improves on the last, so only the bound stops it.
+proc improving_runner {kind spec sizes args} {
+    switch -- $kind {
+        sweep {
+            lassign $args lengths corners
+            set width [dict get $sizes devices M5 w]
+            set cases {}
+            foreach length $lengths {
+                set settle [expr {20.0 / $width + 0.1 * $length}]
+                set case [dict create]
+                foreach name $corners {
+                    dict set case $name [corner_figures settle_ns $settle \
+                        settle_rise_ns $settle slew_rise_ns [expr {0.9 * $settle}] \
+                        settle_fall_ns $settle slew_fall_ns [expr {0.9 * $settle}]]
+                }
+                lappend cases $case
+            }
+            return $cases
+        }
+        static {
+            lassign $args corners
+            set result [dict create]
+            foreach name $corners {
+                dict set result $name [dict create error_mv 0.3]
+            }
+            return $result
+        }
+    }
+}
+
+# every candidate passes and settles fast, so step 5 scales to the end
+proc passing_runner {kind spec sizes args} {
+    switch -- $kind {
+        sweep {
+            lassign $args lengths corners
+            set cases {}
+            foreach length $lengths {
+                set case [dict create]
+                foreach name $corners {
+                    dict set case $name [corner_figures]
+                }
+                lappend cases $case
+            }
+            return $cases
+        }
+        static {
+            lassign $args corners
+            return [static_figures 0.3]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Acceptance and choice
+# ----------------------------------------------------------------------
+
+test method-1.1 {a residual of 0.031 mV is rejected and 0.029 mV is kept} -body {
+    list [::staramp::method::accepts [::staramp::method::judge $spec \
+            [candidate az_residual_mv 0.031] [static_figures 0.3]]] \
+        [::staramp::method::accepts [::staramp::method::judge $spec \
+            [candidate az_residual_mv 0.029] [static_figures 0.3]]]
+} -result {0 1}
+
+test method-1.2 {a static error of 1.01 mV is rejected and 0.99 mV is kept} -body {
+    list [::staramp::method::accepts [::staramp::method::judge $spec \
+            [candidate] [static_figures 1.01]]] \
+        [::staramp::method::accepts [::staramp::method::judge $spec \
+            [candidate] [static_figures 0.99]]]
+} -result {0 1}
+
+test method-1.3 {settling, final error and supply current just past their limits are rejected} -body {
+    set outcome {}
+    foreach {past inside} {
+        {settle_ns 25.01} {settle_ns 24.99}
+        {final_error_mv 1.001} {final_error_mv 0.999}
+        {iavg_ua 1000.1} {iavg_ua 999.9}
+    } {
+        lappend outcome \
+            [::staramp::method::accepts [::staramp::method::judge $spec [candidate {*}$past]]] \
+            [::staramp::method::accepts [::staramp::method::judge $spec [candidate {*}$inside]]]
+    }
+    set outcome
+} -result {0 1 0 1 0 1}
+
+test method-1.4 {a miss at one corner names that corner} -body {
+    set figures [candidate]
+    dict set figures sf_1v62_m40 az_residual_mv 0.2
+    ::staramp::method::judge $spec $figures
+} -match glob -result {misses {{sf_1v62_m40: auto-zero residual 0.2000 mV}} failing 1 *}
+
+test method-1.5 {the worst settling time and its corner are picked in both orders} -body {
+    set picked {}
+    foreach {first second} {7.0 9.0 9.0 7.0} {
+        set figures [candidate]
+        dict set figures tt settle_ns $first
+        dict set figures ff_1v98_125 settle_ns $second
+        set judged [::staramp::method::judge $spec $figures]
+        lappend picked [dict get $judged worst_ns] [dict get $judged corner]
+    }
+    set picked
+} -result {9.0 ff_1v98_125 9.0 tt}
+
+test method-1.6 {the best candidate is chosen with unequal times in both orders} -body {
+    set fast [dict create failing 0 worst_ns 4.0]
+    set slow [dict create failing 0 worst_ns 6.0]
+    list [::staramp::method::best [list $fast $slow]] [::staramp::method::best [list $slow $fast]]
+} -result {0 1}
+
+test method-1.7 {fewer missing corners outrank a shorter time in both orders} -body {
+    set passing [dict create failing 0 worst_ns 9.0]
+    set missing [dict create failing 1 worst_ns 3.0]
+    list [::staramp::method::best [list $passing $missing]] \
+        [::staramp::method::best [list $missing $passing]]
+} -result {0 1}
+
+test method-1.8 {equal candidates keep the first} -body {
+    set one [dict create failing 1 worst_ns 5.0]
+    ::staramp::method::best [list $one $one $one]
+} -result 0
+
+# ----------------------------------------------------------------------
+# Slewing and stabilization on stand-in waveforms
+# ----------------------------------------------------------------------
+
+# The step deck with a stand-in stage whose output follows written shapes,
+# so its measurements run without the models. A ramp reaches its final
+# value after its time and enters the band once; a ring crosses the band at
+# a quarter of its period and decays with its time constant.
+proc ramp {time} {
+    return "max(0, 1 - @x / $time)"
+}
+
+proc ring {period tau} {
+    return "exp(-@x / $tau) * cos(6.2831853 * @x / $period)"
+}
+
+proc waveform_deck {rise fall} {
+    set deck [::staramp::benches::step $::base]
+    regexp -line {^\.csparam t_rise += \{(t[0-9]+)\}$} $deck -> rise_start
+    regexp -line {^\.csparam t_fall += \{(t[0-9]+)\}$} $deck -> fall_start
+    set shapes [list \
+        RISE_SHAPE [string map [list @x "(time - $rise_start)"] $rise] \
+        FALL_SHAPE [string map [list @x "(time - $fall_start)"] $fall] \
+        RISE_START $rise_start FALL_START $fall_start]
+    set stage [string map $shapes [read_text [file join $::cases method waveform_stage.sp]]]
+    set first [string first ".subckt sc_stage " $deck]
+    set last [expr {[string first ".ends sc_stage" $deck] + [string length ".ends sc_stage"]}]
+    return [string replace $deck $first [expr {$last - 1}] $stage]
+}
+
+set waveforms [dict create \
+    ramp_fast  [list [ramp 6n] [ramp 5n]] \
+    ramp_slow  [list [ramp 20n] [ramp 15n]] \
+    ring       [list [ring 2n 2n] [ring 2n 1.5n]] \
+    ring_rise  [list [ring 2n 2n] [ramp 6n]] \
+    ramp_rise  [list [ramp 20n] [ring 2n 2n]]]
+set jobs {}
+dict for {name shapes} $waveforms {
+    lappend jobs [dict create name $name deck [waveform_deck {*}$shapes] \
+        figures $::staramp::benches::step_figures]
+}
+set written [dict create]
+foreach result [::staramp::ngspice::run_all $jobs] {
+    dict set written [dict get $result name] $result
+}
+
+proc written_figures {name} {
+    set result [dict get $::written $name]
+    if {[dict get $result status] ne "ok"} {
+        error "run $name failed: [dict get $result reason]"
+    }
+    return [dict get $result figures]
+}
+
+proc written_judged {name} {
+    return [::staramp::method::judge $::spec [dict create tt [written_figures $name]]]
+}
+
+proc choice {names} {
+    set judged [lmap name $names {written_judged $name}]
+    set index [::staramp::method::best $judged]
+    return [list [lindex $names $index] [::staramp::method::decision [lindex $judged $index]]]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : "$value against $expected"}
+}
+
+# A ramp of 6 ns enters the 1 mV band of 0.6 V at 6 ns (1 - 1/600), and the
+# ring of 2 ns period first crosses it near 0.5 ns and leaves it for the
+# last time near tau ln(600) = 12.8 ns, a little earlier on the cosine.
+test method-2.1 {slewing of a ramp and of a ring against their written shapes} -body {
+    set ramp [written_figures ramp_fast]
+    set ring [written_figures ring]
+    list [near [dict get $ramp slew_rise_ns] 5.99 0.1] \
+        [near [dict get $ramp settle_rise_ns] 5.99 0.1] \
+        [near [dict get $ring slew_rise_ns] 0.5 0.1] \
+        [expr {[dict get $ring settle_rise_ns] > 11.0 && [dict get $ring settle_rise_ns] < 12.9}]
+} -result {ok ok ok 1}
+
+test method-2.2 {a ramp widens the output and a decaying ring narrows it} -body {
+    lmap name {ramp_fast ring} {::staramp::method::decision [written_judged $name]}
+} -result {widen narrow}
+
+test method-2.3 {the split of each candidate holds in both orders of two} -body {
+    list [lmap name {ramp_fast ring} {::staramp::method::decision [written_judged $name]}] \
+        [lmap name {ring ramp_fast} {::staramp::method::decision [written_judged $name]}]
+} -result {{widen narrow} {narrow widen}}
+
+test method-2.4 {the faster ramp is chosen over a slower ring and widens, in both orders} -body {
+    list [choice {ramp_fast ring}] [choice {ring ramp_fast}]
+} -result {{ramp_fast widen} {ramp_fast widen}}
+
+test method-2.5 {the faster ring is chosen over a slower ramp and narrows, in both orders} -body {
+    list [choice {ring ramp_slow}] [choice {ramp_slow ring}]
+} -result {{ring narrow} {ring narrow}}
+
+test method-2.6 {the split follows the slower edge, rising or falling} -body {
+    lmap name {ring_rise ramp_rise} {
+        set judged [written_judged $name]
+        list [dict get $judged edge] [::staramp::method::decision $judged]
+    }
+} -result {{rise narrow} {rise widen}}
+
+# ----------------------------------------------------------------------
+# Loops and their bounds
+# ----------------------------------------------------------------------
+
+test method-3.1 {a loop that never stops improving ends at six widths} -body {
+    set ::staramp::method::transients 0
+    lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
+    list [llength $widths] [dict get $best stop] \
+        [lmap width $widths {dict get $width exponent}]
+} -result {6 {stopped after 6 widths} {0 1 2 3 4 5}}
+
+test method-3.2 {the run bound stops the loop before a batch would pass it} -setup {
+    set saved $::staramp::method::run_limit
+    set ::staramp::method::run_limit 80
+} -body {
+    set ::staramp::method::transients 0
+    lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
+    list [llength $widths] [dict get $best stop] $::staramp::method::transients
+} -cleanup {
+    set ::staramp::method::run_limit $saved
+} -result {2 {stopped at the bound of the run} 56}
+
+test method-3.3 {a whole sizing run counts its transients and stays within 300} -body {
+    set result [::staramp::method::size $spec $base $fits improving_runner]
+    set transients [dict get $result transients]
+    list $transients [expr {$transients <= 300}]
+} -result {220 1}
+
+test method-3.4 {every sizes dict of step 5 keeps k R_b / (m R_dz) at 1} -body {
+    set ::staramp::method::transients 0
+    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    set candidate [dict create sizes $start]
+    lassign [::staramp::method::step5 $spec $fits passing_runner $candidate] last scaled stop
+    set reference [::staramp::devices::corner_fits $fits tt]
+    set off {}
+    foreach row $scaled {
+        set ratio [tracking [dict get $row sizes] $reference]
+        if {abs($ratio - 1.0) > 1e-9} {
+            lappend off [dict get $row m] $ratio
+        }
+    }
+    list [lmap row $scaled {dict get $row m}] $stop $off
+} -result {{6 5 4 3 2 1} {stopped at m = 1} {}}
+
+# Hand output current of each sizes dict after the first at every design
+# corner, where it rises by more than 1 % over the one before. With R_dz
+# scaled it moves by under 0.1 % a step through the tails' Early voltage;
+# with R_dz left alone a step raised it 2.2 to 2.8 times.
+proc raised_output {chain} {
+    set raised {}
+    foreach name [dict get $::spec design_corners] {
+        set corner_fits [::staramp::devices::corner_fits $::fits $name]
+        set previous ""
+        foreach sizes $chain {
+            set current [dict get [::staramp::hand::analyse $::spec $sizes $corner_fits] stage3 current]
+            if {$previous ne "" && $current > 1.01 * $previous} {
+                lappend raised $name [dict get $sizes m] [format %.2f [expr {$current / $previous}]]
+            }
+            set previous $current
+        }
+    }
+    return $raised
+}
+
+test method-3.5 {step 5 never raises the output quiescent current} -body {
+    set ::staramp::method::transients 0
+    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    lassign [::staramp::method::step5 $spec $fits passing_runner [dict create sizes $start]] \
+        last scaled stop
+    raised_output [concat [list $start] [lmap row $scaled {dict get $row sizes}]]
+} -result {}
+
+test method-3.6 {the same check flags a step that leaves R_dz alone} -body {
+    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    set scaled [::staramp::method::scale_stage2 $start $fits tt 0.8]
+    dict set scaled k [expr {double([dict get $scaled m]) / [dict get $start m]}]
+    dict set scaled rb_segments [dict get $start rb_segments]
+    dict set scaled segment [dict get $start segment]
+    expr {[llength [raised_output [list $start $scaled]]] > 0}
+} -result 1
+
+test method-3.7 {R_dz rises as m falls in step 5, R_b held} -body {
+    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    set scaled [::staramp::method::scale_stage2 $start $fits tt 0.8]
+    set reference [::staramp::devices::corner_fits $fits tt]
+    set before [::staramp::method::bias_resistance $start $reference]
+    set after [::staramp::method::bias_resistance $scaled $reference]
+    set units_before [expr {double([::staramp::netlist::dead_zone_segments $start]) / [dict get $start rb_segments]}]
+    set units_after [expr {double([::staramp::netlist::dead_zone_segments $scaled]) / [dict get $scaled rb_segments]}]
+    list [dict get $start m] [dict get $scaled m] \
+        [expr {abs($after / $before - 1) < 0.01}] \
+        [format %.4f [expr {$units_after / $units_before}]] \
+        [format %.3f [expr {[dict get $scaled devices M3 w] / [dict get $start devices M3 w]}]]
+} -result {8 6 1 1.3333 0.750}
+
+test method-3.8 {a failed run stops the method} -body {
+    ::staramp::method::checked [list \
+        [dict create name a status ok reason "" log a.log] \
+        [dict create name b status failed reason "figure settle_ns is missing" log b.log]]
+} -returnCodes error -match glob -result {ngspice run b failed: figure settle_ns is missing*}
+
+# ----------------------------------------------------------------------
+# Sweep deck
+# ----------------------------------------------------------------------
+
+test method-4.1 {the sweep deck loads the models once and reruns each length} -body {
+    set deck [::staramp::method::sweep_deck $spec $base $typical {0.6 0.9 1.4}]
+    list [regexp -all -line {^\.lib } $deck] \
+        [regexp -all -line {^alterparam segment_length = } $deck] \
+        [regexp -all -line {^reset$} $deck] \
+        [regexp -all -line {^run$} $deck] \
+        [regexp -all -line {^echo "settle_ns_[123] = } $deck] \
+        [regexp -all {L=\{segment_length\}} $deck] \
+        [regexp -line {^\.param segment_length = 0\.6$} $deck]
+} -result {1 3 3 3 3 10 1}
+
+test method-4.2 {a length that cannot be drawn stops the chain} -body {
+    set reference [::staramp::devices::corner_fits $fits tt]
+    ::staramp::method::chain $base $reference {100}
+} -returnCodes error -match glob -result {R_b of 100 ohm cannot be drawn*}
+
+test method-4.3 {each device is drawn in the fewest fingers of at most 4 um} -body {
+    set sizes [::staramp::method::refinger [dict create devices {
+        A {w 8.0 l 0.15 nf 4}
+        B {w 4.0 l 0.15 nf 2}
+        C {w 4.005 l 0.15 nf 2}
+        D {w 2.665 l 0.25 nf 1}
+        E {w 13.51 l 0.25 nf 7}
+    }]]
+    dict for {name size} [dict get $sizes devices] {
+        lappend drawn $name [dict get $size nf] [dict get $size w]
+    }
+    set drawn
+} -result {A 2 8.0 B 1 4.0 C 2 4.01 D 1 2.665 E 4 13.52}
+
+test method-4.4 {the chain draws each R_b of the grid within 0.5 % at the reference corner} -body {
+    set reference [::staramp::devices::corner_fits $fits tt]
+    set values {11800 16700 23500 33300}
+    set chain [::staramp::method::chain $base $reference $values]
+    set off {}
+    foreach value $values length [dict get $chain lengths] {
+        set drawn [expr {[dict get $chain count] * [::staramp::devices::resistance \
+            $reference [dict get $chain w] $length]}]
+        if {abs($drawn / $value - 1) > 0.005} {
+            lappend off $value $drawn
+        }
+    }
+    list [dict get $chain count] $off
+} -result {4 {}}
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+proc size_command {spec_path} {
+    set status [catch {exec tclsh [file join $::root bin staramp] size $spec_path \
+        --output [file join $::scratch out.sizes.tcl] 2>@1} output]
+    return [list $status [lindex [split [string trim $output] \n] 0]]
+}
+
+test method-5.1 {a missing specification stops the tool} -body {
+    size_command [file join $scratch missing.tcl]
+} -match glob -result {1 *missing.tcl*}
+
+test method-5.2 {a garbled specification stops the tool} -body {
+    set path [file join $scratch garbled.tcl]
+    set channel [open $path w]
+    puts $channel "dict create load 0.5p gain \{2"
+    close $channel
+    size_command $path
+} -match glob -result {1 *garbled.tcl*}
+
+test method-5.3 {a specification with an unknown process stops the tool} -body {
+    set path [file join $scratch nokit.tcl]
+    set text [read_text [file join $root specs ringamp_g2.tcl]]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {process tt\M} $text {process nokit}]
+    close $channel
+    size_command $path
+} -match glob -result {1 *nokit*}
+
+# ----------------------------------------------------------------------
+# Cleanup
+# ----------------------------------------------------------------------
+
+if {$saved_jobs eq ""} {
+    unset env(STARAMP_JOBS)
+} else {
+    set env(STARAMP_JOBS) $saved_jobs
+}
+file delete -force $scratch
+cleanupTests

@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
-| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, prints the hand first cut of both specifications, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
+| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes the default specification by the five-step method and prints the hand first cut of the second, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
 
 The tool's own commands are listed below.
 
@@ -17,10 +17,11 @@ The tool's own commands are listed below.
 |---|---|
 | `bin/staramp spec SPEC` | reads and checks a specification file and prints it as JSON |
 | `bin/staramp devices [SPEC]` | fits the device parameters of the hand analysis from ngspice sweeps at the design corners into `build/devices/devices.tcl` |
+| `bin/staramp size SPEC` | sizes the block by the five-step method at the specification's design corners, starting from `design/ringamp.hand.sizes.tcl`, prints a progress line as runs finish, the method's trace and a table of the final figures against the limits with each miss marked, and writes `build/size/ringamp.sizes.tcl` (or the path given with `--output`); it exits non-zero only when it cannot size at all |
 | `bin/staramp size --hand SPEC` | sizes the input inverter for the noise budget and prints the predicted figures of the hand first cut against the specification's limits, writing `build/size/NAME.hand.sizes.tcl` |
 | `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks |
 
-`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row. `make size` prints the hand first cut of both specifications. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written block netlist and device fits over the committed `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row. `make size` sizes the default specification by the method and prints the hand first cut of the second; signoff holds the committed `design/ringamp.sizes.tcl` to the fresh `build/size/ringamp.sizes.tcl`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes, block netlist and device fits over the committed `design/ringamp.sizes.tcl`, `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
@@ -46,9 +47,9 @@ The folders below hold the sources. Build products go to `build/`, which is not 
 | Path | Content |
 |---|---|
 | `bin/staramp` | command line |
-| `lib/staramp/` | Tcl package: specification reader, device fits, hand analysis, ngspice runner, netlister, benches |
+| `lib/staramp/` | Tcl package: specification reader, device fits, hand analysis, sizing method, ngspice runner, netlister, benches |
 | `specs/` | specifications and their comparison with the locked limits |
-| `design/` | sizes, the generated device fits and the generated block netlist |
+| `design/` | the hand sizes that the method starts from, the generated sizes, device fits and block netlist |
 | `layout/` | Magic Tcl layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table, study and CI time |
