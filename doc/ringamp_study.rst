@@ -4,45 +4,54 @@ Ring amplifier study
 
 The ring amplifier ``ringamp`` is the residue amplifier of a gain-of-2
 switched-capacitor stage at 50 MHz with a 0.5 pF load. This document gives
-the hand sizes of its layout, the path that led to them, the step bench's
-figures at the 29 locked corners on the extracted netlist, and the study of
-the cold corners at 1.62 V and -40 C that the block still misses.
+the sizes that the tool's five-step method chose for its layout, the hand
+sizes that came before them, the step bench's figures of both at the 29
+locked corners on the extracted netlist, and the study of the cold corners
+at 1.62 V and -40 C that the block still misses.
 
 1 Design
 ========
 
 The block has three inverting stages closed in a ring by the switched-capacitor
 feedback network, and a bias branch that sets the stage 2 current and the
-dead-zone voltage. Its devices are listed below with the hand sizes of
-``design/ringamp.sizes.tcl``. For the resistors, W and L are those of one
-segment and nf gives the number of segments in series.
+dead-zone voltage. Its devices are listed below with the method's sizes of
+``design/ringamp.sizes.tcl`` and the hand sizes of
+``design/ringamp.hand.sizes.tcl``. Each entry gives W in um, L in um and the
+number of fingers. For the resistors, W and L are those of one segment and
+the last number counts the segments in series.
 
-=======  ====  ========  ======  =====  ==============================================
-Device   Type  W (um)    L (um)  nf     Function
-=======  ====  ========  ======  =====  ==============================================
-M1       n     4         0.15    2      stage 1 inverter, gate on ``in``
-M2       p     8         0.15    4      stage 1 inverter, gate on ``in``
-M11      n     8         0.15    4      stage 1 clamp, gate on ``vdd``
-M12      p     16        0.15    8      stage 1 clamp, gate on ``vss``
-M3       n     4         0.15    2      stage 2 inverter, drain ``vn``
-M4       p     8         0.15    4      stage 2 inverter, drain ``vp``
-M7       n     4 x 2     0.25    1      stage 2 tail, four copies of M10
-M8       p     4 x 4     0.25    2      stage 2 tail, four copies of M9
-M5       p     4         0.25    2      output, gate ``vp``
-M6       n     2         0.25    1      output, gate ``vn``
-M9       p     4         0.25    2      bias diode
-M10      n     2         0.25    1      bias diode
-R_b      poly  0.35      0.6     8      bias resistor, res_xhigh_po segments
-R_dz     poly  0.35      0.6     2      dead-zone resistor, k R_b / m with k = 1
-=======  ====  ========  ======  =====  ==============================================
+=======  ====  ===================  ===================  ==============================================
+Device   Type  Method               Hand                 Function
+=======  ====  ===================  ===================  ==============================================
+M1       n     8, 0.15, 2           4, 0.15, 2           stage 1 inverter, gate on ``in``
+M2       p     16, 0.15, 4          8, 0.15, 4           stage 1 inverter, gate on ``in``
+M11      n     16, 0.15, 4          8, 0.15, 4           stage 1 clamp, gate on ``vdd``
+M12      p     32, 0.15, 8          16, 0.15, 8          stage 1 clamp, gate on ``vss``
+M3       n     8, 0.15, 2           4, 0.15, 2           stage 2 inverter, drain ``vn``
+M4       p     16, 0.15, 4          8, 0.15, 4           stage 2 inverter, drain ``vp``
+M7       n     8 x 2, 0.25, 1       4 x 2, 0.25, 1       stage 2 tail, m copies of M10
+M8       p     8 x 4, 0.25, 1       4 x 4, 0.25, 2       stage 2 tail, m copies of M9
+M5       p     4, 0.25, 1           4, 0.25, 2           output, gate ``vp``
+M6       n     2, 0.25, 1           2, 0.25, 1           output, gate ``vn``
+M9       p     4, 0.25, 1           4, 0.25, 2           bias diode
+M10      n     2, 0.25, 1           2, 0.25, 1           bias diode
+R_b      poly  1.41, 1.0, 8         0.35, 0.6, 8         bias resistor, res_xhigh_po segments
+R_dz     poly  1.41, 1.0, 1         0.35, 0.6, 2         dead-zone resistor, k R_b / m with k = 1
+=======  ====  ===================  ===================  ==============================================
+
+The method doubled stage 1 for the noise row, doubled stage 2 and the mirror
+ratio m from 4 to 8, and lowered R_b from about 31 kOhm to 11.8 kOhm at the
+typical corner, so I_b is about 2.6 times and I2 about 5 times that of the
+hand sizes. The block's layout measures 1205.9 um2 against 577.1 um2 for the
+hand sizes.
 
 The clamp devices M11 and M12 sit in triode in series with the sources of the
-input inverter. In unity feedback they drop 32 mV and 57 mV at ff, 1.98 V and
-125 C, where stage 1 carries 300 uA, and under 2 mV at ss, 1.62 V and -40 C
-(``.op`` of the block with ``in`` tied to ``out``). They degenerate stage 1
-slightly at the fast corners and do not limit its current. With k = 1 the
-output gates settle at V_SG9 + V_GS10, so the quiescent output current
-follows I_b times the width ratio of M5 to M9.
+input inverter. For the hand sizes they drop 32 mV and 57 mV at ff, 1.98 V
+and 125 C, where stage 1 carries 300 uA, and under 2 mV at ss, 1.62 V and
+-40 C (``.op`` of the block with ``in`` tied to ``out``). They degenerate
+stage 1 slightly at the fast corners and do not limit its current. With
+k = 1 the output gates settle at V_SG9 + V_GS10, so the quiescent output
+current follows I_b times the width ratio of M5 to M9.
 
 The switched-capacitor stage around the block is the bench's fixture. Its
 switches are bootstrapped nfet_01v8 devices whose gate drive a behavioural
@@ -75,8 +84,257 @@ and raised I_b by about as much. At commit a634614 the typical corner reads
 ``settle_ns`` = 8.475, ``final_error_mv`` = 0.47 and ``az_residual_mv`` =
 0.0197, and the 9.5 ns phase error is 0.384 mV.
 
-3 Sign-off results
+3 Sizing by the method
+======================
+
+3.1 Method
+----------
+
+``bin/staramp size specs/ringamp_g2.tcl`` sizes the block from the default
+specification by the five steps of "Ring amplifiers for high speed pipeline
+assisted SAR ADCs", section 3.3, starting from the hand sizes. Steps 1 to 3
+use the hand analysis of ``doc/hand_analysis.rst`` and steps 4 and 5 run the
+step deck, and the static deck for the chosen candidate, at the four design
+corners of the specification. Each worker runs one corner's share of a sweep
+in one ngspice process, changing the resistor segment length with
+``alterparam`` and ``reset``, so the models load once for seven candidates.
+The steps as built are listed below.
+
+=====  ==================================================================================
+Step   Rule
+=====  ==================================================================================
+1      M1 and M2, with M11 and M12 in proportion, in whole 2 um fingers for the amplifier's
+       share of the noise row at every design corner
+1a     The shortest lengths of the input inverter and of the output group (M5, M6, M9,
+       M10) that give A beta of at least 2500 at the worst design corner, counting only
+       pairs that keep the noise and supply rows by hand and a phase 2 crossover no lower
+       than that of the starting lengths at every design corner
+2      m and the widths of M3 and M4 raised together, up to twice the starting values,
+       while stage 2 and the bias branch stay within 250 uA by hand at every design corner
+3      not applicable, because the single-ended block has no common-mode feedback
+       capacitor
+4      At each output width, R_b over seven values from 0.354 to 2.83 times the R_b of
+       step 2 in steps of the square root of 2, with R_dz = k R_b / m in whole segments
+       of the same length. A candidate ranks by the number of design corners where it
+       misses and then by its worst settling time over the other corners. The best
+       candidate's slower edge at its worst corner decides the next width: 1.5 times
+       wider when slewing takes more than half of its settling time, 1.5 times narrower
+       otherwise. The loop stops when the best candidate no longer improves, when the
+       next width was run already, after six widths, or at the run bound.
+5      From a candidate that passes every acceptance test, m down to the whole number
+       nearest 0.8 of the last, M3 and M4 with it, and R_b redrawn in segments that keep
+       R_dz = k R_b / m, while every acceptance test holds and the worst settling time
+       stays within 80 % of the window
+=====  ==================================================================================
+
+A candidate passes when both steps settle within the 25 ns window and end
+within 1 mV of the ideal output, the auto-zero residual at the summing node
+after a full-swing cycle is at most 0.03 mV, the average supply current of
+the step bench is within 1000 uA, and, for the chosen candidate, the static
+deck's largest error over 0.4 V to 1.4 V is within 1 mV, each at every design
+corner. Slewing lasts from the start of phase 2 until the output first comes
+within the settling band of its final value from the side where it starts,
+the point where the thesis's waveform leaves its slewing phase and begins to
+overshoot. Every device is drawn in the fewest fingers of at most 4 um. With
+2 um fingers the same method chose a block whose extracted netlist held 4087
+resistors against 2075 for the hand sizes, and one step run at the typical
+corner took 105 s of one core against 53 s for the hand sizes. With 4 um
+fingers it holds 2080 and took 58 s (``ngspice -b`` of signoff's typical-corner
+deck on one core, with each block's extracted netlist, the same afternoon).
+
+3.2 Trace
+---------
+
+The trace below is that of ``bin/staramp size specs/ringamp_g2.tcl`` in the
+working tree of commit 2a5631b, which the command printed and wrote to
+``build/size/ringamp.trace.txt``. Steps 1 to 3 went as follows.
+
+- Step 1 sized M1 at 8 um and M2 at 16 um, twice the hand sizes, because the
+  hand analysis gives 269 uV of noise at ff_1v98_125 for the hand sizes.
+- Step 1a found no pair of lengths within its rule. With the starting
+  lengths A beta is 1197 at ff_1v98_125. Every longer output group lowered the
+  phase 2 crossover at all four design corners, from 278 MHz to 65 MHz at the
+  typical corner for L = 0.5 um, and a longer input inverter alone (0.25 um)
+  needed 2165 uA by hand. The starting lengths stayed.
+- Step 2 took m = 8, the cap of twice the start, with 113 uA of stage 2 and
+  bias current at the worst design corner.
+- Step 3 was recorded as not applicable.
+
+Step 4 ran the two widths listed below. Each row gives the best of the seven
+R_b values.
+
+==========  ==========  ===============  ==============================  =============  ======
+M5 W (um)   Best R_b    Missing corners  Worst settling                  Slewing of it  Next
+==========  ==========  ===============  ==============================  =============  ======
+4           11.8 kOhm   3                3.04 ns, ff_1v98_125 falling    1.14 ns        narrow
+2.665       11.8 kOhm   3                3.34 ns, ff_1v98_125 falling    1.44 ns        stop
+==========  ==========  ===============  ==============================  =============  ======
+
+The best candidates missed at the typical corner on the auto-zero residual
+(0.052 mV for the choice) and at the two cold corners on settling, so the
+ranking fell to the time at ff_1v98_125, whose falling edge spent under half
+of its time slewing. The narrower output was slower, and the loop stopped. The two
+highest R_b values missed at ff_1v98_125 as well. Step 5 did not run, because
+the choice misses at the design corners.
+
+3.3 Figures of the choice
+-------------------------
+
+The final table of the same run is listed below. Misses are marked with a
+star.
+
+====================  ====  ======  ===========  ===========  ===========  =====
+Figure                Unit  tt      ss_1v62_m40  sf_1v62_m40  ff_1v98_125  Limit
+====================  ====  ======  ===========  ===========  ===========  =====
+Settling time         ns    4.486   99.88 *      72.07 *      3.036        25
+Final error           mV    0.1509  436.9 *      245.2 *      0.6555       1
+Auto-zero residual    mV    0.0524 * 150.4 *     173.1 *      0.0175       0.03
+Supply current        uA    269.5   46.65        52           877.3        1000
+Static error          mV    0.2599  755.9 *      362.9 *      1.038 *      1
+====================  ====  ======  ===========  ===========  ===========  =====
+
+The run took 60 transients of its bound of 300. On 2 cores,
+``taskset -c 0,1 tclsh bin/staramp size specs/ringamp_g2.tcl --output ...``
+in the same working tree took 340 s, within the 8 minutes that the plan gives
+to sizing, while the grid run of section 3.4 used the other six cores.
+Its sizes equal the committed ones line for line below the banner.
+
+3.4 Against a full grid
+-----------------------
+
+``tclsh doc/method_grid.tcl`` runs the step 4 sweep at six output widths,
+from 1.5^-3 to 1.5^2 times 4 um, each over the same seven R_b values at the
+design corners, and ranks each width's best candidate by the method's rule.
+Its output at commit 2a5631b is listed below.
+
+==========  ==========  ===============  ====================  ============
+M5 W (um)   Best R_b    Missing corners  Worst settling (ns)   Worst corner
+==========  ==========  ===============  ====================  ============
+1.185       11.8 kOhm   2                6.15                  tt
+1.78        11.8 kOhm   2                5.44                  tt
+2.665       11.8 kOhm   3                3.34                  ff_1v98_125
+4           11.8 kOhm   3                3.04                  ff_1v98_125
+6           11.8 kOhm   3                2.78                  ff_1v98_125
+9           47.1 kOhm   3                7.84                  tt
+==========  ==========  ===============  ====================  ============
+
+The grid's best by the method's ranking is the 1.78 um output with
+11.8 kOhm, which misses at two design corners (the cold ones) and settles in
+5.44 ns at the typical corner, at a cost of 168 transients. The method took
+60 and stopped at 4 um with three missing corners, because its first step
+down, to 2.665 um, still missed the typical corner's residual and was slower,
+so the loop ended before reaching 1.78 um. The stop rule of step 4 thus
+misses a better width two steps away when the ranking is decided by the
+count of missing corners. The lowest R_b of the grid was the best at five of
+the six widths. It lies near the supply row: the choice draws 877 uA at
+ff_1v98_125, and a schematic sweep of R_b from 2.4 kOhm to 4.7 kOhm at
+2.665 um, with the 2 um fingers of an earlier run, drew 3.2 mA there and
+1.0 mA at the typical corner.
+
+3.5 The dead zone
+-----------------
+
+The dead zone still does little work in the method's block. The tool's own
+step deck, in schematic at six corners, gave the figures below for the
+block and for a copy with ``tests/faults/short_dead_zone.patch`` applied to
+the package.
+
+==============  =========================  =========================
+Corner          Method's sizes             R_dz shorted
+==============  =========================  =========================
+tt              4.49 ns, 0.151 mV          4.53 ns, 0.183 mV
+ff_1v98_125     3.04 ns, 0.655 mV          3.14 ns, 0.620 mV
+ff_1v98_m40     4.10 ns, 0.775 mV          4.24 ns, 0.729 mV
+fs_1v62_125     4.41 ns, 0.476 mV          4.46 ns, 0.493 mV
+sf_1v62_m40     72.1 ns, 245 mV            71.7 ns, 320 mV
+ss_1v62_m40     99.9 ns, 437 mV            99.9 ns, 421 mV
+==============  =========================  =========================
+
+With k = 1 the output gates rest at V_SG9 + V_GS10 and the output stage
+carries I_b times the width ratio of M5 to M9 rather than sitting in weak
+inversion, so a shorted R_dz changes the settling by a few percent. Step 4
+sweeps R_b with R_dz following it at a fixed k, which moves I_b and the
+currents but not the dead zone, and so cannot move the block into the
+ring-amplifier regime of the thesis. The fault therefore has no
+``[[fault]]`` entry and stays in ``signoff/pending`` with these figures.
+
+4 Sign-off results
 ==================
+
+4.1 Method's sizes
+------------------
+
+The figures below come from ``signoff run signoff/ringamp.toml`` on the
+method's sizes in the working tree of commit 2a5631b, which ended in SIGNOFF
+OPEN. DRC was clean in the KLayout deck and in Magic's full rules, LVS
+matched, the three planted faults of the layout were each caught, and the
+three ``[[rebuilt]]`` entries, the sizes among them, matched. The area is
+1205.9 um2 against the 2500 um2 limit. The table was written by ``python3
+doc/step_table.py`` from ``build/signoff/ringamp/spec/step``.
+
+=================  =========  =========  ==============  ==============  ==============  =======
+Corner             settle_ns  settle_ok  phase_error_mv  az_residual_mv  final_error_mv  iavg_ua
+=================  =========  =========  ==============  ==============  ==============  =======
+ff_1v62_125        6.675      1          0.883           0.004           0.919           362.775
+ff_1v62_m40        23.425     0          32.5739         4.4243          14.9821         95.4664
+ff_1v98_125        4.04812    1          0.451           0.0037          0.45            806.31
+ff_1v98_125_rhigh  4.598      1          0.426           0.0029          0.425           792.752
+ff_1v98_125_rlow   3.54819    1          0.484           0.0035          0.483           822.46
+ff_1v98_m40        6.20897    1          0.3046          0.0034          0.3429          458.189
+ff_1v98_m40_rhigh  6.70845    1          0.2414          0.0046          0.318           454.162
+ff_1v98_m40_rlow   5.65915    1          0.3614          0.0025          0.3789          463.172
+fs_1v62_125        5.625      1          0.712           0.0001          0.723           284.898
+fs_1v62_m40        30.925     0          106.184         39.2633         116.699         65.841
+fs_1v98_125        3.75318    1          0.52            0.004           0.519           680.556
+fs_1v98_m40        5.86103    1          0.331           0.0029          0.337           338.686
+sf_1v62_125        5.60002    1          0.624           0.0013          0.649           242.826
+sf_1v62_m40        69.025     0          53.234          46.895          204.713         46.6136
+sf_1v98_125        3.64874    1          0.266           0.0027          0.265           620.901
+sf_1v98_m40        5.95263    1          0.2637          0.0008          0.2956          271.13
+ss_1v62_125        9.62404    0          3.2776          2.7448          2.704           196.485
+ss_1v62_125_rhigh  8.87461    1          0.258           0.2885          0.6607          193.991
+ss_1v62_125_rlow   11.0698    0          41.1996         25.8503         40.2057         203.312
+ss_1v62_m40        99.875     0          228.131         117.128         319.998         33.7468
+ss_1v62_m40_rhigh  99.875     0          8.427           58.391          325.291         40.3873
+ss_1v62_m40_rlow   99.875     0          255.168         215.244         319.999         31.7348
+ss_1v98_125        3.65786    0          22.255          30.4624         22.254          537.193
+ss_1v98_m40        9.05681    1          0.306           0.1906          0.6793          219.083
+tt_1v62_125        5.20261    1          0.702           0.0013          0.716           264.353
+tt_1v62_m40        48.075     0          321.003         55.2921         182.579         54.608
+tt_1v98_125        3.70083    1          0.391           0.0027          0.39            652.388
+tt_1v98_m40        5.75642    1          0.12            0.0024          0.122           305.365
+tt                 6.57311    1          0.453           0.0016          0.467           256.496
+=================  =========  =========  ==============  ==============  ==============  =======
+
+The settle row holds at 23 of the 29 corners, one more than the hand sizes,
+and misses the three ss_1v62_m40 corners (still oscillating at the end of
+phase 2), sf_1v62_m40 (69.0 ns), tt_1v62_m40 (48.1 ns) and fs_1v62_m40
+(30.9 ns). Four corners settle within the window but end outside the band of
+the ideal output, where the hand sizes ended within it: ss_1v98_125 (22.3 mV,
+with an auto-zero residual of 30 mV), ss_1v62_125_rlow (40.2 mV),
+ff_1v62_m40 (15.0 mV) and ss_1v62_125 (2.7 mV). Both steps therefore end
+within 1 mV of the ideal output at 19 corners, against 22 for the hand sizes.
+None of these four corners is a design corner of the specification, so the
+method never ran them. The stronger stage 2 and the higher I_b make the
+block faster where both steps end within the band (3.5 ns to 9.1 ns against
+4.4 ns to 11.2 ns) and draw up to 822 uA at ff_1v98_125_rlow in the step
+bench, against 372 uA.
+
+The 40-sample Monte Carlo of the settle_yield row gave the shares below, from
+the same run. The stretch row ratio_error reads 0.143 % for the mean plus
+three sigma of the capacitor-ratio error over the 40 typical samples.
+
+===========  =======  =======  =====
+Corner       Samples  Settled  Yield
+===========  =======  =======  =====
+ff_1v98_125  40       40       1.000
+sf_1v62_m40  40       0        0.000
+ss_1v62_m40  40       0        0.000
+tt           40       40       1.000
+===========  =======  =======  =====
+
+4.2 Hand sizes
+--------------
 
 The figures below come from ``signoff run signoff/ringamp.toml`` at commit
 3c6a552, run by ``.ci/run`` in a fresh clone, which ended in SIGNOFF OPEN.
@@ -154,10 +412,10 @@ ss_1v62_m40  40       0        0.000
 tt           40       39       0.975
 ===========  =======  =======  =====
 
-4 Cold-corner study
+5 Cold-corner study
 ===================
 
-4.1 Why the cold corners fail
+5.1 Why the cold corners fail
 -----------------------------
 
 At ss and -40 C the thresholds of the input pair add up to more than the
@@ -176,7 +434,7 @@ waveforms written out, shows why that stops the ring. The output gates
 overshoots during that delay and the ring oscillates with a period of about
 12 ns in both phases, so the auto-zero of phase 1 never settles.
 
-4.2 Attempts
+5.2 Attempts
 ------------
 
 Four attempts were made, each from the last. Each is a sizes file of commit
@@ -229,7 +487,7 @@ corners with 10 mV to 100 mV of error. The largest step-bench current of any
 attempt was 624 uA, under the 1000 uA of the supply row, whose own bench is
 not built yet.
 
-4.3 After extraction
+5.3 After extraction
 --------------------
 
 Attempts 3 and 4 were drawn by the layout generator of commit ebccaf5, passed
@@ -263,7 +521,7 @@ sizes in the CI run of commit 3c6a552, and the 189 runs of CI on 2 cores
 could not hold that. The hand sizes therefore stay the block, and the
 study's netlister and layout generator remain at commit ebccaf5.
 
-4.4 What stops the cold corners
+5.4 What stops the cold corners
 -------------------------------
 
 The limit is the supply against the sum of the thresholds. At ss, 1.62 V
@@ -307,20 +565,27 @@ plan's devices, so they need a change of the plan before a block can use
 them. Both probes
 ran in schematic only and hold ideal or untuned parts.
 
-5 Misses
+6 Misses
 ========
 
-The settle row holds at 22 of the 29 corners and misses the seven at 1.62 V
-and -40 C, the worst being ss_1v62_m40 with its R and C variants, where the
-output still oscillates at the end of the 100 ns phase 2. The yield row misses
+The settle row holds at 23 of the 29 corners on the extracted netlist and
+misses the six listed in section 4.1, where the supply at -40 C leaves the
+ring without the overdrive that it needs (section 5.4). The yield row misses
 at ss_1v62_m40 and sf_1v62_m40 for the same reason. Both rows stay in
-``signoff/pending`` with these figures and the limit of section 4.4.
+``signoff/pending`` with these figures. Four more corners end 2.7 mV to
+40 mV from the ideal output, which the static row will judge once its bench
+is in signoff.
 
-The stretch row of the 9.5 ns phase error holds at 17 corners. It misses at
-the seven cold corners and at five more where 1.62 V or slow devices leave the
-output 1.08 mV to 2.12 mV from its ideal value at the end of the phase.
+The method's own acceptance misses at three of its four design corners: the
+auto-zero residual at the typical corner (0.052 mV against 0.03 mV), settling
+at ss_1v62_m40 and sf_1v62_m40, and the static error at ff_1v98_125
+(1.038 mV against 1 mV), all in schematic. Its pending row stays open as not
+met.
 
-6 Observations
+The stretch row of the 9.5 ns phase error holds at 19 corners and misses at
+ten, the worst at tt_1v62_m40 with 321 mV.
+
+7 Observations
 ==============
 
 The auto-zero switch S3 leaves an offset that depends on the output
@@ -333,14 +598,29 @@ offset is within the 1 mV band at 22 corners, but the split is a second
 order effect that a differential stage or a smaller S3 would remove.
 
 The planted fault that shorts R_dz in the netlist and the layout
-(``tests/faults/short_dead_zone.patch``) does not fail the settle row with
-these sizes. In ``signoff sim -j 1 signoff/ringamp.toml step --samples 0`` on
-a patched copy of commit a634614, the shorted block settled at the same 22
+(``tests/faults/short_dead_zone.patch``) did not fail the settle row with the
+hand sizes either. In ``signoff sim -j 1 signoff/ringamp.toml step --samples 0``
+on a patched copy of commit a634614, the shorted block settled at the same 22
 corners as the unpatched one, in 7.125 ns at the typical corner against
-8.475 ns, with 0.509 mV of final error. The hand sizes therefore settle as a
-three-stage amplifier whose dominant pole is the load, and the dead zone does
-little of the work that the architecture gives it. The fault stays on the
-pending list until a design depends on its dead zone.
+8.475 ns, with 0.509 mV of final error. Both blocks settle as three-stage
+amplifiers whose dominant pole is the load, and the dead zone does little of
+the work that the architecture gives it (section 3.5).
+
+The final value of a step moves by about 0.2 mV with the simulator's time
+step. The step deck of the hand sizes at the typical corner in schematic, run
+by ``ngspice -b`` on the tool's own deck of commit b8827ca with the maximum
+step changed, read the figures below. Figures of a few tenths of a millivolt,
+and the 0.03 mV limit of the auto-zero residual, therefore lie near the
+resolution of the benches.
+
+=====================  ==============  ==============  ==============
+Maximum step           error_rise_mv   error_fall_mv   az_residual_mv
+=====================  ==============  ==============  ==============
+25 ps                  -0.192          0.022           0.0124
+50 ps, the bench's     -0.079          0.132           0.0113
+100 ps                 0.144           0.224           0.0028
+50 ps with gear        -0.018          0.196           0.0003
+=====================  ==============  ==============  ==============
 
 The schematic runs of the tool leave out the junction capacitance of the
 drains, so a size chosen on them can miss after extraction, as the cold-corner

@@ -594,7 +594,7 @@ proc ::staramp::devices::gamma {device} {
     return [dict get $device gamma]
 }
 
-# one res_xhigh_po segment
+# fit of one res_xhigh_po width
 proc ::staramp::devices::resistor_fit {corner_fits width} {
     dict for {fitted fit} [dict get $corner_fits res_xhigh_po] {
         if {abs($fitted - $width) < 1e-6} {
@@ -604,6 +604,7 @@ proc ::staramp::devices::resistor_fit {corner_fits width} {
     error "res_xhigh_po width $width um is not fitted"
 }
 
+# one res_xhigh_po segment
 proc ::staramp::devices::resistance {corner_fits width length} {
     set fit [resistor_fit $corner_fits $width]
     return [expr {[dict get $fit square] * $length / $width + [dict get $fit end]}]
