@@ -110,6 +110,56 @@ proc ::staramp::benches::capacitor_sums {gain} {
     return [list [join $sampled { + }] [join $feedback { + }]]
 }
 
+# Phase times as .param lines, the points of the clocks, vin and vrst, and
+# each phase 1 as index, reset level, target and input. The input of each
+# phase 1 is written with the format given.
+proc ::staramp::benches::timeline {sequence vcm gain {input_format %s}} {
+    set params {}
+    set index 0
+    set previous ""
+    set points [dict create clock1 {} clock1e {} clock2 {} vin {} vrst {}]
+    set phases {}
+    foreach {phase levels} $sequence {
+        lassign $phase number duration
+        set start t$index
+        if {$previous eq ""} {
+            lappend params ".param $start = 0"
+        } else {
+            lappend params ".param $start = {$previous + tgap}"
+        }
+        set end e$index
+        lappend params ".param $end = {$start + $duration}"
+
+        if {$number == 1} {
+            lassign $levels reset target role
+            set input [format $input_format [expr {$vcm + ($target - $reset) / double($gain)}]]
+            if {$previous eq ""} {
+                dict lappend points vin 0 0 tramp $input
+                dict lappend points vrst 0 0 tramp $reset
+                dict lappend points clock1 0 1
+                dict lappend points clock1e 0 1
+            } else {
+                set change "$previous + tgap / 2"
+                foreach {name level} [list vin $input vrst $reset] {
+                    dict lappend points $name $change [lindex [dict get $points $name] end] \
+                        "$change + tedge" $level
+                }
+                dict lappend points clock1 $start 0 "$start + tedge" 1
+                dict lappend points clock1e $start 0 "$start + tedge" 1
+            }
+            dict lappend points clock1 "$end - tedge" 1 $end 0
+            dict lappend points clock1e "$end - tearly - tedge" 1 "$end - tearly" 0
+            lappend phases [list $index $reset $target $input $role]
+        } else {
+            dict lappend points clock2 $start 0 "$start + tedge" 1 "$end - tedge" 1 $end 0
+        }
+        set previous $end
+        incr index
+    }
+    lappend params ".param tstop = {$previous + tgap}"
+    return [dict merge $points [dict create params $params phases $phases]]
+}
+
 # closed-loop step settling deck; overrides change conditions for test cases
 proc ::staramp::benches::step {sizes {overrides {}}} {
     set gain [value gain $overrides]
@@ -139,66 +189,28 @@ proc ::staramp::benches::step {sizes {overrides {}}} {
         ""
 
     # timeline
-    set sequence [step_sequence $overrides]
-    set index 0
-    set previous ""
-    set clock1 {}
-    set clock1e {}
-    set clock2 {}
-    set vin_points {}
-    set vrst_points {}
+    set timeline [timeline [step_sequence $overrides] $vcm $gain]
+    lappend lines {*}[dict get $timeline params] ""
     set marks {}
     set cycles {}
-    foreach {phase levels} $sequence {
-        lassign $phase number duration
-        set start t$index
-        if {$previous eq ""} {
-            lappend lines ".param $start = 0"
-        } else {
-            lappend lines ".param $start = {$previous + tgap}"
+    foreach phase [dict get $timeline phases] {
+        lassign $phase index reset target input role
+        lappend marks $role [list $index $reset $input]
+        if {$role ne "reference"} {
+            lappend cycles $index
         }
-        set end e$index
-        lappend lines ".param $end = {$start + $duration}"
-
-        if {$number == 1} {
-            lassign $levels reset target role
-            set input [expr {$vcm + ($target - $reset) / double($gain)}]
-            set change [expr {$previous eq "" ? "0" : "$previous + tgap / 2"}]
-            if {$previous eq ""} {
-                lappend vin_points 0 0 tramp $input
-                lappend vrst_points 0 0 tramp $reset
-                lappend clock1 0 1
-                lappend clock1e 0 1
-            } else {
-                lappend vin_points $change [lindex $vin_points end] "$change + tedge" $input
-                lappend vrst_points $change [lindex $vrst_points end] "$change + tedge" $reset
-                lappend clock1 $start 0 "$start + tedge" 1
-                lappend clock1e $start 0 "$start + tedge" 1
-            }
-            lappend clock1 "$end - tedge" 1 $end 0
-            lappend clock1e "$end - tearly - tedge" 1 "$end - tearly" 0
-            lappend marks $role [list $index $reset $input]
-            if {$role ne "reference"} {
-                lappend cycles $index
-            }
-        } else {
-            lappend clock2 $start 0 "$start + tedge" 1 "$end - tedge" 1 $end 0
-        }
-        set previous $end
-        incr index
     }
-    lappend lines ".param tstop = {$previous + tgap}" ""
 
     # sources
     lappend lines \
         "vdd  vdd  0 pwl(0 0 {tramp} {vdd})" \
         "vss  vss  0 0" \
         "vcm  vcm  0 pwl(0 0 {tramp} {vcm})" \
-        "vin  vin  0 [pwl $vin_points]" \
-        "vrst vrst 0 [pwl $vrst_points]" \
-        "vph1  ph1  0 [pwl $clock1]" \
-        "vph1e ph1e 0 [pwl $clock1e]" \
-        "vph2  ph2  0 [pwl [linsert $clock2 0 0 0]]" \
+        "vin  vin  0 [pwl [dict get $timeline vin]]" \
+        "vrst vrst 0 [pwl [dict get $timeline vrst]]" \
+        "vph1  ph1  0 [pwl [dict get $timeline clock1]]" \
+        "vph1e ph1e 0 [pwl [dict get $timeline clock1e]]" \
+        "vph2  ph2  0 [pwl [linsert [dict get $timeline clock2] 0 0 0]]" \
         "" \
         "xsc vdd vss vin vcm vrst ph1 ph1e ph2 sum out load sc_stage" \
         "cl load 0 {cload}" \
@@ -559,62 +571,29 @@ proc ::staramp::benches::static {sizes {overrides {}}} {
         ""
 
     # timeline
-    set index 0
-    set previous ""
-    set clock1 {}
-    set clock1e {}
-    set clock2 {}
-    set vin_points {}
+    set timeline [timeline [static_sequence $overrides] $vcm $gain %.6g]
+    lappend lines {*}[dict get $timeline params] ""
     set cycles {}
     set marks {}
-    foreach {phase levels} [static_sequence $overrides] {
-        lassign $phase number duration
-        set start t$index
-        if {$previous eq ""} {
-            lappend lines ".param $start = 0"
-        } else {
-            lappend lines ".param $start = {$previous + tgap}"
+    foreach phase [dict get $timeline phases] {
+        lassign $phase index reset target input role
+        if {$role ne "precondition"} {
+            lappend cycles [list [expr {$index + 1}] $target $input]
+            dict set marks $role [llength $cycles]
         }
-        set end e$index
-        lappend lines ".param $end = {$start + $duration}"
-
-        if {$number == 1} {
-            lassign $levels reset target role
-            set input [format %.6g [expr {$vcm + ($target - $reset) / double($gain)}]]
-            if {$previous eq ""} {
-                lappend vin_points 0 0 tramp $input
-                lappend clock1 0 1
-                lappend clock1e 0 1
-            } else {
-                set change "$previous + tgap / 2"
-                lappend vin_points $change [lindex $vin_points end] "$change + tedge" $input
-                lappend clock1 $start 0 "$start + tedge" 1
-                lappend clock1e $start 0 "$start + tedge" 1
-            }
-            lappend clock1 "$end - tedge" 1 $end 0
-            lappend clock1e "$end - tearly - tedge" 1 "$end - tearly" 0
-            if {$role ne "precondition"} {
-                lappend cycles [list [expr {$index + 1}] $target $input]
-                dict set marks $role [llength $cycles]
-            }
-        } else {
-            lappend clock2 $start 0 "$start + tedge" 1 "$end - tedge" 1 $end 0
-        }
-        set previous $end
-        incr index
     }
-    lappend lines ".param tstop = {$previous + tgap}" ""
+
 
     # sources
     lappend lines \
         "vdd  vdd  0 pwl(0 0 {tramp} {vdd})" \
         "vss  vss  0 0" \
         "vcm  vcm  0 pwl(0 0 {tramp} {vcm})" \
-        "vin  vin  0 [pwl $vin_points]" \
+        "vin  vin  0 [pwl [dict get $timeline vin]]" \
         "vrst vrst 0 pwl(0 0 {tramp} {vrst})" \
-        "vph1  ph1  0 [pwl $clock1]" \
-        "vph1e ph1e 0 [pwl $clock1e]" \
-        "vph2  ph2  0 [pwl [linsert $clock2 0 0 0]]" \
+        "vph1  ph1  0 [pwl [dict get $timeline clock1]]" \
+        "vph1e ph1e 0 [pwl [dict get $timeline clock1e]]" \
+        "vph2  ph2  0 [pwl [linsert [dict get $timeline clock2] 0 0 0]]" \
         "" \
         "xsc vdd vss vin vcm vrst ph1 ph1e ph2 sum out load sc_stage" \
         "cl load 0 {cload}" \
