@@ -149,13 +149,13 @@ The trace below is that of ``bin/staramp size specs/ringamp_g2.tcl`` in the
 working tree of commit 2a5631b, which the command printed and wrote to
 ``build/size/ringamp.trace.txt``. Steps 1 to 3 went as follows.
 
-- Step 1 sized M1 at 8 um and M2 at 16 um, twice the hand sizes, because the
-  hand analysis gives 269 uV of noise at ff_1v98_125 for the hand sizes.
+- Step 1 sized M1 at 8 um and M2 at 16 um, twice the hand sizes, the width
+  that the hand analysis needs for the amplifier's share of the noise row at
+  ff_1v98_125.
 - Step 1a found no pair of lengths within its rule. With the starting
   lengths A beta is 1197 at ff_1v98_125. Every longer output group lowered the
-  phase 2 crossover at all four design corners, from 278 MHz to 65 MHz at the
-  typical corner for L = 0.5 um, and a longer input inverter alone (0.25 um)
-  needed 2165 uA by hand. The starting lengths stayed.
+  phase 2 crossover at all four design corners, and a longer input inverter
+  alone (0.25 um) needed 2165 uA by hand. The starting lengths stayed.
 - Step 2 took m = 8, the cap of twice the start, with 113 uA of stage 2 and
   bias current at the worst design corner.
 - Step 3 was recorded as not applicable.
@@ -234,10 +234,11 @@ ff_1v98_125, and a schematic sweep of R_b from 2.4 kOhm to 4.7 kOhm at
 3.5 The dead zone
 -----------------
 
-The dead zone still does little work in the method's block. The tool's own
-step deck, in schematic at six corners, gave the figures below for the
-block and for a copy with ``tests/faults/short_dead_zone.patch`` applied to
-the package.
+The dead zone still does little work in the method's block. The step deck
+of the tool's own runs (``::staramp::benches::own_deck``), in schematic at six
+corners, gave the figures below for the block of commit 2a5631b, through the
+package and through a copy of it with ``tests/faults/short_dead_zone.patch``
+applied.
 
 ==============  =========================  =========================
 Corner          Method's sizes             R_dz shorted
