@@ -92,14 +92,14 @@ test step-1.3 {each measured step follows a cycle at the opposite extreme} -body
     set roles
 } -result {reference 0.9 precondition 1.4 rise 1.3 precondition 0.4 fall 0.7}
 
-test step-1.4 {the measured phases 2 last 100 ns and the others follow the clock} -body {
+test step-1.4 {the measured phases 2 last 100 ns, the reference phase 1 40 ns, and the others follow the clock} -body {
     set durations {}
     foreach {phase levels} [::staramp::benches::step_sequence {}] {
         lappend durations [lindex $phase 1]
     }
     list $durations [regexp -line {^\.param tph += \{0\.5/fclk-tgap\}$} \
         [::staramp::benches::step $sizes]]
-} -result {{tlong tph tph tph tph tlong tph tph tph tlong} 1}
+} -result {{treference tph tph tph tph tlong tph tph tph tlong} 1}
 
 test step-1.5 {an unknown sizes key fails the deck} -body {
     ::staramp::benches::step [dict remove $sizes switches]
