@@ -10,6 +10,7 @@ HAND_SIZES := design/ringamp.hand.sizes.tcl
 SPEC       := specs/ringamp_g2.tcl
 SECOND     := specs/ringamp_g4_1p.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
+BENCHES    := $(addprefix build/bench/,$(addsuffix .sp,step static noise supply startup))
 
 .PHONY: all devices size netlist design layout check-guard check-spec signoff test unit clean
 
@@ -43,7 +44,7 @@ check-spec:
 
 netlist: build/netlist/ringamp.spice
 
-build/netlist/ringamp.spice build/bench/step.sp &: $(SOURCES)
+build/netlist/ringamp.spice $(BENCHES) &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
 # copies the fresh sizes, block netlist and device fits over the committed ones

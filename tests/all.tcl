@@ -107,6 +107,7 @@ proc run_suite {path} {
     interp alias $child suite_record {} record $suite
 
     set here [pwd]
+    set start [clock milliseconds]
     if {[catch {
         $child eval $child_setup
         $child eval [list source $path]
@@ -117,9 +118,10 @@ proc run_suite {path} {
     cd $here
     interp delete $child
 
-    puts [format {%-24s passed %4d   failed %4d   skipped %4d   misses %4d} \
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format {%-24s passed %4d   failed %4d   skipped %4d   misses %4d   %6.1f s} \
         $suite [dict get $counts passed] [dict get $counts failed] \
-        [dict get $counts skipped] [dict get $counts misses]]
+        [dict get $counts skipped] [dict get $counts misses] $seconds]
     flush stdout
 }
 

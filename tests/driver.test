@@ -96,8 +96,8 @@ test driver-1.8 {a suite that calls exit counts as failed and the rest still run
 
 test driver-1.9 {each suite prints its own line} -body {
     lassign [drive [suite_folder lines {passing.test failing.test}]] status output
-    list [regexp -line {^failing.test +passed +1 +failed +1 +skipped +0 +misses +0$} $output] \
-        [regexp -line {^passing.test +passed +2 +failed +0 +skipped +0 +misses +0$} $output]
+    list [regexp -line {^failing.test +passed +1 +failed +1 +skipped +0 +misses +0 +[0-9.]+ s$} $output] \
+        [regexp -line {^passing.test +passed +2 +failed +0 +skipped +0 +misses +0 +[0-9.]+ s$} $output]
 } -result {1 1}
 
 # ----------------------------------------------------------------------
