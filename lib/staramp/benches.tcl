@@ -970,7 +970,11 @@ variable ::staramp::benches::startup_figures {
 # ----------------------------------------------------------------------
 
 proc ::staramp::benches::signoff_decks {sizes} {
-    return [list step [step $sizes] static [static $sizes]]
+    return [list \
+        step    [step $sizes] \
+        static  [static $sizes] \
+        supply  [supply $sizes] \
+        startup [startup $sizes]]
 }
 
 # the same deck with a corner header and the block, for the tool's own runs
