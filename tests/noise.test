@@ -33,7 +33,13 @@ set figures $::staramp::benches::noise_figures
 
 set boltzmann $::staramp::hand::boltzmann
 set load      [::staramp::spec::number [::staramp::benches::value cload]]
-set band_low  [::staramp::spec::number [lindex $::staramp::benches::noise_band 2]]
+set band_low  [expr {[::staramp::spec::number [::staramp::benches::value fclk]] / 3.0}]
+
+# The stand-in's loop crosses over near 10 MHz, below the bench's lower
+# edge, so its runs start the band at 1 kHz and its hand values hold over
+# the whole single-pole spectrum.
+set full_band {noise_low 1k}
+set full_low  1e3
 regexp -line {^rhold +out +sum +(\S+)} [::staramp::benches::noise $sizes] -> hold_text
 set hold      [::staramp::spec::number $hold_text]
 
@@ -55,7 +61,7 @@ proc kelvin {corner} {
 proc stand_in_deck {corner noisy} {
     set amplifier [string map [list noisy=1 noisy=$noisy] \
         [read_text [file join $::cases noisy_amplifier.sp]]]
-    set lines [split [::staramp::benches::noise $::sizes] \n]
+    set lines [split [::staramp::benches::noise $::sizes $::full_band] \n]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control \
         [::staramp::benches::corner_header $corner] $amplifier ""]
@@ -192,7 +198,7 @@ test noise-1.3 {the tool's own deck adds the corner and the block} -body {
         [lindex [split $deck \n] 0]
 } -result {1 1 1 {* ring amplifier input-referred noise}}
 
-test noise-1.4 {each phase runs one operating point and one noise analysis, phase 1 with the hold opened} -body {
+test noise-1.4 {each phase runs one operating point and one noise analysis} -body {
     set lines [split [::staramp::benches::noise $sizes] \n]
     set steps {}
     foreach line $lines {
@@ -201,7 +207,13 @@ test noise-1.4 {each phase runs one operating point and one noise analysis, phas
         }
     }
     set steps
-} -result {op {noise v(load) vcm dec 20 1k 100g} {alter rhold resistance = 1e12} {alter vph1 dc = 1} {alter vph1e dc = 1} {alter vph2 dc = 0} op {noise v(held) vin dec 20 1k 100g 1}}
+} -result {op {noise v(load) vcm dec 250 $&noise_low 10g} {alter vph1 dc = 1} {alter vph1e dc = 1} {alter vph2 dc = 0} op {noise v(held) vin dec 250 $&noise_low 10g 1}}
+
+test noise-1.7 {the band starts at a third of the clock frequency unless a case overrides it} -body {
+    list [regexp -line {^\.csparam noise_low = \{fclk/3\}$} [::staramp::benches::noise $sizes]] \
+        [regexp -line {^\.param fclk += 50meg$} [::staramp::benches::noise $sizes]] \
+        [regexp -line {^\.csparam noise_low = \{1k\}$} [::staramp::benches::noise $sizes $full_band]]
+} -result {1 1 1}
 
 test noise-1.5 {the held charge weighs the bottom plates by their unit counts, at gain 2 and gain 4} -body {
     set weights {}
@@ -258,6 +270,15 @@ test noise-2.3 {a figure printed as text fails, for each of the four noise terms
 # Simulations
 # ----------------------------------------------------------------------
 
+# ngspice's own integral of the phase 2 noise beside the bench's
+proc with_ngspice_total {deck} {
+    return [string map [list "\n.endc\n" "
+let ngspice_amp_uv = 1e6 * noise2.onoise_total / op1.gain_sample
+echo \"ngspice_amp_uv = \$&ngspice_amp_uv\"
+.endc
+"] $deck]
+}
+
 # The runs share one pool: the stand-in with its noise resistor noisy and
 # noiseless at 27 C and noiseless at 125 C, and the block at the typical
 # corner for the hand checks, with the hold noisy, and settled in a
@@ -265,7 +286,8 @@ test noise-2.3 {a figure printed as text fails, for each of the four noise terms
 set hand_figures [concat $figures gm_n_us gm_p_us input_pair_uv]
 set settled_figures {settled_sum_v settled_out_v settled_supply_ua}
 set jobs [list \
-    [dict create name stand_in_noisy deck [stand_in_deck $typical 1] figures $figures] \
+    [dict create name stand_in_noisy deck [with_ngspice_total [stand_in_deck $typical 1]] \
+        figures [concat $figures ngspice_amp_uv]] \
     [dict create name stand_in_quiet deck [stand_in_deck $typical 0] figures $figures] \
     [dict create name stand_in_hot deck [stand_in_deck $hot 0] figures $figures] \
     [dict create name block deck [hand_deck] figures $hand_figures] \
@@ -333,6 +355,13 @@ test noise-3.2 {az_uv of the stand-in against k T R g_m / (C_s + C_f) by hand} -
     set kt [expr {$boltzmann * [kelvin $typical]}]
     set held [expr {$kt * [dict get $stand_in resistance] * [dict get $stand_in gm] / ($cs + $cf)}]
     near [expr {sqrt([resistor_power az_uv])}] [expr {1e6 * sqrt($held) * ($cs + $cf) / $cs}] 0.05
+} -result ok
+
+# The stand-in's spectrum falls smoothly from one pole, where ngspice's
+# integral of each source and the bench's trapezoid sum of the spectrum
+# must agree.
+test noise-3.5 {the trapezoid sum of the spectrum against ngspice's own integral on a smooth spectrum} -body {
+    near [figure stand_in_noisy amp_uv] [figure stand_in_noisy ngspice_amp_uv] 1e-3
 } -result ok
 
 test noise-3.3 {temp_c reads the temperature of each run} -body {
@@ -413,9 +442,8 @@ test noise-4.4 {the part of S1 and S4 in the held charge against k T / C by hand
 # at the end of the settled phase 2, so v(sum) agrees within 10 uV. The
 # hold carries the gmin current of the three junctions of S3 and its
 # dummy on the summing node, which puts out above sum by 3 gmin V_sum R,
-# about 2.5 mV, where the transient keeps out within the charge of S3,
-# 0.3 mV in the static budget, of sum. The open gain keeps that offset
-# off the summing node, and the supply current agrees within 1 %.
+# 2.5 uV, where the transient keeps out within the charge of S3, 0.3 mV
+# in the static budget, of sum. The supply current agrees within 1 %.
 test noise-5.1 {the held point of phase 2 against the end of a settled 100 ns phase 2} -body {
     set offset [expr {3 * $gmin * [figure block trip_v] * $hold}]
     set moved [expr {[figure block out_v] - [figure settled settled_out_v]}]
@@ -424,7 +452,7 @@ test noise-5.1 {the held point of phase 2 against the end of a settled 100 ns ph
         [near [figure block supply_ua] [figure settled settled_supply_ua] 0.01]
 } -result {1 1 ok}
 
-# S3 closes the same loop in phase 1 without the hold, so a false
+# S3 closes the same loop in phase 1 beside the hold, so a false
 # operating point of either phase shows as a difference.
 test noise-5.2 {the summing node of phase 1 rests at the trip point of phase 2} -body {
     expr {abs([figure block az_level_v] - [figure block trip_v]) < 10e-6}
@@ -432,18 +460,26 @@ test noise-5.2 {the summing node of phase 1 rests at the trip point of phase 2} 
 
 # A noisy hold puts its current noise 4 k T / R through C_f, so out
 # carries 4 k T R f_h (pi / 2 - atan(f_low / f_h)) from the bottom of the
-# band, with f_h = 1 / (2 pi R C_f), about 38 uV at the input for 1 GOhm.
-# The bench's noiseless hold leaves that out, and with it all of its own
-# noise. Its phase 1 analysis has the hold opened, so az_uv is the same.
-test noise-5.3 {a noisy hold adds its own noise to amp_uv only, which the noiseless hold leaves out} -body {
+# band, with f_h = 1 / (2 pi R C_f), 0.62 MHz for 1 MOhm. From fclk / 3
+# that is about 10 uV at the input, which adds 0.1 uV to the typical
+# corner's total in power. The bench's hold is noiseless, so it adds
+# nothing. In phase 1 the hold sits beside the closed S3, whose kilohms
+# take its noise current, so az_uv moves by less than 1 uV.
+proc hold_uv {band_low} {
     lassign [capacitors block] cs cf
-    set kt [expr {$boltzmann * [kelvin $typical]}]
-    set corner [expr {1 / (2 * acos(-1) * $hold * $cf)}]
-    set output [expr {4 * $kt * $hold * $corner * (acos(0) - atan($band_low / $corner))}]
+    set kt [expr {$::boltzmann * [kelvin $::typical]}]
+    set corner [expr {1 / (2 * acos(-1) * $::hold * $cf)}]
+    set output [expr {4 * $kt * $::hold * $corner * (acos(0) - atan($band_low / $corner))}]
+    return [expr {1e6 * sqrt($output) * $cf / $cs}]
+}
+
+test noise-5.3 {a noisy hold adds its hand value to amp_uv, and a tenth of a microvolt to the total} -body {
     set added [expr {[figure noisy_hold amp_uv] ** 2 - [figure block amp_uv] ** 2}]
-    list [near [expr {sqrt($added)}] [expr {1e6 * sqrt($output) * $cf / $cs}] 0.1] \
-        [near [figure noisy_hold az_uv] [figure block az_uv] 1e-6]
-} -result {ok ok}
+    set moved [expr {sqrt([figure block vin_uv] ** 2 + [hold_uv $band_low] ** 2) - [figure block vin_uv]}]
+    list [within [expr {sqrt($added)}] [hold_uv $band_low] 0.7 1.3] \
+        [expr {abs([figure noisy_hold az_uv] - [figure block az_uv]) < 1.0}] \
+        [expr {$moved < 0.2}]
+} -result {within 1 1}
 
 # ----------------------------------------------------------------------
 # Clean-up

@@ -165,8 +165,9 @@ test static-2.3 {a figure printed as text fails the parse} -body {
 # ----------------------------------------------------------------------
 
 # The runs share one pool: the stand-in with its trip level at vrst, above
-# and below it, the stand-in stopped before its last two cycles, and the
-# committed sizes at the typical corner.
+# and below it, and the stand-in stopped before its last two cycles. The
+# committed block is judged by the static row of signoff at every corner
+# on the extracted netlist, so no run of it is made here.
 set figures $::staramp::benches::static_figures
 for {set cycle 1} {$cycle <= [llength $levels]} {incr cycle} {
     lappend figures final_$cycle
@@ -176,9 +177,7 @@ set jobs [list \
     [dict create name trip_high deck [trip_deck 1.102] figures $figures] \
     [dict create name trip_low deck [trip_deck 0.698] figures $figures] \
     [dict create name cut_short figures $::staramp::benches::static_figures deck \
-        [string map {".tran 10p {tstop}" ".tran 10p {e19}"} [trip_deck 0.9]]] \
-    [dict create name committed figures $figures deck \
-        [::staramp::benches::own_deck [::staramp::benches::static $sizes] $typical $sizes]]]
+        [string map {".tran 10p {tstop}" ".tran 10p {e19}"} [trip_deck 0.9]]]]
 set results {}
 foreach result [::staramp::ngspice::run_all $jobs] {
     dict set results [dict get $result name] $result
@@ -278,20 +277,6 @@ test static-3.7 {a cycle past the end of the run fails the run rather than readi
     set result [dict get $results cut_short]
     list [dict get $result status] [string match *final_10* [dict get $result reason]]
 } -result {failed 1}
-
-test static-4.1 {the committed sizes print every figure and stay within 1 mV at the typical corner} -body {
-    set numbers {}
-    foreach name $::staramp::benches::static_figures {
-        lappend numbers [string is double -strict [figure committed $name]]
-    }
-    set level_found 0
-    foreach level $levels {
-        if {abs([figure committed error_worst_v] - $level) < 1e-3} {
-            set level_found 1
-        }
-    }
-    list $numbers [expr {[figure committed error_mv] < 1}] $level_found
-} -result {{1 1 1 1} 1 1}
 
 # ----------------------------------------------------------------------
 # Clean-up

@@ -110,7 +110,9 @@ test step-1.5 {an unknown sizes key fails the deck} -body {
 # ----------------------------------------------------------------------
 
 # The runs share one pool: stand-ins with the slow edge rising and falling,
-# the committed sizes, a stalled output and a shortened phase 1.
+# a stalled output and a shortened phase 1. The committed block is judged
+# by the settle row of signoff at every corner on the extracted netlist,
+# so no run of it is made here.
 set figures [concat $::staramp::benches::step_figures \
     final_rise final_fall phase_rise phase_fall]
 set jobs [list \
@@ -119,7 +121,6 @@ set jobs [list \
     [dict create name finite_gain deck [stand_in_deck 50u 100u 100k] figures $figures] \
     [dict create name ring_fast_fall deck [ringing_deck 50u 200u] figures $figures] \
     [dict create name ring_fast_rise deck [ringing_deck 200u 50u] figures $figures] \
-    [dict create name committed deck [block_deck $sizes] figures $figures] \
     [dict create name stalled figures $figures deck \
         [block_deck [::staramp::netlist::read_sizes [file join $cases stalled.sizes.tcl]]]] \
     [dict create name short_phase figures $figures deck \
@@ -247,11 +248,6 @@ test step-2.11 {overshoot_mv takes the edge that overshoots more, in both orders
     }
     set picked
 } -result {1 1 1 1}
-
-test step-3.1 {the committed sizes settle at the typical corner} -body {
-    list [figure committed settle_ok] [expr {[figure committed settle_ns] < 25}] \
-        [expr {[figure committed az_residual_mv] < 0.1}]
-} -result {1 1 1}
 
 test step-3.2 {a stalled output reads settle_ok 0 although it settles on its own final value} -body {
     list [expr {[figure stalled settle_ns] < 25}] \

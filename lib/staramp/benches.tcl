@@ -31,6 +31,7 @@ variable ::staramp::benches::conditions {
     tlong         100n
     treference    40n
     tramp         5n
+    noise_low     fclk/3
 }
 
 proc ::staramp::benches::value {name {overrides {}}} {
@@ -675,8 +676,33 @@ variable ::staramp::benches::static_figures {
 # Noise bench
 # ----------------------------------------------------------------------
 
-# frequency points of both noise analyses
-variable ::staramp::benches::noise_band {dec 20 1k 100g}
+# Both noise analyses start at noise_low, fclk / 3 unless a test case
+# overrides it. The auto-zero subtracts the noise that it stored half a
+# clock period T before the output is sampled, which weighs the spectrum
+# by 4 sin^2(pi f T). That weight crosses one at f = 1 / (6 T) = fclk / 3,
+# so the band counts the spectrum in full above that edge, once in each
+# phase, and drops the flicker noise below it, which the auto-zero
+# removes. Both terms have rolled off by 10 GHz, where the typical and
+# the cold corner read within 0.03 % of a band to 100 GHz. The loop of
+# phase 1 peaks within 1 % of 85 MHz at ss, 1.62 V and -40 C, and 250
+# points a decade put the trapezoid sum of spectrum_rms there within
+# 0.1 % of 16000 points.
+variable ::staramp::benches::noise_band {dec 250 $&noise_low 10g}
+
+# rms of the summed output spectrum of one noise analysis, by trapezoids
+# over its grid. ngspice's own total integrates each source apart. It read
+# NaN when one extracted wire resistor with both ends on vss had a density
+# of zero, and 0.58 of the trapezoid sum of its own spectrum at the sharp
+# peak of phase 1 at ss, 1.62 V and -40 C.
+proc ::staramp::benches::spectrum_rms {plot name} {
+    return [list \
+        "setplot $plot" \
+        "let points = length(frequency)" \
+        "let density = onoise_spectrum^2" \
+        "let lower = density\[0,points-2\] * (frequency\[1,points-1\] - frequency\[0,points-2\])" \
+        "let upper = density\[1,points-1\] * (frequency\[1,points-1\] - frequency\[0,points-2\])" \
+        "let $name = sqrt(mean(lower + upper) * (points - 1) / 2)"]
+}
 
 # Phase 2 and then phase 1, each at its held DC operating point, with the
 # noise of each phase referred to the stage input and added in power to
@@ -696,8 +722,10 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
     # conditions
     lappend lines \
         ".param cload = [value cload $overrides]" \
+        ".param fclk  = [value fclk $overrides]" \
         ".param vdd   = 1.8" \
         ".param vcm   = $vcm" \
+        ".csparam noise_low = {[value noise_low $overrides]}" \
         ""
 
     # Phase 1 reads the charge held on the summing node over C_s + C_f
@@ -724,9 +752,11 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
     }
 
     # The summing node floats between capacitors in phase 2, so a
-    # noiseless 1 GOhm resistor across the amplifier holds it at its trip
-    # point instead of gmin. Its corner with C_f, about 0.6 kHz, lies below
-    # the noise band.
+    # noiseless resistor across the amplifier holds it at its trip point
+    # instead of gmin. With 1 GOhm the operating points of the two phases
+    # lay up to 1.4 V apart at 11 of the 29 corners on the extracted
+    # netlist, one of them a false solution, so the hold is 1 MOhm. Its corner with C_f, 0.62 MHz, lies 27 times below
+    # the band, and it moved amp_uv by 0.03 % at the typical corner.
     lappend lines \
         "* phase 2 closed, inputs at vcm" \
         "vdd   vdd   0 {vdd}" \
@@ -740,7 +770,7 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
         "" \
         "xsc vdd vss vin vcm vrst ph1 ph1e ph2 sum out load sc_stage" \
         "cl    load  0 {cload}" \
-        "rhold out   sum 1g noisy=0" \
+        "rhold out   sum 1meg noisy=0" \
         "" \
         "* circuit temperature and held charge as node voltages" \
         "btemperature temperature 0 v = temper" \
@@ -759,10 +789,17 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
     # switch resistances, so its noise stays flat far past 100 GHz. Each
     # phase names the input that it connects as the noise source, but the
     # terms are referred to the input by the ratios of the capacitors read
-    # from the run, not through that source.
+    # from the run, not through that source. ngspice runs no noise
+    # analysis with the KLU solver, which the sign-off runs select, so the
+    # deck goes back to the sparse solver first. Each operating point
+    # steps the sources up from zero, without gmin stepping, because the
+    # direct and gmin-stepped solutions with the 1 MOhm hold still fell
+    # onto false points at fs, 1.98 V and 125 C and at ss, 1.62 V and
+    # 125 C with low R and C.
     lappend lines \
         ".control" \
         "* phase 2, held by rhold" \
+        "option sparse noopiter gminsteps=0" \
         "op" \
         "let c_sampled  = $sampled" \
         "let c_feedback = $feedback" \
@@ -780,18 +817,16 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
     }
     lappend lines \
         "noise v(load) vcm $noise_band" \
-        "let amp_uv = 1e6 * onoise_total / op1.gain_sample" \
+        {*}[spectrum_rms noise1 amp_out] \
+        "let amp_uv = 1e6 * amp_out / op1.gain_sample" \
         "echo \"amp_uv = \$&amp_uv\"" \
         ""
 
-    # S3 closes the loop in phase 1, so the hold is opened by raising it
-    # to 1 TOhm. At 1e18 Ohm the operating point fell onto a false
-    # solution with vp and vn beyond the rails, which az_level_v shows.
-    # The part of S1 and S4 in the held charge is taken out, because
-    # sampled_uv counts their k T / C.
+    # S3 closes the loop in phase 1 and the hold stays beside it, 1 MOhm
+    # against the switch's kilohms. The part of S1 and S4 in the held
+    # charge is taken out, because sampled_uv counts their k T / C.
     lappend lines \
         "* phase 1, charge held on the summing node when S3 opens" \
-        "alter rhold resistance = 1e12" \
         "alter vph1 dc = 1" \
         "alter vph1e dc = 1" \
         "alter vph2 dc = 0" \
@@ -801,11 +836,12 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
         "noise v(held) vin $noise_band 1" \
         "let referral = (op1.c_sampled + op1.c_feedback) / op1.c_sampled" \
         "let az_switch_uv = 1e6 * referral * sqrt([join $switch_terms { + }])" \
-        "let az_uv = sqrt((1e6 * referral * onoise_total)^2 - az_switch_uv^2)" \
         "echo \"az_switch_uv = \$&az_switch_uv\"" \
+        {*}[spectrum_rms noise3 held] \
+        "let az_uv = sqrt((1e6 * noise4.referral * held)^2 - noise4.az_switch_uv^2)" \
         "echo \"az_uv = \$&az_uv\"" \
         "" \
-        "let vin_uv = sqrt(op1.sampled_uv^2 + az_uv^2 + noise2.amp_uv^2)" \
+        "let vin_uv = sqrt(op1.sampled_uv^2 + noise3.az_uv^2 + noise1.amp_uv^2)" \
         "echo \"vin_uv = \$&vin_uv\"" \
         ".endc" \
         "" \
