@@ -56,7 +56,16 @@ The findings on ordinary operation are listed below.
      - A noiseless hold resistor of at most 1 GOhm (``noisy=0``).
      - A noise bench case that compares the held operating point with the
        settled transient and bounds the hold element's noise.
-     - Later step. The noise bench and its test are not built.
+     - Built in the benches step. The noise bench holds ``out`` to ``sum``
+       with a noiseless 1 MOhm resistor, because with 1 GOhm the operating
+       points of the two phases lay up to 1.4 V apart at 11 of the 29
+       corners on the extracted netlist. noise-5.1 of ``tests/noise.test``
+       holds the held ``v(sum)`` within 10 uV and the supply current within
+       1 % of the end of a settled 100 ns phase 2 at tt in schematic,
+       noise-5.2 holds the two phases' points within 10 uV, and noise-5.3
+       shows that the same hold made noisy adds its hand value of about
+       10 uV at the input within 30 %, 0.1 uV to the total in power. Signoff's noise runs at all 29 corners read the two held
+       points within 25 uV of each other.
    * - OP3
      - The step bench's only phase 1 started from the DC solution with S3
        closed, so ``az_residual_mv`` read 0 at every corner whatever the
@@ -67,7 +76,7 @@ The findings on ordinary operation are listed below.
        phase 1, with both directions in one ngspice process.
      - A case in ``tests/step.test`` with a deliberately shortened phase 1
        that must read a non-zero ``az_residual_mv``.
-     - Built in this step.
+     - Built in the step bench's step.
    * - OP4
      - CI signed off the committed sizes without running ``staramp size``, so
        a change to the method that picks a ringing design could land.
@@ -124,7 +133,7 @@ The findings on limits, errors and mode changes are listed below.
        gate one ``vdd`` above the switch's source.
      - A switch settling case at ss_1v62_m40 in ``tests/fixture.test``. The
        step bench runs every corner with the same switches.
-     - Built in this step.
+     - Built in the step bench's step.
    * - LM2
      - ``settle_ns`` was measured against the output's own final value, so an
        output that stalled 41 mV to 55 mV short of its target read a few ns
@@ -161,7 +170,8 @@ The findings on limits, errors and mode changes are listed below.
        locked limits state the reason.
      - The 40-sample Monte Carlo of the settle_yield row in signoff at those
        four corners in CI, and ``make mc`` with 500 samples.
-     - CI run built in this step. ``make mc`` belongs to a later step.
+     - CI run built in the step bench's step. ``make mc`` belongs to a
+       later step.
    * - LM5
      - The resistor corners paired low R and C with -40 C only, so low C at
        125 C (the worst noise case) and low R at ff, 1.98 V and 125 C (the
@@ -171,8 +181,11 @@ The findings on limits, errors and mode changes are listed below.
        temperatures, with R and C both low and both high.
      - Signoff runs the step bench at all 29 locked corners on the extracted
        netlist in CI.
-     - Built in this step for the step bench. The noise and supply benches,
-       which the two worst cases need, belong to later steps.
+     - Built for the step bench in the step bench's step, and for the
+       static, noise, supply and start-up benches in the benches step.
+       Low C at 125 C is not the worst noise corner of the method's block
+       (1559 uV at ss_1v62_125_rlow against 626 uV at ff_1v98_125_rlow),
+       and low R at ff, 1.98 V and 125 C is the worst supply corner, 810 uA.
 
 1.3 Budgets
 -----------
@@ -199,7 +212,10 @@ The findings on the budgets are listed below.
      - A hand-versus-ngspice test of the stored term within a factor of 1.3.
      - Built in the hand-analysis step: test hand-1.4 of ``tests/hand.test``
        reads 0.80 of ngspice at tt (``doc/hand_analysis.rst``). The noise
-       bench belongs to a later step.
+       bench is built in the benches step and prints the stored term as
+       ``az_uv``, 297 uV at tt on the extracted netlist against 301 uV for
+       the phase 2 term, so the budget's ratio of 1.62 in rms does not hold
+       for the method's sizes (section 6 of the study).
    * - BG2
      - The budget gave stage 1 500 uA, yet the unclamped 6/12 um stage 1 of
        the first study drew about 560 uA at ff, 1.98 V and 125 C, and the
@@ -214,7 +230,12 @@ The findings on the budgets are listed below.
      - Clamp in its first form built with the first layout. The hand check is
        test hand-2.1 of ``tests/hand.test``, 1.06 of ngspice at tt. The hand
        first cut predicts 672 uA for stage 1 at ff_1v98_125, above its share.
-       The supply bench belongs to a later step.
+       The supply bench is built in the benches step. On the extracted
+       netlist the method's block draws at most 810 uA at ff_1v98_125_rlow,
+       so the supply row holds at all 29 corners, and supply-3.1 of
+       ``tests/supply.test`` holds the bench at tt within 0.9 to 1.0 of the
+       hand estimate of quiescent current plus the charge of the larger
+       cycle.
    * - BG3
      - The budget gave 0.5 mV to finite gain while the first study measured
        2.4 mV of settled error with every device at L = 0.15 um, and no step
@@ -233,15 +254,18 @@ The findings on the budgets are listed below.
        breaking the noise or supply row by hand, so it keeps L = 0.15 um and
        0.25 um. The static deck at the design corners reads 1.038 mV at
        ff_1v98_125 for the method's sizes in schematic, a miss that the
-       method prints. The static bench of signoff over the 29 corners
-       belongs to the benches step.
+       method prints. The static bench of signoff, built in the benches step,
+       reads 0.61 mV at ff_1v98_125 on the extracted netlist and holds 1 mV
+       at 19 of the 29 corners. It misses the seven corners at 1.62 V and
+       -40 C and three slow corners at 125 C, where the auto-zero rings or
+       the output stalls.
    * - BG4
      - The noisy 1 TOhm hold resistor of OP2 adds 44 uV at the input above
        1 Hz, which left 28 uV of headroom in the old noise split.
      - major
      - The fix of OP2.
      - The test of OP2.
-     - Later step. The noise bench is not built.
+     - Built in the benches step with OP2.
 
 2 Second review
 ===============
@@ -286,9 +310,70 @@ cases below, numbered SR1 and SR2. Both held for the architecture as written.
        ``ratio_error_pct`` for every sample, and a case in
        ``tests/step.test`` that holds the deck's capacitor sums to the hand
        values of 512 fF and 256 fF at the nominal corner.
-     - Built in this step. A stretch row of the project, ratio_error, prints
-       mean plus three sigma of the ratio error over the 40 typical samples:
-       0.176 % in ``signoff run signoff/ringamp.toml --only spec`` at commit
-       887bceb with that row added, against 0.17 % for 1 mV on a 0.6 V step.
+     - Built at commit dad6556. A stretch row of the project, ratio_error,
+       prints mean plus three sigma of the ratio error over the 40 typical
+       samples, 0.176 % in ``signoff run signoff/ringamp.toml --only spec``
+       at commit 887bceb with that row added, against 0.17 % for 1 mV on a 0.6 V step.
        The kit's MIM mismatch model gives a ratio sigma of 0.053 %, less than
        the 1 % um that the case assumed, yet three sigma still reaches 1 mV.
+
+3 Review at the first landing
+=============================
+
+Three findings came from reading the landed block and its sign-off
+figures, each checked by a run. A test or run that belongs to another step
+is named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - FL1
+     - At ss, 1.62 V and -40 C the two diodes of the replica take 1.60 V of
+       the supply and leave 21 mV across R_b, so the block draws 7.8 uA and
+       the auto-zero phase never settles, with residuals of 20 mV to 250 mV
+       at the seven corners at 1.62 V and -40 C.
+     - critical
+     - A floor current for stage 2 from a reference that does not subtract
+       two thresholds from the supply, or another topology that the
+       cold-corner study shows.
+     - ``.op`` at ss_1v62_m40 in schematic, and signoff's step figures at
+       the 29 corners.
+     - Open. The cold-corner study (sections 5.1 to 5.4 of the study) ran
+       the ``.op`` and four attempts, the floor among them, none of which
+       met a cold corner after extraction. The split-input variant is the
+       planned route and belongs to a later step. The settle, static and
+       noise rows stay in ``signoff/pending``.
+   * - FL2
+     - With k = 1 the output stage carries I_b rather than resting in weak
+       inversion, so the dead zone does no work. Shorting R_dz rang at no
+       corner and the planted fault cannot be caught.
+     - major
+     - Step 4 of the method sweeps the dead zone at a fixed R_b with wide
+       output devices, which moves the block into the ring-amplifier
+       regime, and the fault entry comes with that design.
+     - ``signoff sim --schematic`` of the shorted block at tt,
+       ff_1v98_125 and two cold corners, and the fault run once the
+       method's new sizes land.
+     - Open. The sweep of the dead-zone factor belongs to the step that
+       changes step 4 of the method. The short-dead-zone fault stays in
+       ``signoff/pending`` with its figures.
+   * - FL3
+     - One step run on the extracted netlist cost about 30 s of one core,
+       so the 189 step runs of CI alone would take about 47 minutes on a
+       2-core machine before four more benches join.
+     - major
+     - A 2-core CI budget with shorter long phases and fewer stored points.
+     - CI timed under ``taskset -c 0,1`` on a clean clone.
+     - Built in the benches step. signoff's runs use the KLU solver, which
+       halved the step run with the same figures at tt, every deck stores
+       only the vectors that it measures, and the step deck's reference
+       phase 1 is 40 ns instead of 100 ns. The step figures at the 20
+       corners that settle are those of the 100 ns reference to the last
+       printed digit. The measured split is in ``doc/ci_time.rst``.

@@ -270,8 +270,9 @@ method's sizes in the working tree of commit 2a5631b, which ended in SIGNOFF
 OPEN. DRC was clean in the KLayout deck and in Magic's full rules, LVS
 matched, the three planted faults of the layout were each caught, and the
 three ``[[rebuilt]]`` entries, the sizes among them, matched. The area is
-1205.9 um2 against the 2500 um2 limit. The table was written by ``python3
-doc/step_table.py`` from ``build/signoff/ringamp/spec/step``.
+1205.9 um2 against the 2500 um2 limit. The table was written by the step
+table generator of that commit from ``build/signoff/ringamp/spec/step``,
+whose output ``python3 doc/bench_table.py step`` repeats.
 
 =================  =========  =========  ==============  ==============  ==============  =======
 Corner             settle_ns  settle_ok  phase_error_mv  az_residual_mv  final_error_mv  iavg_ua
@@ -357,8 +358,9 @@ and C_f in series with C_s, adds 20 uA by hand, 143 uA in all against the
 136.9 uA that the bench reads.
 
 The step bench's figures at every corner are listed below, as signoff's run
-logs hold them. The table was written by ``python3 doc/step_table.py`` from
-``build/signoff/ringamp/spec/step``.
+logs hold them. The table was written by the step table generator of that
+commit from ``build/signoff/ringamp/spec/step``, whose output ``python3
+doc/bench_table.py step`` repeats.
 
 =================  =========  =========  ==============  ==============  ==============  =======
 Corner             settle_ns  settle_ok  phase_error_mv  az_residual_mv  final_error_mv  iavg_ua

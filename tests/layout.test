@@ -57,23 +57,65 @@ proc magic_build {folder} {
     return [run_in $folder magic -dnull -noconsole -rcfile $rc layout/ringamp.tcl]
 }
 
-# Builds a case once: netlist, layout and the given sign-off checks.
-proc built {name sizes checks} {
-    upvar #0 built_cases cache
-    if {[info exists cache($name)]} {
-        return $cache($name)
+# ----------------------------------------------------------------------
+# Builds two at a time
+# ----------------------------------------------------------------------
+
+# Each build runs the netlister, Magic and signoff on one core for about
+# 15 s, so the cases are queued and started two at a time, each as a shell
+# pipeline whose close waits for its end.
+set queue   {}
+set running [dict create]
+set cases_built [dict create]
+
+proc enqueue {name sizes checks} {
+    lappend ::queue [list $name [project $name $sizes] $checks]
+}
+
+proc start_next {} {
+    set ::queue [lassign $::queue entry]
+    lassign $entry name folder checks
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set steps {}
+    foreach {part command} [list \
+            netlist "bin/staramp netlist" \
+            layout  "magic -dnull -noconsole -rcfile $rc layout/ringamp.tcl" \
+            signoff "signoff run signoff/ringamp.toml --only $checks"] {
+        lappend steps "$command < /dev/null > $part.out 2>&1; echo \$? > $part.status"
     }
-    set folder [project $name $sizes]
+    set channel [open |[list sh -c "cd [list $folder] && [join $steps {; }]" 2>@1] r]
+    dict set ::running $name [list $channel $folder]
+}
+
+# Waits for one case, keeping two builds running, and reads its results.
+proc built {name} {
+    if {[dict exists $::cases_built $name]} {
+        return [dict get $::cases_built $name]
+    }
+    while {![dict exists $::running $name]} {
+        if {[llength $::queue] == 0} {
+            error "case $name was never queued"
+        }
+        start_next
+    }
+    while {[dict size $::running] < 2 && [llength $::queue] > 0} {
+        start_next
+    }
+    lassign [dict get $::running $name] channel folder
+    close $channel
+    dict unset ::running $name
     set result [dict create folder $folder]
-    dict set result netlist [run_in $folder bin/staramp netlist]
-    dict set result layout [magic_build $folder]
-    dict set result signoff [run_in $folder signoff run signoff/ringamp.toml --only $checks]
-    set cache($name) $result
+    foreach part {netlist layout signoff} {
+        set status_path [file join $folder $part.status]
+        set status [expr {[file exists $status_path] ? [string trim [read_text $status_path]] : -1}]
+        dict set result $part [list $status [read_text [file join $folder $part.out]]]
+    }
+    dict set ::cases_built $name $result
     return $result
 }
 
 proc design_build {} {
-    return [built design [file join $::root design ringamp.sizes.tcl] drc,lvs,pex]
+    return [built design]
 }
 
 # verdict line of each check in a sign-off printout
@@ -156,6 +198,17 @@ proc coupling {path first second} {
 }
 
 # ----------------------------------------------------------------------
+# Queue
+# ----------------------------------------------------------------------
+
+set size_cases {odd_counts wide_devices minimum long_gates single_dead_zone
+    single_segments eight_tails sixteen_tails short_segments long_segments}
+enqueue design [file join $root design ringamp.sizes.tcl] drc,lvs,pex
+foreach case $size_cases {
+    enqueue $case [file join $cases $case.sizes.tcl] drc,lvs
+}
+
+# ----------------------------------------------------------------------
 # Design sizes
 # ----------------------------------------------------------------------
 
@@ -225,10 +278,9 @@ test layout-single-segment-cases {the edge cases keep their segment counts and l
     }
 } -result {{4 1 1.0} {1 1 0.6} {8 1 0.6} {16 1 0.6} {4 1 0.52} {1 1 20.0}}
 
-foreach case {odd_counts wide_devices minimum long_gates single_dead_zone
-        single_segments eight_tails sixteen_tails short_segments long_segments} {
+foreach case $size_cases {
     test layout-sizes-$case "the layout of $case passes DRC and LVS" -body {
-        set result [built $case [file join $cases $case.sizes.tcl] drc,lvs]
+        set result [built $case]
         lassign [dict get $result signoff] status text
         list [lindex [dict get $result netlist] 0] [lindex [dict get $result layout] 0] \
             $status [verdicts $text]

@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
-| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes the default specification by the five-step method and prints the hand first cut of the second, builds everything from source, runs `signoff run signoff/ringamp.toml`, and prints `signoff/pending` |
+| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes the default specification by the five-step method and prints the hand first cut of the second, builds everything from source, runs `signoff run signoff/ringamp.toml`, which judges the five benches on the extracted block at every locked corner and the step bench also under mismatch, and prints `signoff/pending` |
 
 The tool's own commands are listed below.
 
@@ -19,7 +19,7 @@ The tool's own commands are listed below.
 | `bin/staramp devices [SPEC]` | fits the device parameters of the hand analysis from ngspice sweeps at the design corners into `build/devices/devices.tcl` |
 | `bin/staramp size SPEC` | sizes the block by the five-step method at the specification's design corners, starting from `design/ringamp.hand.sizes.tcl`, prints a progress line as runs finish, the method's trace and a table of the final figures against the limits with each miss marked, and writes `build/size/ringamp.sizes.tcl` (or the path given with `--output`); it exits non-zero only when it cannot size at all |
 | `bin/staramp size --hand SPEC` | sizes the input inverter for the noise budget and prints the predicted figures of the hand first cut against the specification's limits, writing `build/size/NAME.hand.sizes.tcl` |
-| `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks |
+| `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks `step`, `static`, `noise`, `supply` and `startup` into `build/bench/` |
 
 `make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row. `make size` sizes the default specification by the method and prints the hand first cut of the second; signoff holds the committed `design/ringamp.sizes.tcl` to the fresh `build/size/ringamp.sizes.tcl`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes, block netlist and device fits over the committed `design/ringamp.sizes.tcl`, `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
 
