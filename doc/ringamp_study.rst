@@ -5,8 +5,9 @@ Ring amplifier study
 The ring amplifier ``ringamp`` is the residue amplifier of a gain-of-2
 switched-capacitor stage at 50 MHz with a 0.5 pF load. This document gives
 the sizes that the tool's five-step method chose for its layout, the hand
-sizes that came before them, the step bench's figures of both at the 29
-locked corners on the extracted netlist, and the study of the cold corners
+sizes that came before them, the figures of the step, static, noise, supply
+and start-up benches at the 29 locked corners on the extracted netlist, the
+checks of each bench against hand values, and the study of the cold corners
 at 1.62 V and -40 C that the block still misses.
 
 1 Design
@@ -415,6 +416,209 @@ ss_1v62_m40  40       0        0.000
 tt           40       39       0.975
 ===========  =======  =======  =====
 
+4.3 Static, noise, supply and start-up benches
+----------------------------------------------
+
+The figures below come from ``signoff run signoff/ringamp.toml -j 6`` on the
+method's sizes at commit e828904, which ended in SIGNOFF OPEN with the
+settle, static_error, noise and settle_yield rows open and the supply and
+area rows met. The tables were written by ``python3 doc/bench_table.py
+BENCH`` from that run's logs. The step bench of the same run repeats the
+figures of section 4.1 to the last printed digit at the 20 corners where
+both reference phases settle, with its reference phase 1 cut from 100 ns
+to 40 ns, and its 40-sample Monte Carlo gave these yields.
+
+===========  =======  =======  =====
+Corner       Samples  Settled  Yield
+===========  =======  =======  =====
+ff_1v98_125  40       40       1.000
+sf_1v62_m40  40       0        0.000
+ss_1v62_m40  40       0        0.000
+tt           40       40       1.000
+===========  =======  =======  =====
+
+The static bench runs eleven cycles of a clock phase 1 and a 100 ns phase 2
+over 0.4 V to 1.4 V in the order of the plan. It prints the largest error
+against each sample's own ideal output, the level where it occurs, the gain
+error from the two ends and the offset at 0.9 V.
+
+=================  ========  =============  ==============  =========
+Corner             error_mv  error_worst_v  gain_error_pct  offset_mv
+=================  ========  =============  ==============  =========
+ff_1v62_125        0.934     1.4            -0.09183        -0.4963
+ff_1v62_m40        28.761    1.3            3.85187         -4.846
+ff_1v98_125        0.6063    0.4            -0.11783        -0.0026
+ff_1v98_125_rhigh  0.5989    0.4            -0.11419        0.0092
+ff_1v98_125_rlow   0.6141    0.4            -0.12231        -0.0186
+ff_1v98_m40        0.5218    0.4            -0.05548        0.2159
+ff_1v98_m40_rhigh  0.4811    0.4            -0.04731        0.185
+ff_1v98_m40_rlow   0.5672    0.4            -0.07042        0.2525
+fs_1v62_125        0.754     1.4            -0.04616        -0.5245
+fs_1v62_m40        166.979   1.4            -5.9051         31.3296
+fs_1v98_125        0.576     1.4            -0.05587        -0.3075
+fs_1v98_m40        0.31      1.4            -0.02669        -0.2051
+sf_1v62_125        0.657     1.4            -0.04156        -0.4613
+sf_1v62_m40        268.569   1.2            34.7799         -159.084
+sf_1v98_125        0.326     1.3            -0.05173        -0.069
+sf_1v98_m40        0.3855    0.4            -0.02775        0.2335
+ss_1v62_125        4.643     1.2            0.48352         2.4486
+ss_1v62_125_rhigh  0.795     1.1            0.00537         -0.3834
+ss_1v62_125_rlow   43.0691   0.4            -8.21741        -13.1283
+ss_1v62_m40        296.651   1.3            42.6368         -146.866
+ss_1v62_m40_rhigh  364.559   0.6            56.732          -230.701
+ss_1v62_m40_rlow   400.868   0.5            -13.3539        33.8487
+ss_1v98_125        41.598    0.4            -7.1049         -24.7027
+ss_1v98_m40        0.801     1.1            0.13561         -0.2047
+tt_1v62_125        0.738     1.4            -0.04378        -0.5239
+tt_1v62_m40        217.94    1              7.14311         -149.615
+tt_1v98_125        0.443     1.4            -0.05328        -0.1866
+tt_1v98_m40        0.1569    0.4            -0.02699        0.0031
+tt                 0.402     1.3            -0.01903        -0.32
+=================  ========  =============  ==============  =========
+
+The static row holds at 19 corners and misses the seven at 1.62 V and
+-40 C, where the auto-zero rings (section 5.1), and three slow corners at
+125 C where the step bench also ends short of the ideal output:
+ss_1v98_125 (41.6 mV), ss_1v62_125_rlow (43.1 mV) and ss_1v62_125
+(4.6 mV). Where the row holds, the largest error lies at an end of the
+range, 0.16 mV to 0.93 mV. The method's own schematic run read 1.038 mV at
+ff_1v98_125, and the extracted block reads 0.61 mV there.
+
+The noise bench holds the phase 2 operating point with a noiseless 1 MOhm
+resistor across the amplifier and reads the output noise at ``load``, and
+in phase 1 the noise of the charge held on the summing node. Both are
+referred to the stage input by the deck's own capacitors and integrated
+from fclk / 3 to 10 GHz, and the kT/C of S1 and S4 at the run's own
+temperature is added in power. ``trip_v`` and ``az_level_v`` are the
+summing node's level at the two held points.
+
+=================  =======  ==========  =======  =======  ========  ==========
+Corner             vin_uv   sampled_uv  az_uv    amp_uv   trip_v    az_level_v
+=================  =======  ==========  =======  =======  ========  ==========
+ff_1v62_125        605.406  126.904     406.09   430.7    0.822704  0.822701
+ff_1v62_m40        330.144  97.1113     225.727  220.481  0.743186  0.743186
+ff_1v98_125        669.009  126.904     447.82   480.547  0.9635    0.963523
+ff_1v98_125_rhigh  715.985  117.394     476.927  520.955  0.963632  0.963653
+ff_1v98_125_rlow   626.023  137.791     425.57   437.96   0.963417  0.96344
+ff_1v98_m40        579.559  97.1113     394.412  413.397  0.882861  0.882861
+ff_1v98_m40_rhigh  577.08   89.8336     391.304  414.526  0.883293  0.883292
+ff_1v98_m40_rlow   583.377  105.442     399.99   411.362  0.88238   0.882379
+fs_1v62_125        447.432  126.904     292.283  314.103  0.868866  0.868866
+fs_1v62_m40        285.36   97.1113     201.199  177.535  0.786936  0.786934
+fs_1v98_125        486.743  126.904     328.775  335.74   1.01187   1.01187
+fs_1v98_m40        443.268  97.1113     302.856  308.763  0.936176  0.936168
+sf_1v62_125        457.994  126.904     305.089  317.135  0.766463  0.766461
+sf_1v62_m40        271.404  97.1113     201.807  153.309  0.67767   0.67767
+sf_1v98_125        482.792  126.904     323.919  334.754  0.909732  0.909731
+sf_1v98_m40        415.12   97.1113     291.31   279.343  0.832033  0.832032
+ss_1v62_125        585.605  126.904     429.017  377.853  0.810364  0.810364
+ss_1v62_125_rhigh  483.762  117.394     310.344  352.039  0.810355  0.810355
+ss_1v62_125_rlow   1559.09  137.791     1498.07  409.33   0.810373  0.810374
+ss_1v62_m40        656.027  97.1113     620.331  190.081  0.721619  0.721618
+ss_1v62_m40_rhigh  416.603  89.8336     363.155  183.321  0.721627  0.721625
+ss_1v62_m40_rlow   748.584  105.442     714.553  196.655  0.721611  0.72161
+ss_1v98_125        639.787  126.904     527.027  339.803  0.955948  0.955948
+ss_1v98_m40        474.021  97.1113     349.309  305.366  0.878417  0.878417
+tt_1v62_125        451.668  126.904     297.401  315.359  0.817979  0.817979
+tt_1v62_m40        273.127  97.1113     196.769  162.633  0.732708  0.732706
+tt_1v98_125        483.894  126.904     325.134  335.167  0.961247  0.961247
+tt_1v98_m40        425.139  97.1113     293.76   291.578  0.884603  0.884603
+tt                 436.947  110.185     296.717  301.232  0.841871  0.841868
+=================  =======  ==========  =======  =======  ========  ==========
+
+The noise row misses at every corner, by 21 uV at sf_1v62_m40 and with
+437 uV at the typical corner. Section 6.2 gives the sources. The
+worst corner, ss_1v62_125_rlow, reads 1498 uV of stored noise, where the
+phase 1 loop peaks sharply near its crossover, as it does at the three
+ss_1v62_m40 corners.
+
+The supply bench runs ten 50 MHz cycles alternating between 0.4 V and
+1.4 V after a 40 ns reference phase and two warm-up cycles. It prints the
+largest average ``vdd`` current over one clock period and the peak current.
+
+=================  =======  ========
+Corner             iavg_ua  ipeak_ma
+=================  =======  ========
+ff_1v62_125        351.546  0.749769
+ff_1v62_m40        87.1175  0.446745
+ff_1v98_125        793.282  1.23806
+ff_1v98_125_rhigh  779.197  1.22114
+ff_1v98_125_rlow   809.927  1.25717
+ff_1v98_m40        449.188  1.15679
+ff_1v98_m40_rhigh  444.158  1.13963
+ff_1v98_m40_rlow   454.982  1.17614
+fs_1v62_125        272.605  0.664537
+fs_1v62_m40        53.9787  0.45329
+fs_1v98_125        665.522  1.19748
+fs_1v98_m40        329.082  1.02811
+sf_1v62_125        232.858  0.666418
+sf_1v62_m40        40.7582  0.305414
+sf_1v98_125        607.55   1.1129
+sf_1v98_m40        264.361  1.00544
+ss_1v62_125        185.65   0.536506
+ss_1v62_125_rhigh  182.212  0.535164
+ss_1v62_125_rlow   193.574  0.548076
+ss_1v62_m40        32.4757  0.297972
+ss_1v62_m40_rhigh  35.9061  0.299894
+ss_1v62_m40_rlow   31.4063  0.267885
+ss_1v98_125        522.652  1.0597
+ss_1v98_m40        212.406  0.880375
+tt_1v62_125        253.159  0.676369
+tt_1v62_m40        45.3813  0.46138
+tt_1v98_125        638.247  1.15556
+tt_1v98_m40        297.073  1.0286
+tt                 247.558  0.790579
+=================  =======  ========
+
+The supply row holds at every corner, with 810 uA at ff_1v98_125_rlow,
+where low R raises I_b. The current spreads 26 times between the slow cold
+corners and the fast hot ones.
+
+The start-up bench ramps ``vdd`` from 0 V in 100 ns with every node
+discharged and the phases held off, then clocks four cycles between 1.3 V
+and 0.7 V. ``cycles`` is the first cycle whose output at the end of its
+9.5 ns phase 2 lies within 1 mV of the ideal, and reads 5 with
+``settled`` = 0 where none of the four does.
+
+=================  ======  =======
+Corner             cycles  settled
+=================  ======  =======
+ff_1v62_125        1       1
+ff_1v62_m40        5       0
+ff_1v98_125        1       1
+ff_1v98_125_rhigh  1       1
+ff_1v98_125_rlow   1       1
+ff_1v98_m40        1       1
+ff_1v98_m40_rhigh  1       1
+ff_1v98_m40_rlow   1       1
+fs_1v62_125        1       1
+fs_1v62_m40        5       0
+fs_1v98_125        1       1
+fs_1v98_m40        1       1
+sf_1v62_125        1       1
+sf_1v62_m40        5       0
+sf_1v98_125        1       1
+sf_1v98_m40        1       1
+ss_1v62_125        1       1
+ss_1v62_125_rhigh  1       1
+ss_1v62_125_rlow   5       0
+ss_1v62_m40        5       0
+ss_1v62_m40_rhigh  5       0
+ss_1v62_m40_rlow   5       0
+ss_1v98_125        5       0
+ss_1v98_m40        1       1
+tt_1v62_125        1       1
+tt_1v62_m40        5       0
+tt_1v98_125        1       1
+tt_1v98_m40        1       1
+tt                 1       1
+=================  ======  =======
+
+The block settles in its first cycle at 20 corners. The nine where no cycle
+settles are the seven at 1.62 V and -40 C and the two slow corners at 125 C
+that also stall in the step bench, ss_1v98_125 and ss_1v62_125_rlow. The
+start-up row is a stretch row and gates nothing.
+
 5 Cold-corner study
 ===================
 
@@ -568,16 +772,153 @@ plan's devices, so they need a change of the plan before a block can use
 them. Both probes
 ran in schematic only and hold ideal or untuned parts.
 
-6 Misses
+6 Bench checks
+==============
+
+6.1 Hand checks
+---------------
+
+The tests named below hold each kind of figure that the benches print to a
+hand value or a second simulation at one point, each tight enough to catch
+a factor of 2. The runs are schematic
+runs of the tool's own decks at the typical corner unless the row says
+otherwise.
+
+===================================  =====================  =====================  ==========================
+Figure                               Bench                  Hand or second run     Test
+===================================  =====================  =====================  ==========================
+``sampled_uv``                       110.185 uV             110.185 uV, k T / C_s  noise-4.1
+                                                            and k T C_f / C_s^2
+``sampled_uv`` at 125 C over 27 C    ratio of sqrt(T)       within 1e-4            noise-3.4
+``amp_uv``, stand-in of 100 uS       within 5 %             k T R g_m / (beta      noise-3.1
+with a noisy 1 MOhm input                                   C_eff) C_f / C_s
+``az_uv``, same stand-in             within 5 %             k T R g_m / (C_s +     noise-3.2
+                                                            C_f), referred
+``amp_uv``, trapezoid sum            stand-in               ngspice's integral,    noise-3.5
+                                                            within 0.1 %
+``amp_uv``, block                    312 uV                 127 uV, equation 3.6   noise-4.2, listed miss
+                                                            with g_m from ``.op``
+thermal noise of M1 and M2 alone     138 uV                 127 uV                 noise-4.3
+``iavg_ua``                          260.1 uA               272.1 uA, quiescent    supply-3.1
+                                                            253.2 uA and 0.378 pC
+                                                            a cycle
+``offset_mv``, stand-in trip level   each sign, within      +2.00 mV and -2.00 mV  static-3.1, static-3.2
+1.102 V and 0.698 V                  0.3 mV
+===================================  =====================  =====================  ==========================
+
+Equation 3.6 of "Ring amplifiers for high speed pipeline assisted SAR
+ADCs" counts the input inverter alone, and its thermal part agrees within
+10 %. The bench counts every source of the stage, and the rest is the
+subject of section 6.2. The supply estimate adds the charge that the rising
+cycle's phase 2 moves onto C_L and the feedback network to the quiescent
+current of the block in unity feedback. It lies 5 % above the bench,
+because the output device M5 carries about 20 uA of the quiescent current
+and gives part of it up while the output falls.
+
+6.2 Noise sources
+-----------------
+
+The noise summary of the phase 2 analysis at the typical corner in
+schematic gave the contributions below, referred to the stage input over
+the bench's band.
+
+======  ===========  ================================
+Device  Input (uV)   Part
+======  ===========  ================================
+M10     179          bias diode, 160 uV thermal
+M1      156          113 uV thermal, 107 uV flicker
+M9      100          bias diode
+M7      88           stage 2 tail
+S2      87           switch of C_s to ``vcm``
+M2      80           input inverter
+======  ===========  ================================
+
+The bias branch outweighs the input inverter. The noise current of the
+diodes M9 and M10 is copied m = 8 times into the tails of stage 2, and the
+input stage at L = 0.15 um has too little gain to keep it off the input.
+The hand analysis of the budget counted the input inverter alone and
+predicted 350 uV for these sizes, so the method's noise step sized M1 and M2
+against the wrong sources. Bringing the row in needs a smaller mirror ratio
+or a filtered bias, more gain in stage 1 and a wider S2, which belong to the
+sizing method.
+
+The band starts at fclk / 3, where the weight 4 sin^2(pi f T) of the
+auto-zero's subtraction, with T half a clock period, crosses one. From
+1 kHz instead, the flicker noise that the auto-zero removes would count and
+the typical corner would read 481 uV against 434 uV in schematic.
+
+6.3 Held operating point
+------------------------
+
+With a noiseless hold of 1 GOhm, the operating points of the two phases lay
+up to 1.4 V apart at 11 of the 29 corners on the extracted netlist, one of
+them a false solution with the output stage off. A 1 MOhm hold and source
+stepping without gmin stepping put the two points within 25 uV of each
+other at every corner of the run of section 4.3. At the typical corner in
+schematic the held summing node lies within 10 uV, and the supply current
+within 1 %, of the end of a settled 100 ns phase 2 (noise-5.1). The same
+hold made noisy adds about 10 uV at the input in the bench's band, 0.1 uV
+to the typical corner's total (noise-5.3).
+
+6.4 Integration of the spectra
+------------------------------
+
+ngspice's own noise totals integrate each source apart. On the extracted
+netlist they read NaN at 17 of the 29 corners. In the run that was traced,
+the quarter-width block at the typical corner, one wire resistor with both
+ends on ``vss`` had a density of zero and its integral was NaN. At ss_1v62_m40 in schematic,
+where the phase 1 loop peaks within 1 % of 85 MHz, they read the held
+charge at 456 uV against 800 uV for the trapezoid sum of the same run's
+spectrum, which moved by 0.01 % from 1000 to 16000 points a decade. The
+bench therefore integrates the summed spectrum by trapezoids, on 250 points
+a decade, within 0.1 % of 16000 points at that corner. On the smooth
+spectrum of a stand-in both integrals agree within 0.1 % (noise-3.5).
+
+6.5 Time step of the static bench
+---------------------------------
+
+The static deck keeps the 50 ps maximum step of the step deck. Runs of
+signoff's extracted static deck at three corners with the step changed
+(``ngspice -b`` on copies of the run folders of commit 95200ff) read the
+figures below.
+
+=============  ==========  ===========  ===========
+Maximum step   tt          ff_1v98_125  ss_1v98_m40
+=============  ==========  ===========  ===========
+50 ps          0.402 mV    0.606 mV     0.801 mV
+100 ps         0.258 mV    0.702 mV     1.136 mV
+200 ps         0.409 mV    0.690 mV     3.522 mV
+=============  ==========  ===========  ===========
+
+The settled value inside the dead zone depends on the time step by up to
+0.34 mV between 50 ps and 100 ps, so the static figures near the limit,
+0.80 mV at ss_1v98_m40 and 0.93 mV at ff_1v62_125, are not resolved from
+it. A coarser step would have cut the deck's cost by half and turned
+ss_1v98_m40 into a miss. The convergence study of the step and static decks
+belongs to the step that changes the dead-zone sweep.
+
+7 Misses
 ========
 
 The settle row holds at 23 of the 29 corners on the extracted netlist and
 misses the six listed in section 4.1, where the supply at -40 C leaves the
 ring without the overdrive that it needs (section 5.4). The yield row misses
 at ss_1v62_m40 and sf_1v62_m40 for the same reason. Both rows stay in
-``signoff/pending`` with these figures. Four more corners end 2.7 mV to
-40 mV from the ideal output, which the static row will judge once its bench
-is in signoff.
+``signoff/pending`` with these figures. The static row misses at the seven
+corners at 1.62 V and -40 C and at three slow corners at 125 C, and the
+noise row at every corner (section 4.3), so both stay in
+``signoff/pending``. The supply row holds at every corner and left the
+list.
+
+The planted fault ``tests/faults/quarter_input.patch`` cuts M1 and M2 to a
+quarter of their width in the sizes file, so the netlist and the layout
+both carry it. On the extracted netlist (``signoff sim signoff/ringamp.toml
+noise --samples 0`` in a patched copy of the working tree of commit
+e828904) it raises the noise bench from 437 uV to 762 uV at the typical
+corner and from 271 uV to 477 uV at the best corner, but the committed
+block already misses the noise row at every corner. The fault therefore has
+no passing row to fail, gets no ``[[fault]]`` entry, and stays in
+``signoff/pending`` with both figures.
 
 The method's own acceptance misses at three of its four design corners: the
 auto-zero residual at the typical corner (0.052 mV against 0.03 mV), settling
@@ -588,7 +929,7 @@ met.
 The stretch row of the 9.5 ns phase error holds at 19 corners and misses at
 ten, the worst at tt_1v62_m40 with 321 mV.
 
-7 Observations
+8 Observations
 ==============
 
 The auto-zero switch S3 leaves an offset that depends on the output

@@ -32,7 +32,9 @@ proc read_text {path} {
     return $text
 }
 
-# deck with the stand-in amplifier in place of the block
+# Deck with the stand-in amplifier in place of the block. The stand-in
+# has no bias to start, so its decks ramp the supply in 20 ns, which keeps
+# the runs short.
 proc delayed_deck {parameters} {
     set amplifier [read_text [file join $::cases delayed_amplifier.sp]]
     set lines [split $amplifier \n]
@@ -42,7 +44,7 @@ proc delayed_deck {parameters} {
         regsub "\\m$name=\\S+" $changed $name=$value changed
     }
     set amplifier [string map [list $header $changed] $amplifier]
-    set lines [split [::staramp::benches::startup $::sizes] \n]
+    set lines [split [::staramp::benches::startup $::sizes {tpower 20n}] \n]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control \
         [::staramp::benches::corner_header $::typical] $amplifier ""]
@@ -126,8 +128,9 @@ test startup-1.6 {the deck prints both figures} -body {
 
 # The runs share one pool: the stand-in on from the start and switched on
 # at the start of the third cycle, with finite gains that end just past
-# and just inside the band, two decks that print cycles wrongly, and the
-# committed sizes at the typical corner.
+# and just inside the band, and two decks that print cycles wrongly. The
+# committed block is judged by the start-up row of signoff at every corner
+# on the extracted netlist, so no run of it is made here.
 set figures $::staramp::benches::startup_figures
 set finals $figures
 for {set cycle 1} {$cycle <= $clocked} {incr cycle} {
@@ -142,9 +145,7 @@ set jobs [list \
     [dict create name no_cycles figures $figures \
         deck [string map {{echo "cycles = $&cycles"} {}} $prompt]] \
     [dict create name text_cycles figures $figures \
-        deck [string map {{echo "cycles = $&cycles"} {echo "cycles = cycles"}} $prompt]] \
-    [dict create name committed figures $finals deck \
-        [::staramp::benches::own_deck [::staramp::benches::startup $sizes] $typical $sizes]]]
+        deck [string map {{echo "cycles = $&cycles"} {echo "cycles = cycles"}} $prompt]]]
 set results {}
 foreach result [::staramp::ngspice::run_all $jobs] {
     dict set results [dict get $result name] $result
@@ -212,11 +213,6 @@ test startup-2.6 {a deck that prints cycles as text fails its run} -body {
     set result [dict get $results text_cycles]
     list [dict get $result status] [string match {*cycles is not a number*} [dict get $result reason]]
 } -result {failed 1}
-
-test startup-3.1 {the committed sizes settle in the first cycle after a cold start at the typical corner} -body {
-    list [figure committed cycles] [figure committed settled] \
-        [expr {[lindex [errors_mv committed] 0] < 1}]
-} -result {1 1 1}
 
 # ----------------------------------------------------------------------
 # Clean-up

@@ -32,11 +32,13 @@ proc read_text {path} {
     return $text
 }
 
-# deck with the stand-in amplifier at one trip level in place of the block
+# Deck with the stand-in amplifier at one trip level in place of the
+# block. The stand-in settles with a time constant of about 2 ns, so its
+# phases 2 last 40 ns, which keeps the runs short.
 proc trip_deck {trip} {
     set amplifier [string map [list trip=0.9 trip=$trip] \
         [read_text [file join $::cases trip_amplifier.sp]]]
-    set lines [split [::staramp::benches::static $::sizes] \n]
+    set lines [split [::staramp::benches::static $::sizes {tlong 40n}] \n]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control \
         [::staramp::benches::corner_header $::typical] $amplifier ""]

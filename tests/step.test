@@ -31,9 +31,11 @@ proc read_text {path} {
     return $text
 }
 
-# deck with a stand-in amplifier in place of the block
+# Deck with a stand-in amplifier in place of the block. The stand-ins
+# settle within 15 ns, so their long phases 2 last 40 ns, which keeps the
+# runs short.
 proc deck_with {amplifier} {
-    set lines [split [::staramp::benches::step $::sizes] \n]
+    set lines [split [::staramp::benches::step $::sizes {tlong 40n}] \n]
     set control [lsearch -exact $lines .control]
     set lines [linsert $lines $control \
         [::staramp::benches::corner_header $::typical] $amplifier ""]

@@ -148,7 +148,7 @@ test supply-1.5 {the last cycle ends where the run ends, one clock period after 
     list [regexp -line "^\\.param tstop = \\{e[expr {$last + 1}] \\+ tgap\\}\$" $deck] \
         [regexp -line {^let t_end_10 = t_cycle_10 \+ period$} $deck] \
         [regexp -line {^\.save i\(vdd\)$} $deck] \
-        [regexp -line {^\.tran 10p \{tstop\} 0 50p uic$} $deck]
+        [regexp -line {^\.tran 10p \{tstop\} 0 100p uic$} $deck]
 } -result {1 1 1 1}
 
 # The switch gates are behavioural sources from vss that only sense vdd,
