@@ -3,13 +3,13 @@ CI time
 =======
 
 CI runs ``.ci/run``, which installs what it needs and runs ``make test``.
-Each step of ``make test`` prints its wall time, and signoff prints the time
-of each of its checks. CI must end within 60 minutes on a machine with 2
-cores. Each split of section 1 comes from one run of
+Each step of ``make test`` prints its wall time, the test runner prints the
+time of each suite, and signoff prints the time of each of its checks. CI
+must end within 60 minutes on a machine with 2 cores. Each split of
+sections 1 and 4 comes from one run of
 ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` in a fresh clone of
 the commit named, with a copy of the locked files beside it, on 2 of this
-machine's cores with nothing else on the machine but the three short decks
-named in section 2.
+machine's cores. Section 1 names what else ran on the machine.
 
 1 Split
 =======
@@ -24,7 +24,7 @@ Step                                   3c6a552 (s)  cbbc119 (s)  Content at cbbc
 Tests                                  122          436          tcltest suites, 394 tests, of which the step,
                                                                  hand, fixture, layout and guard suites run
                                                                  ngspice, Magic and signoff
-Specification against the lock        --           0            ``make check-spec``
+Specification against the lock         --           0            ``make check-spec``
 Build                                  1            43           device fits at four corners, block netlist,
                                                                  step deck and layout
 Hand sizing                            --           28           ``make size`` for both specifications
@@ -73,7 +73,7 @@ Step                                   2a5631b, 8 cores (s)        Content
 =====================================  ==========================  ==================================================
 Tests                                  391                         tcltest suites, 441 tests, with the method and
                                                                    static suites added
-Specification against the lock        0                           ``make check-spec``
+Specification against the lock         0                           ``make check-spec``
 Build                                  26                          device fits, block netlist, step deck and layout
 Sizing                                 190                         ``make size``: the method on the default
                                                                    specification (60 transients, 4 workers) and the
@@ -96,3 +96,70 @@ on the same afternoon. At that cost the 189 step runs alone would take about
 90 minutes on 2 cores, an estimate that no 2-core run has checked at this
 commit, so CI stays over its 60 minutes until the step run comes down. The tests took 391 s on 8 cores, over the 5 minutes
 that the budget gives them on 2.
+
+4 Benches on 2 cores
+====================
+
+From commit e828904 signoff runs the static, noise, supply and start-up
+benches at the 29 corners beside the step bench and its 160 samples. The
+split of commit ebc0474 is listed below, measured on 2 cores with the other
+six cores of the machine idle.
+
+=====================================  ============  ==================================================
+Step                                   ebc0474 (s)   Content
+=====================================  ============  ==================================================
+Tests                                  324           tcltest suites, 488 tests; step 79 s, layout 72 s,
+                                                     supply 40 s, method 27 s, noise 23 s, fixture 21 s,
+                                                     start-up 21 s, static 17 s, hand 13 s
+Specification against the lock         0             ``make check-spec``
+Build                                  28            device fits, block netlist, five bench decks and
+                                                     layout
+Sizing                                 239           ``make size``: the method on the default
+                                                     specification (60 transients) and the hand first
+                                                     cut of the second
+Guard ring check                       0             KLayout reading of the GDS
+DRC, LVS and extraction                16            drc 9 s, lvs 2 s, pex 5 s
+Bench runs                             3545          the five benches, listed below
+Planted faults                         16            three layout faults
+Whole ``make test``                    4153
+=====================================  ============  ==================================================
+
+The bench runs are listed below by bench. Each time is the median of the
+bench's runs, two at a time on the 2 cores, read from the run folders.
+
+========  ====  =======================================  ==========  ==============
+Bench     Runs  Content of one run                       Median (s)  Core time (s)
+========  ====  =======================================  ==========  ==============
+step      189   311.5 ns at 50 ps, 29 corners and 160    19.7        3799
+                samples
+static    29    1255 ns at 50 ps                         81.4        2348
+noise     29    two operating points and two noise       6.5         198
+                analyses of about 700 points each
+supply    29    290.5 ns at 100 ps                       11.2        338
+start-up  29    180 ns at 50 ps                          13.0        380
+========  ====  =======================================  ==========  ==============
+
+The run took 69 minutes and misses the 60. The step run came down from the
+47 s of one core that signoff's typical-corner run took at commit d4d6285 on
+this machine to 19.7 s, with the same figures at every corner where both
+steps settle: the KLU solver, which ngspice 45 offers and signoff's runs now
+select, halved the run, the reference phase 1 of 40 ns instead of 100 ns cut
+16 % of the simulated time, and storing only the vectors that the deck
+measures cut 6 %. A reference phase 1 of 20 ns cut 6 % more but moved the
+auto-zero residual at three slow corners that settle, so it was not taken.
+
+The static bench alone takes 20 minutes, against the 8 minutes that the plan
+gave to all four new benches, because its eleven 100 ns phases 2 take
+1255 ns at a 50 ps step. A step of 100 ps would halve it, but moved the
+static error by up to 0.34 mV, where 25 ps stays within 0.06 mV of 50 ps
+(section 6.5 of the study), so the bench keeps 50 ps. The step bench with
+its 160 samples takes 32 minutes on 2 cores, and the two together leave 8
+minutes for the tests, the sizing and the other benches, which need 17.
+A time step refined only where the final value is decided, with breakpoints,
+is the plan's way to cheaper long phases, and its convergence study belongs
+to the step that changes the dead-zone sweep. Until then CI fits its 60
+minutes only on a machine with more cores. ``signoff run
+signoff/ringamp.toml -j 6`` of commit e828904 took 26 minutes on 6 cores of
+this machine while the tests ran on the other 2, so ``make test`` on 8
+cores should take about 35 minutes, an estimate that no whole run has
+checked at this commit.

@@ -371,9 +371,14 @@ is named as such.
      - major
      - A 2-core CI budget with shorter long phases and fewer stored points.
      - CI timed under ``taskset -c 0,1`` on a clean clone.
-     - Built in the benches step. signoff's runs use the KLU solver, which
-       halved the step run with the same figures at tt, every deck stores
-       only the vectors that it measures, and the step deck's reference
-       phase 1 is 40 ns instead of 100 ns. The step figures at the 20
-       corners that settle are those of the 100 ns reference to the last
-       printed digit. The measured split is in ``doc/ci_time.rst``.
+     - Partly built in the benches step. signoff's runs use the KLU
+       solver, which halved the step run with the same figures at tt, every
+       deck stores only the vectors that it measures, and the step deck's
+       reference phase 1 is 40 ns instead of 100 ns. The step run takes
+       19.7 s of one core, and its figures at the 20 corners where both
+       reference phases settle are those of the 100 ns reference to the
+       last printed digit. CI took 69 minutes on 2 cores at commit ebc0474
+       and still misses the 60, because the static bench's eleven 100 ns
+       phases 2 at 50 ps take 20 minutes (``doc/ci_time.rst``). The
+       refined time step that would cut them belongs to the convergence
+       study of the step that changes the dead-zone sweep.

@@ -184,15 +184,15 @@ the choice misses at the design corners.
 The final table of the same run is listed below. Misses are marked with a
 star.
 
-====================  ====  ======  ===========  ===========  ===========  =====
-Figure                Unit  tt      ss_1v62_m40  sf_1v62_m40  ff_1v98_125  Limit
-====================  ====  ======  ===========  ===========  ===========  =====
-Settling time         ns    4.486   99.88 *      72.07 *      3.036        25
-Final error           mV    0.1509  436.9 *      245.2 *      0.6555       1
-Auto-zero residual    mV    0.0524 * 150.4 *     173.1 *      0.0175       0.03
-Supply current        uA    269.5   46.65        52           877.3        1000
-Static error          mV    0.2599  755.9 *      362.9 *      1.038 *      1
-====================  ====  ======  ===========  ===========  ===========  =====
+====================  ====  ========  ===========  ===========  ===========  =====
+Figure                Unit  tt        ss_1v62_m40  sf_1v62_m40  ff_1v98_125  Limit
+====================  ====  ========  ===========  ===========  ===========  =====
+Settling time         ns    4.486     99.88 *      72.07 *      3.036        25
+Final error           mV    0.1509    436.9 *      245.2 *      0.6555       1
+Auto-zero residual    mV    0.0524 *  150.4 *      173.1 *      0.0175       0.03
+Supply current        uA    269.5     46.65        52           877.3        1000
+Static error          mV    0.2599    755.9 *      362.9 *      1.038 *      1
+====================  ====  ========  ===========  ===========  ===========  =====
 
 The run took 60 transients of its bound of 300. On 2 cores,
 ``taskset -c 0,1 tclsh bin/staramp size specs/ringamp_g2.tcl --output ...``
@@ -535,6 +535,8 @@ ss_1v62_m40 corners.
 The supply bench runs ten 50 MHz cycles alternating between 0.4 V and
 1.4 V after a 40 ns reference phase and two warm-up cycles. It prints the
 largest average ``vdd`` current over one clock period and the peak current.
+The run of this section stepped at 50 ps, and section 6.5 gives the figures
+at the 100 ps step that the bench now takes.
 
 =================  =======  ========
 Corner             iavg_ua  ipeak_ma
@@ -885,17 +887,25 @@ figures below.
 =============  ==========  ===========  ===========
 Maximum step   tt          ff_1v98_125  ss_1v98_m40
 =============  ==========  ===========  ===========
+25 ps                                   0.856 mV
 50 ps          0.402 mV    0.606 mV     0.801 mV
 100 ps         0.258 mV    0.702 mV     1.136 mV
 200 ps         0.409 mV    0.690 mV     3.522 mV
 =============  ==========  ===========  ===========
 
 The settled value inside the dead zone depends on the time step by up to
-0.34 mV between 50 ps and 100 ps, so the static figures near the limit,
-0.80 mV at ss_1v98_m40 and 0.93 mV at ff_1v62_125, are not resolved from
-it. A coarser step would have cut the deck's cost by half and turned
-ss_1v98_m40 into a miss. The convergence study of the step and static decks
+0.34 mV between 50 ps and 100 ps. At ss_1v98_m40, the corner that moved
+most, 25 ps reads within 0.06 mV of 50 ps, so the bench keeps 50 ps,
+although a step of 100 ps would have halved its cost. The static figures
+near the limit, 0.80 mV at ss_1v98_m40 and 0.93 mV at ff_1v62_125, hold
+with that resolution. The convergence study of the step and static decks
 belongs to the step that changes the dead-zone sweep.
+
+The supply bench integrates the charge of each cycle and takes a 100 ps
+step. Against the 50 ps of the run of section 4.3, ``signoff sim
+signoff/ringamp.toml supply --samples 0`` at commit ebc0474 read
+``iavg_ua`` within 0.7 % at every corner and 809.4 uA at
+ff_1v98_125_rlow, and ``ipeak_ma`` within 9 %.
 
 7 Misses
 ========
