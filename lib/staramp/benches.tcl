@@ -705,20 +705,16 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
         "held operating points and input-referred noise"]
 
     # conditions
-    lappend lines \
-        ".param cload = [value cload $overrides]" \
-        ".param fclk  = [value fclk $overrides]" \
-        ".param vdd   = 1.8" \
-        ".param vcm   = $vcm" \
-        ".csparam noise_low = {[value noise_low $overrides]}" \
-        ""
+    lappend lines {*}[parameter_lines {cload fclk vdd vcm} $overrides] \
+        ".csparam noise_low = {[value noise_low $overrides]}" ""
 
     # Phase 1 reads the charge held on the summing node over C_s + C_f
     # through a noiseless source. The voltage of the node itself carries
     # the amplifier's noise current across the switch resistances above
     # the corner of the capacitors, where no charge is held, and does not
     # roll off within the band. The capacitors are whole units, so the
-    # weights hold at every corner.
+    # weights hold at every process corner, though not exactly under
+    # mismatch.
     set sampled_units 0
     foreach count $::staramp::netlist::sampling_units {
         incr sampled_units $count
@@ -740,8 +736,9 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
     # noiseless resistor across the amplifier holds it at its trip point
     # instead of gmin. With 1 GOhm the operating points of the two phases
     # lay up to 1.4 V apart at 11 of the 29 corners on the extracted
-    # netlist, one of them a false solution, so the hold is 1 MOhm. Its corner with C_f, 0.62 MHz, lies 27 times below
-    # the band, and it moved amp_uv by 0.03 % at the typical corner.
+    # netlist, one of them a false solution, so the hold is 1 MOhm. Its
+    # corner with C_f, 0.62 MHz, lies 27 times below the band, and it
+    # moved amp_uv by 0.03 % at the typical corner.
     lappend lines \
         "* phase 2 closed, inputs at vcm" \
         "vdd   vdd   0 {vdd}" \
@@ -767,8 +764,6 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
         ".save v(sum) v(out) i(vdd) v(temperature) onoise_spectrum onoise_total $switch_vectors" \
         ""
 
-    lassign [capacitor_sums $gain] sampled feedback
-
     # The noise of phase 2 is read at load, the node that the next stage
     # samples. The output node has no capacitance of its own behind the
     # switch resistances, so its noise stays flat far past 100 GHz. Each
@@ -786,9 +781,7 @@ proc ::staramp::benches::noise {sizes {overrides {}}} {
         "* phase 2, held by rhold" \
         "option sparse noopiter gminsteps=0" \
         "op" \
-        "let c_sampled  = $sampled" \
-        "let c_feedback = $feedback" \
-        "let gain_sample = c_sampled / c_feedback" \
+        {*}[gain_lines $gain] \
         "let c_sampled_ff = 1e15 * c_sampled" \
         "let c_feedback_ff = 1e15 * c_feedback" \
         "let trip_v = v(sum)" \
