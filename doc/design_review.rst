@@ -64,8 +64,10 @@ The findings on ordinary operation are listed below.
        1 % of the end of a settled 100 ns phase 2 at tt in schematic,
        noise-5.2 holds the two phases' points within 10 uV, and noise-5.3
        shows that the same hold made noisy adds its hand value of about
-       10 uV at the input within 30 %, 0.1 uV to the total in power. Signoff's noise runs at all 29 corners read the two held
-       points within 25 uV of each other.
+       10 uV at the input within 30 %, 0.1 uV to the total in power. The
+       noise runs of ``signoff run signoff/ringamp.toml`` at commit e828904
+       read the two held points within 25 uV of each other at all 29
+       corners.
    * - OP3
      - The step bench's only phase 1 started from the DC solution with S3
        closed, so ``az_residual_mv`` read 0 at every corner whatever the
@@ -183,7 +185,8 @@ The findings on limits, errors and mode changes are listed below.
        netlist in CI.
      - Built for the step bench in the step bench's step, and for the
        static, noise, supply and start-up benches in the benches step.
-       Low C at 125 C is not the worst noise corner of the method's block
+       In the sign-off run of commit e828904, low C at 125 C is not the
+       worst noise corner of the method's block
        (1559 uV at ss_1v62_125_rlow against 626 uV at ff_1v98_125_rlow),
        and low R at ff, 1.98 V and 125 C is the worst supply corner, 810 uA.
 
@@ -213,7 +216,8 @@ The findings on the budgets are listed below.
      - Built in the hand-analysis step: test hand-1.4 of ``tests/hand.test``
        reads 0.80 of ngspice at tt (``doc/hand_analysis.rst``). The noise
        bench is built in the benches step and prints the stored term as
-       ``az_uv``, 297 uV at tt on the extracted netlist against 301 uV for
+       ``az_uv``, 297 uV at tt on the extracted netlist in the sign-off run
+       of commit e828904, against 301 uV for
        the phase 2 term, so the budget's ratio of 1.62 in rms does not hold
        for the method's sizes (section 6 of the study).
    * - BG2
@@ -230,8 +234,9 @@ The findings on the budgets are listed below.
      - Clamp in its first form built with the first layout. The hand check is
        test hand-2.1 of ``tests/hand.test``, 1.06 of ngspice at tt. The hand
        first cut predicts 672 uA for stage 1 at ff_1v98_125, above its share.
-       The supply bench is built in the benches step. On the extracted
-       netlist the method's block draws at most 810 uA at ff_1v98_125_rlow,
+       The supply bench is built in the benches step. In the sign-off run
+       of commit e828904 the method's block draws at most 810 uA at
+       ff_1v98_125_rlow,
        so the supply row holds at all 29 corners, and supply-3.1 of
        ``tests/supply.test`` holds the bench at tt within 0.9 to 1.0 of the
        hand estimate of quiescent current plus the charge of the larger
@@ -255,7 +260,8 @@ The findings on the budgets are listed below.
        0.25 um. The static deck at the design corners reads 1.038 mV at
        ff_1v98_125 for the method's sizes in schematic, a miss that the
        method prints. The static bench of signoff, built in the benches step,
-       reads 0.61 mV at ff_1v98_125 on the extracted netlist and holds 1 mV
+       reads 0.61 mV at ff_1v98_125 in the sign-off run of commit e828904
+       and holds 1 mV
        at 19 of the 29 corners. It misses the seven corners at 1.62 V and
        -40 C and three slow corners at 125 C, where the auto-zero rings or
        the output stalls.

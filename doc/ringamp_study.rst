@@ -822,7 +822,10 @@ and gives part of it up while the output falls.
 
 The noise summary of the phase 2 analysis at the typical corner in
 schematic gave the contributions below, referred to the stage input over
-the bench's band.
+the bench's band. They come from ``ngspice -b`` on the tool's own noise deck
+with a summary of every device, in the working tree of commit 5033773 with
+the band of commit e828904 and the 1 GOhm hold of the first deck, which
+reads the total 0.03 % from the 1 MOhm hold.
 
 ======  ===========  ================================
 Device  Input (uV)   Part
@@ -847,13 +850,16 @@ sizing method.
 The band starts at fclk / 3, where the weight 4 sin^2(pi f T) of the
 auto-zero's subtraction, with T half a clock period, crosses one. From
 1 kHz instead, the flicker noise that the auto-zero removes would count and
-the typical corner would read 481 uV against 434 uV in schematic.
+the typical corner would read 481 uV against 434 uV in the same schematic
+runs.
 
 6.3 Held operating point
 ------------------------
 
 With a noiseless hold of 1 GOhm, the operating points of the two phases lay
-up to 1.4 V apart at 11 of the 29 corners on the extracted netlist, one of
+up to 1.4 V apart at 11 of the 29 corners on the extracted netlist
+(``signoff sim signoff/ringamp.toml noise --samples 0 -j 6`` in the working
+tree of commit 5033773 with the trapezoid sum added), one of
 them a false solution with the output stage off. A 1 MOhm hold and source
 stepping without gmin stepping put the two points within 25 uV of each
 other at every corner of the run of section 4.3. At the typical corner in
@@ -866,9 +872,12 @@ to the typical corner's total (noise-5.3).
 ------------------------------
 
 ngspice's own noise totals integrate each source apart. On the extracted
-netlist they read NaN at 17 of the 29 corners. In the run that was traced,
+netlist they read NaN at 17 of the 29 corners (``signoff sim
+signoff/ringamp.toml noise supply startup --samples 0 -j 6`` at commit
+5033773). In the run that was traced,
 the quarter-width block at the typical corner, one wire resistor with both
-ends on ``vss`` had a density of zero and its integral was NaN. At ss_1v62_m40 in schematic,
+ends on ``vss`` had a density of zero and its integral was NaN. At ss_1v62_m40 in schematic (``ngspice -b`` on the tool's own deck of the
+same working tree),
 where the phase 1 loop peaks within 1 % of 85 MHz, they read the held
 charge at 456 uV against 800 uV for the trapezoid sum of the same run's
 spectrum, which moved by 0.01 % from 1000 to 16000 points a decade. The
