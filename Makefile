@@ -62,7 +62,7 @@ layout: build/layout/ringamp.gds
 
 build/layout/ringamp.gds: layout/ringamp.tcl $(SOURCES)
 	mkdir -p build/layout
-	$(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
+	STARAMP_SIZES=$(SIZES) $(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	test -s $@
 
 # closed tap rings around the input inverter

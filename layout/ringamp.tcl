@@ -750,8 +750,13 @@ if {[catch {
 
     source lib/staramp/netlist.tcl
 
+    # The make variable SIZES reaches the generator as STARAMP_SIZES.
     set root   [pwd]
-    set sizes  [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
+    set sizes_path [file join $root design ringamp.sizes.tcl]
+    if {[info exists ::env(STARAMP_SIZES)]} {
+        set sizes_path [file join $root $::env(STARAMP_SIZES)]
+    }
+    set sizes  [::staramp::netlist::read_sizes $sizes_path]
     set cell   [dict get $sizes cell]
     set output [file join $root build layout]
     set cells  [file join $output mag]

@@ -24,6 +24,18 @@ set fits  [::staramp::devices::read_fits [file join $root design devices.tcl]]
 set base  [::staramp::netlist::read_sizes [file join $root design ringamp.hand.sizes.tcl]]
 set typical {name tt process tt vdd 1.8 temp 27}
 
+# Steps 1 to 3 take about 15 s of hand analysis and do not depend on the
+# runner, so the sizing runs below share one result for each input.
+set prepared [dict create]
+rename ::staramp::method::prepare ::staramp::method::prepare_once
+proc ::staramp::method::prepare {spec base fits} {
+    set key [list $spec $base]
+    if {![dict exists $::prepared $key]} {
+        dict set ::prepared $key [::staramp::method::prepare_once $spec $base $fits]
+    }
+    return [dict get $::prepared $key]
+}
+
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -55,6 +67,14 @@ proc static_figures {error} {
     return $figures
 }
 
+# step 4 choice that passes everywhere, as step 5 takes it
+proc chosen {sizes} {
+    set figures [candidate]
+    set static [static_figures 0.3]
+    return [dict create sizes $sizes figures $figures static $static \
+        judged [::staramp::method::judge $::spec $figures $static]]
+}
+
 # k R_b / (m R_dz) of a sizes dict at one corner
 proc tracking {sizes corner_fits} {
     set segment [dict get $sizes segment]
@@ -68,16 +88,16 @@ proc tracking {sizes corner_fits} {
 # Stand-in runners
 # ----------------------------------------------------------------------
 
-# Settling time of a stand-in candidate from its output width and R_b:
+# Settling time of a stand-in candidate from its output width and k:
 # every step 4 width improves on the last, so only the bound stops it.
 proc improving_runner {kind spec sizes args} {
     switch -- $kind {
         sweep {
-            lassign $args lengths corners
+            lassign $args factors corners
             set width [dict get $sizes devices M5 w]
             set cases {}
-            foreach length $lengths {
-                set settle [expr {20.0 / $width + 0.1 * $length}]
+            foreach k $factors {
+                set settle [expr {20.0 / $width + 0.1 * $k}]
                 set case [dict create]
                 foreach name $corners {
                     dict set case $name [corner_figures settle_ns $settle \
@@ -103,9 +123,9 @@ proc improving_runner {kind spec sizes args} {
 proc passing_runner {kind spec sizes args} {
     switch -- $kind {
         sweep {
-            lassign $args lengths corners
+            lassign $args factors corners
             set cases {}
-            foreach length $lengths {
+            foreach k $factors {
                 set case [dict create]
                 foreach name $corners {
                     dict set case $name [corner_figures]
@@ -120,6 +140,9 @@ proc passing_runner {kind spec sizes args} {
         }
     }
 }
+
+# sizes after step 2, which several loops below start from
+set stage2_sizes [lindex [::staramp::method::step2 $spec $base $fits] 0]
 
 # ----------------------------------------------------------------------
 # Acceptance and choice
@@ -346,9 +369,8 @@ test method-3.3 {a whole sizing run counts its transients and stays within 300} 
 
 test method-3.4 {every sizes dict of step 5 keeps k R_b / (m R_dz) at 1} -body {
     set ::staramp::method::transients 0
-    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
-    set candidate [dict create sizes $start]
-    lassign [::staramp::method::step5 $spec $fits passing_runner $candidate] last scaled stop
+    set start $stage2_sizes
+    lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     set reference [::staramp::devices::corner_fits $fits tt]
     set off {}
     foreach row $scaled {
@@ -382,14 +404,13 @@ proc raised_output {chain} {
 
 test method-3.5 {step 5 never raises the output quiescent current} -body {
     set ::staramp::method::transients 0
-    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
-    lassign [::staramp::method::step5 $spec $fits passing_runner [dict create sizes $start]] \
-        last scaled stop
+    set start $stage2_sizes
+    lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     raised_output [concat [list $start] [lmap row $scaled {dict get $row sizes}]]
 } -result {}
 
 test method-3.6 {the same check flags a step that leaves R_dz alone} -body {
-    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    set start $stage2_sizes
     set scaled [::staramp::method::scale_stage2 $start $fits tt 0.8]
     dict set scaled k [expr {double([dict get $scaled m]) / [dict get $start m]}]
     dict set scaled rb_segments [dict get $start rb_segments]
@@ -398,7 +419,7 @@ test method-3.6 {the same check flags a step that leaves R_dz alone} -body {
 } -result 1
 
 test method-3.7 {R_dz rises as m falls in step 5, R_b held} -body {
-    set start [lindex [::staramp::method::step2 $spec $base $fits] 0]
+    set start $stage2_sizes
     set scaled [::staramp::method::scale_stage2 $start $fits tt 0.8]
     set reference [::staramp::devices::corner_fits $fits tt]
     set before [::staramp::method::bias_resistance $start $reference]
@@ -421,20 +442,22 @@ test method-3.8 {a failed run stops the method} -body {
 # Sweep deck
 # ----------------------------------------------------------------------
 
-test method-4.1 {the sweep deck loads the models once and reruns each length} -body {
-    set deck [::staramp::method::sweep_deck $spec $base $typical {0.6 0.9 1.4}]
+test method-4.1 {the sweep deck loads the models once and reruns each k} -body {
+    set sizes [dict replace $base m 4 rb_segments 8]
+    set deck [::staramp::method::sweep_deck $spec $sizes $typical {0 0.5 1 3}]
     list [regexp -all -line {^\.lib } $deck] \
-        [regexp -all -line {^alterparam segment_length = } $deck] \
+        [regexp -all -line {^alterparam dead_zone_count = } $deck] \
         [regexp -all -line {^reset$} $deck] \
         [regexp -all -line {^run$} $deck] \
-        [regexp -all -line {^echo "settle_ns_[123] = } $deck] \
-        [regexp -all {L=\{segment_length\}} $deck] \
-        [regexp -line {^\.param segment_length = 0\.6$} $deck]
-} -result {1 3 3 3 3 10 1}
+        [regexp -all -line {^echo "settle_ns_[1234] = } $deck] \
+        [regexp -all -line {^XRDZ[0-9]+ } $deck] \
+        [regexp -all -inline -line {^alterparam dead_zone_count = \d+$} $deck] \
+        [regexp -line {^\.param dead_zone_count = 0$} $deck]
+} -result {1 4 4 4 4 6 {{alterparam dead_zone_count = 0} {alterparam dead_zone_count = 1} {alterparam dead_zone_count = 2} {alterparam dead_zone_count = 6}} 1}
 
 test method-4.2 {a length that cannot be drawn stops the chain} -body {
     set reference [::staramp::devices::corner_fits $fits tt]
-    ::staramp::method::chain $base $reference {100}
+    ::staramp::method::chain $base $reference 100 {1}
 } -returnCodes error -match glob -result {R_b of 100 ohm cannot be drawn*}
 
 test method-4.3 {each device is drawn in the fewest fingers of at most 4 um} -body {
@@ -451,20 +474,264 @@ test method-4.3 {each device is drawn in the fewest fingers of at most 4 um} -bo
     set drawn
 } -result {A 2 8.0 B 1 4.0 C 2 4.01 D 1 2.665 E 4 13.52}
 
-test method-4.4 {the chain draws each R_b of the grid within 0.5 % at the reference corner} -body {
+test method-4.4 {the chain draws R_b within 0.5 % at the reference corner} -body {
     set reference [::staramp::devices::corner_fits $fits tt]
-    set values {11800 16700 23500 33300}
-    set chain [::staramp::method::chain $base $reference $values]
     set off {}
-    foreach value $values length [dict get $chain lengths] {
+    foreach value {11800 16700 23500 33300} {
+        set chain [::staramp::method::chain $base $reference $value $::staramp::method::dead_zone_factors]
         set drawn [expr {[dict get $chain count] * [::staramp::devices::resistance \
-            $reference [dict get $chain w] $length]}]
+            $reference [dict get $chain w] [dict get $chain length]]}]
         if {abs($drawn / $value - 1) > 0.005} {
             lappend off $value $drawn
         }
     }
-    list [dict get $chain count] $off
-} -result {4 {}}
+    set off
+} -result {}
+
+# ----------------------------------------------------------------------
+# Dead-zone factor and its reference
+# ----------------------------------------------------------------------
+
+# Stand-in step 4 runs whose k = 0 reference settles in 2 ns at every
+# design corner, faster than every candidate, which settle in 5 ns plus
+# 0.5 ns for each unit of k. With a slow reference it stalls at tt.
+proc shorted_runner {reference kind spec sizes args} {
+    switch -- $kind {
+        sweep {
+            lassign $args factors corners
+            set cases {}
+            foreach k $factors {
+                set case [dict create]
+                foreach name $corners {
+                    if {$k == 0 && $reference eq "slow" && $name eq "tt"} {
+                        set figures [corner_figures settle_ns 40.0 final_error_mv 3.0 \
+                            settle_rise_ns 40.0]
+                    } elseif {$k == 0} {
+                        set figures [corner_figures settle_ns 2.0 settle_rise_ns 2.0 \
+                            settle_fall_ns 1.5 slew_rise_ns 0.5 slew_fall_ns 0.5]
+                    } else {
+                        set settle [expr {5.0 + 0.5 * $k}]
+                        set figures [corner_figures settle_ns $settle settle_rise_ns $settle \
+                            slew_rise_ns 1.0]
+                    }
+                    dict set case $name $figures
+                }
+                lappend cases $case
+            }
+            return $cases
+        }
+        static {
+            return [static_figures 0.3]
+        }
+    }
+}
+
+proc step4_with {runner} {
+    set ::staramp::method::transients 0
+    set start $::stage2_sizes
+    return [::staramp::method::step4 $::spec $start $::fits $runner]
+}
+
+test method-6.1 {a k = 0 reference faster than every candidate is still not chosen} -body {
+    lassign [step4_with {shorted_runner fast}] best widths
+    set first [lindex $widths 0]
+    list [dict get $best sizes k] [dict get $best judged worst_ns] \
+        [dict get $first short worst_ns] [lindex [dict get $first factors] [dict get $first index]] \
+        [::staramp::netlist::dead_zone_segments [dict get $best sizes]]
+} -result {0.5 5.25 2.0 0.5 1}
+
+test method-6.2 {the trace says when the reference settles wherever the best k passes, in both orders} -body {
+    set said {}
+    foreach reference {fast slow slow fast} {
+        lassign [step4_with [list shorted_runner $reference]] best widths
+        set width [lindex $widths 0]
+        lappend said [dict get $width early]
+    }
+    set said
+} -result {1 0 0 1}
+
+# The stand-in narrows once and stops at the second width, which does not
+# improve on the first.
+test method-6.3 {the trace prints the reference beside the best k of each width and names the regime} -body {
+    set result [::staramp::method::size $spec $base $fits {shorted_runner fast}]
+    set lines [::staramp::method::trace_lines $result]
+    list [llength [lsearch -all -glob $lines "    k = 0 reference: *"]] \
+        [llength [lsearch -all -glob $lines "    best k = 0.5, worst 5.25 ns with 0 missing corners, beside the k = 0 reference at 2.00 ns with 0, *"]] \
+        [llength [lsearch -all -glob $lines "    this width has not reached the ring-amplifier regime*"]]
+} -result {2 2 2}
+
+test method-6.4 {the k grid gives R_dz = k R_b / m exactly in whole segments at every design corner} -body {
+    set start $stage2_sizes
+    set reference [::staramp::devices::corner_fits $fits tt]
+    set resistance [::staramp::method::bias_resistance $start $reference]
+    set chain [::staramp::method::chain $start $reference $resistance \
+        $::staramp::method::dead_zone_factors]
+    set sizes [::staramp::method::with_chain $start $chain]
+    set off {}
+    foreach k $::staramp::method::dead_zone_factors {
+        set drawn [dict replace $sizes k $k]
+        set segments [::staramp::netlist::dead_zone_segments $drawn]
+        if {$segments != $k * [dict get $drawn rb_segments] / [dict get $drawn m]} {
+            lappend off $k $segments
+        }
+        foreach name [dict get $spec design_corners] {
+            set ratio [tracking $drawn [::staramp::devices::corner_fits $fits $name]]
+            if {abs($ratio - 1.0) > 1e-12} {
+                lappend off $k $name $ratio
+            }
+        }
+    }
+    set bias [::staramp::method::bias_resistance $sizes $reference]
+    list [dict get $sizes m] [dict get $sizes rb_segments] \
+        [expr {abs($bias / $resistance - 1) < 0.005}] $off
+} -result {8 16 1 {}}
+
+test method-6.5 {every k of the grid stays whole in segments down to m = 1 in step 5} -body {
+    set start $stage2_sizes
+    set reference [::staramp::devices::corner_fits $fits tt]
+    set off {}
+    foreach k $::staramp::method::dead_zone_factors {
+        set sizes [dict replace $start k $k]
+        set sizes [::staramp::method::with_chain $sizes [::staramp::method::chain $sizes $reference \
+            [::staramp::method::bias_resistance $start $reference] \
+            $::staramp::method::dead_zone_factors]]
+        set reached {}
+        while {[set sizes [::staramp::method::scale_stage2 $sizes $fits tt 0.8]] ne ""} {
+            lappend reached [dict get $sizes m]
+            if {[catch {tracking $sizes $reference} ratio] || abs($ratio - 1.0) > 1e-12} {
+                lappend off $k [dict get $sizes m] $ratio
+            }
+        }
+        lappend off $k $reached
+    }
+    set off
+} -result {0.5 {6 5 4 3 2 1} 1 {6 5 4 3 2 1} 1.5 {6 5 4 3 2 1} 2 {6 5 4 3 2 1} 2.5 {6 5 4 3 2 1} 3 {6 5 4 3 2 1}}
+
+# ----------------------------------------------------------------------
+# Start width
+# ----------------------------------------------------------------------
+
+# The sizes after steps 1 to 3 of the default specification serve every
+# specification here, so that only the load or the clock differs.
+set start_sizes [lindex [::staramp::method::prepare $spec $base $fits] 0]
+
+proc start_output {path} {
+    set case_spec [::staramp::spec::read $path]
+    return [dict get [::staramp::method::start_width $case_spec $::start_sizes $::fits] \
+        sizes devices M5 w]
+}
+
+set default_spec [file join $root specs ringamp_g2.tcl]
+set heavy_spec   [file join $cases method load_1p.tcl]
+set slow_spec    [file join $cases method clock_25meg.tcl]
+
+test method-7.1 {the start width grows with the load, in both orders} -body {
+    set light [start_output $default_spec]
+    set heavy [start_output $heavy_spec]
+    set heavy_first [start_output $heavy_spec]
+    set light_second [start_output $default_spec]
+    list [expr {$heavy > 1.3 * $light}] [expr {$heavy_first > 1.3 * $light_second}] \
+        [expr {$light == $light_second && $heavy == $heavy_first}]
+} -result {1 1 1}
+
+test method-7.2 {the start width shrinks with a longer amplify phase, in both orders} -body {
+    set fast [start_output $default_spec]
+    set slow [start_output $slow_spec]
+    set slow_first [start_output $slow_spec]
+    set fast_second [start_output $default_spec]
+    list [expr {$slow < 0.7 * $fast}] [expr {$slow_first < 0.7 * $fast_second}] \
+        [expr {$fast == $fast_second && $slow == $slow_first}]
+} -result {1 1 1}
+
+# 0.25 of the 9.5 ns amplify phase is 2.375 ns, in which C_L,eff of about
+# 0.67 pF moves 0.6 V with 170 uA.
+test method-7.3 {the start current follows C_L,eff times the step over a quarter of the amplify phase} -body {
+    set start [::staramp::method::start_width $spec $start_sizes $fits]
+    list [format %.3g [dict get $start amplify]] [format %.4g [dict get $start time]] \
+        [expr {abs([dict get $start current] - 170e-6) < 5e-6}]
+} -result {9.5e-09 2.375e-09 1}
+
+# ----------------------------------------------------------------------
+# Step 5 against the corners of the step 4 choice
+# ----------------------------------------------------------------------
+
+proc missing_at {args} {
+    set figures [candidate]
+    foreach name $args {
+        dict set figures $name settle_ns 40.0
+    }
+    return $figures
+}
+
+proc refused {passing figures} {
+    set judged [::staramp::method::judge $::spec $figures [static_figures 0.3]]
+    return [expr {[::staramp::method::refusal $::spec $passing $figures $judged] ne ""}]
+}
+
+test method-8.1 {a step that adds a miss is refused and one that adds none is kept, in both orders} -body {
+    set passing {tt sf_1v62_m40 ff_1v98_125}
+    set adding [missing_at ss_1v62_m40 tt]
+    set same [missing_at ss_1v62_m40]
+    list [refused $passing $adding] [refused $passing $same] \
+        [refused $passing $same] [refused $passing $adding]
+} -result {1 0 0 1}
+
+test method-8.2 {a step slower than 80 % of the window at a corner the choice passes is refused} -body {
+    set passing {tt sf_1v62_m40 ff_1v98_125}
+    set inside [missing_at ss_1v62_m40]
+    dict set inside tt settle_ns 19.9
+    set past [missing_at ss_1v62_m40]
+    dict set past tt settle_ns 20.1
+    list [refused $passing $inside] [refused $passing $past]
+} -result {0 1}
+
+# Stand-in runs in which every candidate misses at ss_1v62_m40. With
+# "adding" each also misses at tt, which the choice of scaled_with passes.
+proc scaling_runner {mode kind spec sizes args} {
+    switch -- $kind {
+        sweep {
+            lassign $args factors corners
+            set case [dict create]
+            foreach name $corners {
+                if {$name eq "ss_1v62_m40" || ($mode eq "adding" && $name eq "tt")} {
+                    dict set case $name [corner_figures settle_ns 40.0]
+                } else {
+                    dict set case $name [corner_figures]
+                }
+            }
+            return [lrepeat [llength $factors] $case]
+        }
+        static {
+            return [static_figures 0.3]
+        }
+    }
+}
+
+proc scaled_with {mode} {
+    set ::staramp::method::transients 0
+    set start $::stage2_sizes
+    set figures [missing_at ss_1v62_m40]
+    set static [static_figures 0.3]
+    set choice [dict create sizes $start figures $figures static $static \
+        judged [::staramp::method::judge $::spec $figures $static]]
+    lassign [::staramp::method::step5 $::spec $::fits [list scaling_runner $mode] $choice] \
+        last scaled stop
+    return [list [dict get $last sizes m] [llength $scaled] \
+        [llength [dict get $last judged misses]] [string match "stopped at m = 6, because *tt*" $stop]]
+}
+
+test method-8.3 {step 5 runs past a missing corner of the choice and stops at a new one, in both orders} -body {
+    list [scaled_with adding] [scaled_with same] [scaled_with same] [scaled_with adding]
+} -result {{8 1 1 1} {1 6 1 0} {1 6 1 0} {8 1 1 1}}
+
+test method-8.4 {a sizing run whose choice misses a corner runs step 5 and prints the misses} -body {
+    set result [::staramp::method::size $spec $base $fits {scaling_runner same}]
+    set lines [::staramp::method::trace_lines $result]
+    set step5 [dict get $result trace step5]
+    list [llength [dict get $step5 scaled]] [dict get $step5 stop] \
+        [llength [lsearch -all -glob $lines "    ss_1v62_m40: settles in 40.00 ns*"]] \
+        [dict get $result sizes m]
+} -result {6 {stopped at m = 1} 1 1}
 
 # ----------------------------------------------------------------------
 # Command line

@@ -12,10 +12,18 @@ package require staramp::benches
 package require staramp::ngspice
 
 namespace eval ::staramp::method {
-    namespace export size judge accepts rank best decision
+    namespace export size judge accepts rank best decision refusal
 
-    # R_b grid of step 4, as ratios to the R_b that step 2 leaves
-    variable grid_ratios {0.354 0.5 0.707 1.0 1.414 2.0 2.828}
+    # Dead-zone factors of step 4, from half the dead zone of k = 1 up to
+    # the k = 3 that slowed ff_1v98_125 to 55 ns with the hand sizes, since
+    # the fast 1.98 V corners bound k above 1. Half steps keep R_dz whole
+    # with R_b drawn in 2 m segments.
+    variable dead_zone_factors {0.5 1 1.5 2 2.5 3}
+
+    # Share of the amplify phase in which M5 or M6 at full gate drive moves
+    # the step across the phase 2 load, for the start width of step 4. The
+    # rest of the phase is left to the decaying oscillation.
+    variable slew_share 0.25
 
     variable width_factor   1.5
     variable width_limit    6
@@ -113,42 +121,44 @@ proc ::staramp::method::bias_resistance {sizes corner_fits} {
         $corner_fits [dict get $segment w] [dict get $segment l]]}]
 }
 
-# Segment width, count and lengths that draw each R_b given, with
-# R_dz = k R_b / m in whole segments of the same length, so the two
+# Segment width, count and length that draw R_b with R_dz = k R_b / m in
+# whole segments of the same length for every k given, so the two
 # resistors track at every corner. The fewest segments give the longest.
-proc ::staramp::method::chain {sizes corner_fits values} {
+proc ::staramp::method::chain {sizes corner_fits resistance factors} {
     variable segment_widths
-    set k [dict get $sizes k]
     set m [dict get $sizes m]
     set count ""
-    for {set n 1} {$n <= 1000} {incr n} {
-        set dead_zone [expr {double($k) * $n / $m}]
-        if {$dead_zone >= 1 && abs($dead_zone - round($dead_zone)) < 1e-9} {
+    for {set n 1} {$n <= 1000 && $count eq ""} {incr n} {
+        set whole 1
+        foreach k $factors {
+            set dead_zone [expr {double($k) * $n / $m}]
+            if {$dead_zone < 1 - 1e-9 || abs($dead_zone - round($dead_zone)) > 1e-9} {
+                set whole 0
+                break
+            }
+        }
+        if {$whole} {
             set count $n
-            break
         }
     }
     if {$count eq ""} {
-        error "no whole number of segments gives R_dz = k R_b / m with k = $k and m = $m"
+        error "no whole number of segments gives R_dz = k R_b / m with\
+            k = [join $factors {, }] and m = $m"
     }
     set shortest $::staramp::netlist::shortest_segment
     foreach width $segment_widths {
-        set lengths {}
-        foreach value $values {
-            lappend lengths [snap [::staramp::devices::length_for $corner_fits $width \
-                [expr {double($value) / $count}]]]
-        }
-        if {[::tcl::mathfunc::min {*}$lengths] >= $shortest} {
-            return [dict create w $width count $count lengths $lengths]
+        set length [snap [::staramp::devices::length_for $corner_fits $width \
+            [expr {double($resistance) / $count}]]]
+        if {$length >= $shortest} {
+            return [dict create w $width count $count length $length]
         }
     }
-    error "R_b of [format %.0f [::tcl::mathfunc::min {*}$values]] ohm cannot be drawn\
-        in $count segments of at least $shortest um"
+    error "R_b of [format %.0f $resistance] ohm cannot be drawn in $count segments\
+        of at least $shortest um"
 }
 
-proc ::staramp::method::with_chain {sizes chain index} {
-    dict set sizes segment [dict create w [dict get $chain w] \
-        l [lindex [dict get $chain lengths] $index]]
+proc ::staramp::method::with_chain {sizes chain} {
+    dict set sizes segment [dict create w [dict get $chain w] l [dict get $chain length]]
     dict set sizes rb_segments [dict get $chain count]
     return $sizes
 }
@@ -257,7 +267,8 @@ proc ::staramp::method::step2 {spec sizes fits} {
     for {set m $base_m} {$m <= 2 * $base_m} {incr m} {
         set candidate [scale_devices $sizes $stage2_devices [expr {double($m) / $base_m}]]
         dict set candidate m $m
-        set candidate [with_chain $candidate [chain $candidate $reference [list $resistance]] 0]
+        set candidate [with_chain $candidate \
+            [chain $candidate $reference $resistance [list [dict get $candidate k]]]]
         set largest 0.0
         dict for {name analysis} [analyses $spec $candidate $fits] {
             set current [expr {[dict get $analysis stage2 current] + [dict get $analysis bias current]}]
@@ -278,9 +289,10 @@ proc ::staramp::method::step2 {spec sizes fits} {
 # Judging candidates
 # ----------------------------------------------------------------------
 
-# Misses of one candidate at the design corners and its worst settling
-# time. A corner that misses cannot rank candidates by time, so the worst
-# time is taken over the corners that pass, and over all when none does.
+# Misses of one candidate at the design corners, the corners that pass,
+# and the worst settling time. A corner that misses cannot rank candidates
+# by time, so the worst time is taken over the corners that pass, and over
+# all when none does.
 proc ::staramp::method::judge {spec figures {static {}}} {
     variable residual_limit
     set window_ns [expr {1e9 * [dict get $spec settle_window]}]
@@ -291,6 +303,7 @@ proc ::staramp::method::judge {spec figures {static {}}} {
 
     set misses {}
     set failing 0
+    set passing {}
     set worst ""
     set worst_any ""
     dict for {corner values} $figures {
@@ -325,7 +338,10 @@ proc ::staramp::method::judge {spec figures {static {}}} {
         }
         if {[llength $reasons] > 0} {
             incr failing
-        } elseif {$worst eq "" || $settle > [lindex $worst 0]} {
+            continue
+        }
+        lappend passing $corner
+        if {$worst eq "" || $settle > [lindex $worst 0]} {
             set worst $entry
         }
     }
@@ -334,8 +350,8 @@ proc ::staramp::method::judge {spec figures {static {}}} {
     }
     lassign $worst settle corner edge
     set values [dict get $figures $corner]
-    return [dict create misses $misses failing $failing worst_ns $settle \
-        corner $corner edge $edge \
+    return [dict create misses $misses failing $failing passing $passing \
+        worst_ns $settle corner $corner edge $edge \
         slew_ns [dict get $values slew_${edge}_ns] \
         edge_ns [dict get $values settle_${edge}_ns]]
 }
@@ -403,9 +419,21 @@ proc ::staramp::method::suffixed {figures index} {
     return $names
 }
 
-# Step deck at one corner that runs once for each segment length, with
-# the models loaded once. Each case prints its figures with its number.
-proc ::staramp::method::sweep_deck {spec sizes corner lengths} {
+# Step deck at one corner that runs once for each dead-zone factor, with
+# the models loaded once. R_dz is drawn for the largest factor and a
+# parameter sets how many of its segments are in use, none at k = 0.
+# Each case prints its figures with its number.
+proc ::staramp::method::sweep_deck {spec sizes corner factors} {
+    set counts {}
+    foreach k $factors {
+        if {$k == 0} {
+            lappend counts 0
+        } else {
+            lappend counts [::staramp::netlist::dead_zone_segments [dict replace $sizes k $k]]
+        }
+    }
+    set drawn [dict replace $sizes k [::tcl::mathfunc::max [dict get $sizes k] {*}$factors]]
+
     set lines [split [::staramp::benches::step $sizes [conditions $spec]] \n]
     set start [lsearch -exact $lines .control]
     set end [lsearch -exact $lines .endc]
@@ -413,9 +441,9 @@ proc ::staramp::method::sweep_deck {spec sizes corner lengths} {
 
     set control {.control}
     set index 0
-    foreach length $lengths {
+    foreach count $counts {
         incr index
-        lappend control "alterparam segment_length = $length" reset
+        lappend control "alterparam dead_zone_count = $count" reset
         foreach line $body {
             regsub {^echo "([a-z0-9_]+) = } $line "echo \"\\1_$index = " line
             lappend control $line
@@ -427,8 +455,8 @@ proc ::staramp::method::sweep_deck {spec sizes corner lengths} {
     return [join [concat \
         [lrange $lines 0 [expr {$start - 1}]] \
         [list [::staramp::benches::corner_header $corner] \
-            ".param segment_length = [lindex $lengths 0]" \
-            [::staramp::netlist::block $sizes segment_length] ""] \
+            ".param dead_zone_count = [lindex $counts 0]" \
+            [::staramp::netlist::block $drawn dead_zone_count] ""] \
         $control \
         [lrange $lines [expr {$end + 1}] end]] \n]
 }
@@ -444,24 +472,24 @@ proc ::staramp::method::checked {results} {
     return $results
 }
 
-# the step bench of each segment length at each corner: a list, one dict
-# of corner figures for each length
-proc ::staramp::method::ngspice_sweep {spec sizes lengths corners tag} {
+# the step bench of each dead-zone factor at each corner: a list, one
+# dict of corner figures for each factor
+proc ::staramp::method::ngspice_sweep {spec sizes factors corners tag} {
     set figures $::staramp::benches::step_figures
     set names {}
-    for {set i 1} {$i <= [llength $lengths]} {incr i} {
+    for {set i 1} {$i <= [llength $factors]} {incr i} {
         lappend names {*}[suffixed $figures $i]
     }
     set jobs {}
     foreach name $corners {
         set corner [::staramp::spec::corner $spec $name]
         lappend jobs [dict create name size-$tag-$name \
-            deck [sweep_deck $spec $sizes $corner $lengths] figures $names]
+            deck [sweep_deck $spec $sizes $corner $factors] figures $names]
     }
     set results [checked [::staramp::ngspice::run_all $jobs]]
 
     set cases {}
-    for {set i 1} {$i <= [llength $lengths]} {incr i} {
+    for {set i 1} {$i <= [llength $factors]} {incr i} {
         set case [dict create]
         foreach name $corners result $results {
             foreach figure $figures {
@@ -505,11 +533,11 @@ proc ::staramp::method::affordable {count} {
     return [expr {$transients + $count <= $run_limit}]
 }
 
-proc ::staramp::method::sweep {runner spec sizes lengths tag} {
+proc ::staramp::method::sweep {runner spec sizes factors tag} {
     variable transients
     set corners [dict get $spec design_corners]
-    incr transients [expr {[llength $lengths] * [llength $corners]}]
-    return [{*}$runner sweep $spec $sizes $lengths $corners $tag]
+    incr transients [expr {[llength $factors] * [llength $corners]}]
+    return [{*}$runner sweep $spec $sizes $factors $corners $tag]
 }
 
 proc ::staramp::method::static {runner spec sizes tag} {
@@ -529,35 +557,81 @@ proc ::staramp::method::output_scale {sizes exponent} {
     return [scale_devices $sizes $output_devices [expr {$width_factor ** $exponent}]]
 }
 
-# At each output width, R_b over its grid with R_dz following; the best
-# candidate's split sets the next width. Returns the best sizes, their
-# figures and judgement, and the trace.
+# Output widths from the load. M5 or M6 at full gate drive must move the
+# step across the phase 2 load C_L,eff within a share of the amplify phase
+# at every design corner, by the hand analysis. Both are scaled by one
+# factor, which keeps the ratio of their replicas M9 and M10.
+proc ::staramp::method::start_width {spec sizes fits} {
+    variable slew_share
+    variable output_devices
+    set gap [::staramp::spec::number [::staramp::benches::value tgap]]
+    set amplify [expr {0.5 / [dict get $spec clock] - $gap}]
+    set time [expr {$slew_share * $amplify}]
+    set factor 0.0
+    set corner ""
+    set current 0.0
+    dict for {name analysis} [analyses $spec $sizes $fits] {
+        set needed [expr {[dict get $analysis cl_eff] * [dict get $spec step] / $time}]
+        set drive [expr {min([dict get $analysis stage3 slew_up], [dict get $analysis stage3 slew_down])}]
+        if {$needed / $drive > $factor} {
+            set factor [expr {$needed / $drive}]
+            set corner $name
+            set current $needed
+        }
+    }
+    set scaled [scale_devices $sizes $output_devices $factor]
+    return [dict create sizes $scaled amplify $amplify time $time current $current \
+        corner $corner factor $factor]
+}
+
+# The k = 0 reference settles at every design corner that the best k
+# passes, so the dead zone does no work yet at this width.
+proc ::staramp::method::short_settles {spec reference passing} {
+    if {[llength $passing] == 0} {
+        return 0
+    }
+    set window_ns [expr {1e9 * [dict get $spec settle_window]}]
+    set band_mv [expr {1e3 * [dict get $spec settle_band]}]
+    foreach corner $passing {
+        set values [dict get $reference $corner]
+        if {[dict get $values settle_ns] > $window_ns || [dict get $values final_error_mv] >= $band_mv} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# At each output width, k over its grid at the R_b of step 2 and one run
+# at k = 0, which is a reference and never a candidate. The best
+# candidate's split sets the next width. Returns the best sizes with their
+# figures and judgement, the trace of each width, and the segments and
+# start width.
 proc ::staramp::method::step4 {spec sizes fits runner} {
-    variable grid_ratios
+    variable dead_zone_factors
     variable width_limit
     set reference [::staramp::devices::corner_fits $fits [lindex [dict get $spec design_corners] 0]]
     set resistance [bias_resistance $sizes $reference]
-    set values {}
-    foreach ratio $grid_ratios {
-        lappend values [expr {$ratio * $resistance}]
-    }
-    set corners [llength [dict get $spec design_corners]]
+    set chain [chain $sizes $reference $resistance $dead_zone_factors]
+    set sizes [with_chain $sizes $chain]
+    set start [start_width $spec $sizes $fits]
+    set sizes [dict get $start sizes]
+    set setup [dict create resistance $resistance chain $chain start $start]
 
+    set factors [concat 0 $dead_zone_factors]
+    set corners [llength [dict get $spec design_corners]]
     set trace {}
     set best ""
     set exponent 0
     set tried {}
     set stop "stopped after $width_limit widths"
     while {[llength $tried] < $width_limit} {
-        if {![affordable [expr {[llength $values] * $corners}]]} {
+        if {![affordable [expr {[llength $factors] * $corners}]]} {
             set stop "stopped at the bound of the run"
             break
         }
         lappend tried $exponent
         set scaled [output_scale $sizes $exponent]
-        set chain [chain $scaled $reference $values]
-        set scaled [with_chain $scaled $chain 0]
-        set cases [sweep $runner $spec $scaled [dict get $chain lengths] w$exponent]
+        set cases [lassign [sweep $runner $spec $scaled $factors w$exponent] shorted]
 
         set judged {}
         foreach case $cases {
@@ -565,16 +639,21 @@ proc ::staramp::method::step4 {spec sizes fits runner} {
         }
         set index [best $judged]
         set choice [lindex $judged $index]
+        set k [lindex $dead_zone_factors $index]
         set next [decision $choice]
-        set candidate [dict create sizes [with_chain $scaled $chain $index] \
-            figures [lindex $cases $index] judged $choice \
-            resistance [lindex $values $index]]
+        set short [judge $spec $shorted]
+        set early [short_settles $spec $shorted [dict get $choice passing]]
+        set candidate [dict create sizes [dict replace $scaled k $k] \
+            figures [lindex $cases $index] judged $choice]
         lappend trace [dict create exponent $exponent \
             output [dict get $scaled devices M5 w] \
-            resistances $values judged $judged index $index decision $next]
-        say [format "step 4, M5 W = %s um, best R_b %.1f kOhm, worst %.2f ns with %d missing corners" \
-            [::staramp::netlist::format_number [dict get $scaled devices M5 w]] \
-            [expr {[lindex $values $index] / 1e3}] [dict get $choice worst_ns] [dict get $choice failing]]
+            factors $dead_zone_factors judged $judged index $index decision $next \
+            short $short early $early]
+        say [format "step 4, M5 W = %s um, best k = %s, worst %.2f ns with %d missing corners,\
+            k = 0 reference %.2f ns with %d" \
+            [::staramp::netlist::format_number [dict get $scaled devices M5 w]] $k \
+            [dict get $choice worst_ns] [dict get $choice failing] \
+            [dict get $short worst_ns] [dict get $short failing]]
 
         if {$best ne "" && [rank $choice [dict get $best judged]] >= 0} {
             set stop "stopped when the best time no longer improved"
@@ -588,7 +667,7 @@ proc ::staramp::method::step4 {spec sizes fits runner} {
         }
     }
     dict set best stop $stop
-    return [list $best $trace]
+    return [list $best $trace $setup]
 }
 
 # ----------------------------------------------------------------------
@@ -596,7 +675,8 @@ proc ::staramp::method::step4 {spec sizes fits runner} {
 # ----------------------------------------------------------------------
 
 # M3, M4 and the tails M7 and M8 scaled by the factor, with m kept whole,
-# and R_dz up by the same factor at the same R_b.
+# and R_dz up by the same factor at the same R_b. The segments are drawn
+# again, because R_dz = k R_b / m need not be whole at the new m.
 proc ::staramp::method::scale_stage2 {sizes fits reference_name factor} {
     variable stage2_devices
     set reference [::staramp::devices::corner_fits $fits $reference_name]
@@ -611,14 +691,39 @@ proc ::staramp::method::scale_stage2 {sizes fits reference_name factor} {
     set resistance [bias_resistance $sizes $reference]
     set scaled [scale_devices $sizes $stage2_devices [expr {double($next) / $m}]]
     dict set scaled m $next
-    return [with_chain $scaled [chain $scaled $reference [list $resistance]] 0]
+    return [with_chain $scaled [chain $scaled $reference $resistance [list [dict get $scaled k]]]]
+}
+
+# Why a step 5 candidate is refused, or nothing when it is kept. Only the
+# design corners that the step 4 choice passes hold it back, so a corner
+# that the choice misses may go on missing.
+proc ::staramp::method::refusal {spec passing figures judged} {
+    variable settle_share
+    set lost {}
+    foreach corner $passing {
+        if {$corner ni [dict get $judged passing]} {
+            lappend lost $corner
+        }
+    }
+    if {[llength $lost] > 0} {
+        return "it misses at [join $lost {, }], which the step 4 choice passes"
+    }
+    set worst 0.0
+    foreach corner $passing {
+        set worst [expr {max($worst, [dict get $figures $corner settle_ns])}]
+    }
+    set window_ns [expr {1e9 * [dict get $spec settle_window]}]
+    if {$worst > $settle_share * $window_ns} {
+        return [format "its worst settling time there, %.2f ns, passed %.0f %% of the window" \
+            $worst [expr {100 * $settle_share}]]
+    }
+    return ""
 }
 
 proc ::staramp::method::step5 {spec fits runner candidate} {
     variable scale_factor
-    variable settle_share
-    set window_ns [expr {1e9 * [dict get $spec settle_window]}]
     set corners [dict get $spec design_corners]
+    set passing [dict get $candidate judged passing]
     set trace {}
     set count 0
     while 1 {
@@ -630,19 +735,15 @@ proc ::staramp::method::step5 {spec fits runner candidate} {
             return [list $candidate $trace "stopped at m = 1"]
         }
         incr count
-        set figures [lindex [sweep $runner $spec $sizes \
-            [list [dict get $sizes segment l]] s$count] 0]
+        set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] s$count] 0]
         set static [static $runner $spec $sizes s$count]
         set judged [judge $spec $figures $static]
-        lappend trace [dict create m [dict get $sizes m] sizes $sizes judged $judged]
+        set refusal [refusal $spec $passing $figures $judged]
+        lappend trace [dict create m [dict get $sizes m] sizes $sizes judged $judged refusal $refusal]
         say [format "step 5, m = %d, worst %.2f ns, %d misses" [dict get $sizes m] \
             [dict get $judged worst_ns] [llength [dict get $judged misses]]]
-        if {![accepts $judged]} {
-            return [list $candidate $trace "stopped when a scaled candidate missed"]
-        }
-        if {[dict get $judged worst_ns] > $settle_share * $window_ns} {
-            return [list $candidate $trace "stopped when the worst settling time passed\
-                [format %.0f [expr {100 * $settle_share}]] % of the window"]
+        if {$refusal ne ""} {
+            return [list $candidate $trace "stopped at m = [dict get $sizes m], because $refusal"]
         }
         set candidate [dict create sizes $sizes figures $figures static $static judged $judged]
     }
@@ -679,21 +780,23 @@ proc ::staramp::method::size {spec base fits runner} {
 
     lassign [prepare $spec $base $fits] sizes trace
 
-    lassign [step4 $spec $sizes $fits $runner] candidate widths
-    dict set trace step4 [dict create widths $widths stop [dict get $candidate stop]]
+    lassign [step4 $spec $sizes $fits $runner] candidate widths setup
+    dict set trace step4 [dict merge $setup \
+        [dict create widths $widths stop [dict get $candidate stop]]]
 
     set static [static $runner $spec [dict get $candidate sizes] final]
     say "static bench of the step 4 choice"
     dict set candidate static $static
     dict set candidate judged [judge $spec [dict get $candidate figures] $static]
+    set choice_misses [dict get $candidate judged misses]
 
-    if {[accepts [dict get $candidate judged]]} {
+    if {[llength [dict get $candidate judged passing]] > 0} {
         lassign [step5 $spec $fits $runner $candidate] candidate scaled stop
-        dict set trace step5 [dict create scaled $scaled stop $stop]
     } else {
-        dict set trace step5 [dict create scaled {} \
-            stop "not run, because the step 4 choice misses at the design corners"]
+        set scaled {}
+        set stop "not run, because the step 4 choice passes no design corner"
     }
+    dict set trace step5 [dict create misses $choice_misses scaled $scaled stop $stop]
 
     return [dict create sizes [dict get $candidate sizes] \
         figures [dict get $candidate figures] static [dict get $candidate static] \
@@ -708,6 +811,13 @@ proc ::staramp::method::device_text {size} {
     return [format "W = %s um, L = %s um, nf = %d" \
         [::staramp::netlist::format_number [dict get $size w]] \
         [::staramp::netlist::format_number [dict get $size l]] [dict get $size nf]]
+}
+
+proc ::staramp::method::judged_text {label judged} {
+    return [format "%-17s %d missing corners, worst %6.2f ns at %s (%s, slewing %.2f of %.2f ns)" \
+        "$label:" [dict get $judged failing] [dict get $judged worst_ns] \
+        [dict get $judged corner] [dict get $judged edge] \
+        [dict get $judged slew_ns] [dict get $judged edge_ns]]
 }
 
 # each step's choice and the figures it was based on
@@ -754,27 +864,61 @@ proc ::staramp::method::trace_lines {result} {
     lappend lines "fingers: every device drawn in the fewest fingers of at most\
         [::staramp::netlist::format_number $::staramp::method::widest_finger] um"
 
-    lappend lines "step 4: R_b swept at each output width, R_dz = k R_b / m"
+    set chain [dict get $step4 chain]
+    set start [dict get $step4 start]
+    lappend lines [format "step 4: k swept over %s at R_b = %.1f kOhm, drawn in %d segments of\
+        W = %s um and L = %s um, with R_dz = k R_b / m in whole segments and a k = 0 reference" \
+        [join $::staramp::method::dead_zone_factors {, }] \
+        [expr {[dict get $step4 resistance] / 1e3}] [dict get $chain count] \
+        [::staramp::netlist::format_number [dict get $chain w]] \
+        [::staramp::netlist::format_number [dict get $chain length]]]
+    lappend lines [format "  start: %.0f uA moves the step across C_L,eff in %.2f ns, %.0f %% of the\
+        %.2f ns amplify phase, which M5 and M6 scaled by %.3f reach at %s" \
+        [expr {1e6 * [dict get $start current]}] [expr {1e9 * [dict get $start time]}] \
+        [expr {100 * $::staramp::method::slew_share}] [expr {1e9 * [dict get $start amplify]}] \
+        [dict get $start factor] [dict get $start corner]]
     foreach width [dict get $step4 widths] {
-        lappend lines [format "  M5 W = %s um (1.5^%d):" \
+        lappend lines [format "  M5 W = %s um (1.5^%d of the start):" \
             [::staramp::netlist::format_number [dict get $width output]] [dict get $width exponent]]
-        foreach value [dict get $width resistances] judged [dict get $width judged] {
-            lappend lines [format "    R_b %6.1f kOhm: %d missing corners, worst %6.2f ns at %s (%s, slewing %.2f of %.2f ns)" \
-                [expr {$value / 1e3}] [dict get $judged failing] [dict get $judged worst_ns] \
-                [dict get $judged corner] [dict get $judged edge] \
-                [dict get $judged slew_ns] [dict get $judged edge_ns]]
+        foreach k [dict get $width factors] judged [dict get $width judged] {
+            lappend lines "    [judged_text "k = $k" $judged]"
         }
-        lappend lines [format "    best R_b %.1f kOhm, next: %s" \
-            [expr {[lindex [dict get $width resistances] [dict get $width index]] / 1e3}] \
-            [dict get $width decision]]
+        set short [dict get $width short]
+        lappend lines "    [judged_text {k = 0 reference} $short]"
+        set choice [lindex [dict get $width judged] [dict get $width index]]
+        lappend lines [format "    best k = %s, worst %.2f ns with %d missing corners, beside the\
+            k = 0 reference at %.2f ns with %d, next: %s" \
+            [lindex [dict get $width factors] [dict get $width index]] \
+            [dict get $choice worst_ns] [dict get $choice failing] \
+            [dict get $short worst_ns] [dict get $short failing] [dict get $width decision]]
+        if {[dict get $width early]} {
+            lappend lines "    this width has not reached the ring-amplifier regime: the k = 0\
+                reference also settles at [join [dict get $choice passing] {, }]"
+        }
     }
     lappend lines "  [dict get $step4 stop]"
 
-    lappend lines "step 5: M3, M4, M7 and M8 scaled by $::staramp::method::scale_factor a step, R_dz up by as much"
+    lappend lines "step 5: M3, M4, M7 and M8 scaled by $::staramp::method::scale_factor a step,\
+        R_dz up by as much, while every design corner that the step 4 choice passes still passes\
+        and settles within [format %.0f [expr {100 * $::staramp::method::settle_share}]] % of the window"
+    if {[llength [dict get $step5 misses]] == 0} {
+        lappend lines "  the step 4 choice misses nowhere"
+    } else {
+        lappend lines "  misses of the step 4 choice:"
+        foreach miss [dict get $step5 misses] {
+            lappend lines "    $miss"
+        }
+    }
     foreach row [dict get $step5 scaled] {
         set judged [dict get $row judged]
-        lappend lines [format "  m = %d: worst %.2f ns, %d misses" [dict get $row m] \
+        set text [format "  m = %d: worst %.2f ns, %d misses" [dict get $row m] \
             [dict get $judged worst_ns] [llength [dict get $judged misses]]]
+        if {[dict get $row refusal] eq ""} {
+            append text ", kept"
+        } else {
+            append text ", refused"
+        }
+        lappend lines $text
     }
     lappend lines "  [dict get $step5 stop]"
     return $lines

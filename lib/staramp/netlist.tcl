@@ -202,10 +202,10 @@ proc ::staramp::netlist::junctions {size} {
 # Block netlist
 # ----------------------------------------------------------------------
 
-# Subcircuit of the block. The sizing runs give the resistor segments a
-# parameter for their length, so one ngspice process can sweep R_b with
-# R_dz following it.
-proc ::staramp::netlist::block {sizes {segment_length ""}} {
+# Subcircuit of the block. Given a parameter name, R_dz is drawn with the
+# segments of the sizes' k and the parameter sets how many of them are in
+# use, so one ngspice process of the sizing runs can sweep k.
+proc ::staramp::netlist::block {sizes {dead_zone_count ""}} {
     variable devices
     variable models
     set cell [dict get $sizes cell]
@@ -232,22 +232,49 @@ proc ::staramp::netlist::block {sizes {segment_length ""}} {
     set segment [dict get $sizes segment]
     set model [segment_model [dict get $segment w]]
     set length [format_number [dict get $segment l]]
-    if {$segment_length ne ""} {
-        set length "{$segment_length}"
-    }
+    set dead_zone_total [dead_zone_segments $sizes]
     foreach {label from to count} [list \
             RB  bp bn [dict get $sizes rb_segments] \
-            RDZ vp vn [dead_zone_segments $sizes]] {
+            RDZ vp vn $dead_zone_total] {
         for {set i 1} {$i <= $count} {incr i} {
             set a [expr {$i == 1 ? $from : "[string tolower $label]_[expr {$i - 1}]"}]
             set b [expr {$i == $count ? $to : "[string tolower $label]_$i"}]
+            set substrate vss
+            if {$label eq "RDZ" && $dead_zone_count ne ""} {
+                set substrate rdz_sub_$i
+            }
             lappend lines [format "X%-5s %-5s %-5s %-4s %s L=%s" \
-                ${label}$i $a $b vss $model $length]
+                ${label}$i $a $b $substrate $model $length]
         }
+    }
+    if {$dead_zone_count ne ""} {
+        lappend lines {*}[dead_zone_switches $dead_zone_total $dead_zone_count]
     }
 
     lappend lines ".ends $cell"
     return [join $lines \n]
+}
+
+# Switches of a swept R_dz, ideal resistors of 1 mOhm closed and 1 TOhm
+# open. A tap shorts the chain to vn after the segments in use. Each
+# segment out of use has its substrate on vn, because its capacitance to
+# vss would otherwise load the output gate vn.
+proc ::staramp::netlist::dead_zone_switches {total parameter} {
+    set closed 1e-3
+    set open   1e12
+    set lines {}
+    for {set i 0} {$i < $total} {incr i} {
+        set node [expr {$i == 0 ? "vp" : "rdz_$i"}]
+        lappend lines [format "RDZTAP%-3d %-10s vn   {%s == %d ? %s : %s}" \
+            $i $node $parameter $i $closed $open]
+    }
+    for {set i 1} {$i <= $total} {incr i} {
+        lappend lines [format "RDZSUB%-3d %-10s vss  {%s >= %d ? %s : %s}" \
+            $i rdz_sub_$i $parameter $i $closed $open]
+        lappend lines [format "RDZOFF%-3d %-10s vn   {%s >= %d ? %s : %s}" \
+            $i rdz_sub_$i $parameter $i $open $closed]
+    }
+    return $lines
 }
 
 # ----------------------------------------------------------------------
