@@ -47,10 +47,12 @@ netlist: build/netlist/ringamp.spice
 build/netlist/ringamp.spice $(BENCHES) &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
-# copies the fresh sizes, block netlist and device fits over the committed ones
-design: build/netlist/ringamp.spice build/devices/devices.tcl
+# copies the fresh sizes over the committed ones, writes the block netlist
+# of them, and copies it and the device fits over the committed ones
+design: build/devices/devices.tcl
 	test -s build/size/ringamp.sizes.tcl
 	cp build/size/ringamp.sizes.tcl $(SIZES)
+	$(MAKE) netlist
 	cp build/netlist/ringamp.spice design/ringamp.spice
 	cp build/devices/devices.tcl design/devices.tcl
 

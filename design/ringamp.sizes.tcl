@@ -8,19 +8,19 @@
 
 dict create \
     cell        ringamp \
-    k           1 \
-    m           8 \
-    segment     {w 1.41 l 1.0} \
-    rb_segments 8 \
+    k           1.5 \
+    m           3 \
+    segment     {w 0.35 l 2.29} \
+    rb_segments 2 \
     devices {
         M1  {w 8.0 l 0.15 nf 2}
         M2  {w 16.0 l 0.15 nf 4}
         M11 {w 16.0 l 0.15 nf 4}
         M12 {w 32.0 l 0.15 nf 8}
-        M3  {w 8.0 l 0.15 nf 2}
-        M4  {w 16.0 l 0.15 nf 4}
-        M5  {w 4.0 l 0.25 nf 1}
-        M6  {w 2.0 l 0.25 nf 1}
+        M3  {w 3.0 l 0.15 nf 2}
+        M4  {w 6.0 l 0.15 nf 2}
+        M5  {w 3.945 l 0.25 nf 1}
+        M6  {w 1.97 l 0.25 nf 1}
         M9  {w 4.0 l 0.25 nf 1}
         M10 {w 2.0 l 0.25 nf 1}
     } \

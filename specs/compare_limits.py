@@ -214,12 +214,16 @@ def compare_rows(spec, limits):
             if not same(ours, locked):
                 differences.append(
                     f"row {name}: min {shown(locked)} against {YIELD_FIELD} {shown(ours)}")
+            # The method judges at every corner where the yield is
+            # sampled, and may judge at more.
             locked_corners = field(row, "corners", f"row {name}")
             design_corners = field(spec, "design_corners", "specification")
-            if locked_corners != design_corners:
+            left_out = [corner for corner in locked_corners if corner not in design_corners]
+            if left_out:
                 differences.append(
                     f"row {name}: corners {' '.join(map(str, locked_corners))}"
-                    f" against design_corners {' '.join(map(str, design_corners))}")
+                    f" against design_corners {' '.join(map(str, design_corners))},"
+                    f" without {' '.join(map(str, left_out))}")
         else:
             differences.append(f"row {name}: no counterpart in the specification")
             continue

@@ -123,7 +123,7 @@ test devices-2.7 {the committed file holds every design corner of the default sp
     list [dict get $fits finger] \
         [lsort [dict keys [dict get $fits corners]]] \
         [lsort [dict get $spec design_corners]]
-} -result {2.0 {ff_1v98_125 sf_1v62_m40 ss_1v62_m40 tt} {ff_1v98_125 sf_1v62_m40 ss_1v62_m40 tt}}
+} -result {2.0 {ff_1v62_125 ff_1v98_125 sf_1v62_m40 ss_1v62_m40 tt} {ff_1v62_125 ff_1v98_125 sf_1v62_m40 ss_1v62_m40 tt}}
 
 test devices-2.8 {a written device file reads back the same} -body {
     set path [file join $scratch again.tcl]

@@ -359,13 +359,16 @@ test method-3.2 {the run bound stops the loop before a batch would pass it} -set
     list [llength $widths] [dict get $best stop] $::staramp::method::transients
 } -cleanup {
     set ::staramp::method::run_limit $saved
-} -result {2 {stopped at the bound of the run} 56}
+} -result {2 {stopped at the bound of the run} 70}
 
+# At the five design corners of the default specification the longest run
+# is six widths of seven runs (210), the static deck of the choice (5) and
+# step 5 down from m = 8 to m = 1 in six steps of both decks (60).
 test method-3.3 {a whole sizing run counts its transients and stays within 300} -body {
     set result [::staramp::method::size $spec $base $fits improving_runner]
     set transients [dict get $result transients]
     list $transients [expr {$transients <= 300}]
-} -result {220 1}
+} -result {275 1}
 
 test method-3.4 {every sizes dict of step 5 keeps k R_b / (m R_dz) at 1} -body {
     set ::staramp::method::transients 0

@@ -186,7 +186,7 @@ test spec-1.4 {limits, range and design corners of the default} -body {
         [dict get $spec settle_band]
 } -result {{static_error 0.001 noise 0.00025 supply_current 0.001 settle_yield 0.95\
 area 2.5e-9 settle_in_phase 0.001 startup 2.0} {0.4 1.4}\
-{tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125} 2.5e-8 0.001}
+{tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125 ff_1v62_125} 2.5e-8 0.001}
 
 test spec-1.5 {res and cap appear only in the parasitic corners} -body {
     set spec [::staramp::spec::read $default_spec]
@@ -568,10 +568,26 @@ test spec-7.3 {a noise limit of 260 uV names the row} -body {
     compare_piped [edited_spec noise_limit {limits.noise 260u}] $limits_toml
 } -result {1 {row noise: max 250 uV rms against limits.noise 260 uV rms} {}}
 
-test spec-7.4 {other design corners name the yield row} -body {
+test spec-7.4 {design corners without two yield corners name the yield row} -body {
     compare_piped [edited_spec design_corners {design_corners {tt ss_1v62_m40}}] $limits_toml
 } -result {1 {row settle_yield: corners tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125\
-against design_corners tt ss_1v62_m40} {}}
+against design_corners tt ss_1v62_m40, without sf_1v62_m40 ff_1v98_125} {}}
+
+test spec-7.4a {design corners equal to the yield row's corners match} -body {
+    compare_piped [edited_spec design_yield \
+        {design_corners {tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125}}] $limits_toml
+} -result [list 0 "specification matches $limits_toml: 29 corners, 8 rows" {}]
+
+test spec-7.4b {design corners in another order match} -body {
+    compare_piped [edited_spec design_order \
+        {design_corners {ff_1v98_125 sf_1v62_m40 ss_1v62_m40 tt}}] $limits_toml
+} -result [list 0 "specification matches $limits_toml: 29 corners, 8 rows" {}]
+
+test spec-7.4c {design corners with one more but without ff_1v98_125 name it} -body {
+    compare_piped [edited_spec design_swap \
+        {design_corners {tt ss_1v62_m40 sf_1v62_m40 ff_1v62_125}}] $limits_toml
+} -result {1 {row settle_yield: corners tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125\
+against design_corners tt ss_1v62_m40 sf_1v62_m40 ff_1v62_125, without ff_1v98_125} {}}
 
 test spec-7.5 {the gain-4 load differs at every row with conditions} -body {
     lassign [compare_piped $gain4_spec $limits_toml] status output
