@@ -270,3 +270,53 @@ error estimate keeps the step near or below 50 ps. The slowest step run,
 value.
 The step bench with its samples takes 23 minutes on 2 cores, the four other
 benches 17 minutes, and the tests 5.9 minutes.
+
+7 The dead-zone sweep and the block it chose
+============================================
+
+From commit 10034f0 step 4 sweeps the dead-zone factor k with a k = 0
+reference at five design corners, step 5 runs, and its choice (M5 3.945 um,
+k = 1.5, m = 3) is the block that signoff judges. The split of that commit
+is listed below, measured on 2 cores with the other six cores of the
+machine idle but for a 24 s probe of ``signoff sim`` on core 7.
+
+=====================================  ============  ============  ==================================================
+Step                                   8a8a69e (s)   10034f0 (s)   Content at 10034f0
+=====================================  ============  ============  ==================================================
+Tests                                  353           360           tcltest suites, 532 tests and 8 listed misses
+Specification against the lock         0             0             ``make check-spec``
+Build                                  24            34            device fits at five corners, block netlist, five
+                                                                   bench decks and layout
+Sizing                                 194           748           ``make size``: the method on the default
+                                                                   specification (125 transients) and the hand
+                                                                   first cut of the second
+Guard ring check                       1             0             KLayout reading of the GDS
+DRC, LVS and extraction                18            18            drc 10 s, lvs 3 s, pex 5 s
+Bench runs                             2456          1013          the five benches, listed below
+Planted faults                         13            13            three layout faults
+Whole ``make test``                    3042          2170
+=====================================  ============  ============  ==================================================
+
+The bench runs are listed below by bench, read from the run folders as in
+section 5.
+
+========  ====  ==========  ==============  ==========
+Bench     Runs  Median (s)  Core time (s)   Slowest (s)
+========  ====  ==========  ==============  ==========
+step      189   5           1072            9
+static    29    15          441             21
+noise     29    3           100             5
+supply    29    7           215             10
+start-up  29    5           164             8
+========  ====  ==========  ==============  ==========
+
+The run took 36 minutes. The sizing run of the default specification took
+125 transients of its bound of 300 and about 12 minutes on 2 cores, against
+60 transients and 3 minutes before: step 4 now runs seven values of k at
+each of two widths and five design corners, and step 5 ran five values of
+m, each with the step and static decks. The bench runs fell to less than
+half, because the new block is smaller: its extracted netlist holds 37
+devices and 1353 resistors, against 2080 resistors for the block of k = 1
+and m = 8 (study, section 3.1), with M7 and M8 three copies each instead of
+eight and R_b in two segments instead of eight. The step run's median fell
+from 14.6 s to 5 s.

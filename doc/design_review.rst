@@ -425,11 +425,14 @@ or run that belongs to another step is named as such.
        sizes file with k = 0.
      - Method test that a k = 0 reference faster than every candidate is
        not chosen; netlister test that k = 0 is refused.
-     - Partly built. The netlister refuses k = 0, a garbled k and a missing
-       k (``tests/netlist.test``). The k sweep with its reference and its
-       method tests are written but not merged, because the default
-       specification must be sized again with them, which belongs to the
-       rest of the dead-zone step.
+     - Built. The netlister refuses k = 0, a garbled k and a missing k
+       (``tests/netlist.test``). Step 4 sweeps k over 0.5 to 3 with a k = 0
+       reference at each width (method-6.1 to method-6.5), and the default
+       specification was sized again with it (study, section 3.2). The
+       trace says at both widths that the reference also settles wherever
+       the best k passes. The planted short of R_dz still fails no design
+       corner that the chosen k passes, so it has no ``[[fault]]`` entry
+       (study, section 3.5).
    * - DZ2
      - An own runner of all 29 corners cannot run the eight R and C
        corners, which the tool's corner header refuses, and one of them
@@ -441,7 +444,14 @@ or run that belongs to another step is named as such.
        specification's design corners.
      - Datasheet generator test on a report with a miss outside the design
        corners.
-     - Open. The datasheet belongs to the views step.
+     - Partly built. The new block missed at ff_1v62_125 after extraction,
+       so that corner joined the specification's design corners, and
+       ``make check-spec`` now asks only that the design corners hold the
+       yield row's corners (spec-7.4 to spec-7.4c). ff_1v98_125_rhigh and
+       ff_1v98_m40_rhigh also miss the static row, but the tool's corner
+       header cannot run R corners, so they stay in the all-corner table of
+       the study, section 4.1. The datasheet and its test belong to the
+       views step.
    * - DZ3
      - A 29-corner table of the step and static decks at the end of every
        sizing run costs about 11.5 minutes on 2 cores against the 8 that
@@ -450,9 +460,11 @@ or run that belongs to another step is named as such.
      - critical
      - Same fix as DZ2. A sizing run is planned at 220 transients.
      - Sizing time on 2 cores and the method's transient count.
-     - Open. The sizing run of the current method takes 60 transients and
-       127 s to 200 s in CI (``doc/ci_time.rst``); the k sweep's count
-       belongs to the rest of the dead-zone step.
+     - Built, with one figure over the plan. At five design corners the
+       default sizing run took 125 transients, and its longest possible run
+       is 275 (method-3.3), within the bound of 300 but over the planned
+       220, which counted four corners. Its time on 2 cores is in
+       ``doc/ci_time.rst``.
    * - DZ4
      - Halving a fixed step until the final value moves by less than
        0.05 mV does not end: the falling edge moved 0.092 mV from 100 ps to

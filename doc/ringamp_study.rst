@@ -95,11 +95,17 @@ and raised I_b by about as much. At commit a634614 the typical corner reads
 specification by the five steps of "Ring amplifiers for high speed pipeline
 assisted SAR ADCs", section 3.3, starting from the hand sizes. Steps 1 to 3
 use the hand analysis of ``doc/hand_analysis.rst`` and steps 4 and 5 run the
-step deck, and the static deck for the chosen candidate, at the four design
-corners of the specification. Each worker runs one corner's share of a sweep
-in one ngspice process, changing the resistor segment length with
-``alterparam`` and ``reset``, so the models load once for seven candidates.
-The steps as built are listed below.
+step deck, and the static deck for the chosen candidate, at the five design
+corners of the specification: tt, ss_1v62_m40, sf_1v62_m40, ff_1v98_125 and
+ff_1v62_125. The last was added when the block sized at the first four
+missed there after extraction (section 4.1). Each worker runs one corner's
+share of a step 4 sweep in one ngspice process. The R_dz chain of the
+largest k is drawn in the deck, and ``alterparam`` with ``reset`` sets how
+many of its segments are in use, so the models load once for the seven runs
+of a width. The taps that pick the segments are switches of 1 mOhm closed
+and 1 TOhm open. They stand only in the sizing decks, and the committed
+block and signoff's decks draw R_dz whole. The steps as built are listed
+below.
 
 =====  ==================================================================================
 Step   Rule
@@ -114,18 +120,23 @@ Step   Rule
        while stage 2 and the bias branch stay within 250 uA by hand at every design corner
 3      not applicable, because the single-ended block has no common-mode feedback
        capacitor
-4      At each output width, R_b over seven values from 0.354 to 2.83 times the R_b of
-       step 2 in steps of the square root of 2, with R_dz = k R_b / m in whole segments
-       of the same length. A candidate ranks by the number of design corners where it
-       misses and then by its worst settling time over the other corners. The best
-       candidate's slower edge at its worst corner decides the next width: 1.5 times
-       wider when slewing takes more than half of its settling time, 1.5 times narrower
-       otherwise. The loop stops when the best candidate no longer improves, when the
-       next width was run already, after six widths, or at the run bound.
-5      From a candidate that passes every acceptance test, m down to the whole number
-       nearest 0.8 of the last, M3 and M4 with it, and R_b redrawn in segments that keep
-       R_dz = k R_b / m, while every acceptance test holds and the worst settling time
-       stays within 80 % of the window
+4      At the R_b of step 2, the dead-zone factor k over 0.5, 1, 1.5, 2, 2.5 and 3, with
+       R_dz = k R_b / m in whole segments of the same length as those of R_b, and one run
+       at k = 0 as a reference that is never a candidate. The first width is set by the
+       load: the current that moves the step across the phase 2 load C_L,eff in a quarter
+       of the amplify phase, which the device fits convert into a factor on M5 and M6 at
+       the design corner that needs the most. A candidate ranks by the number of design
+       corners where it misses and then by its worst settling time over the other
+       corners. The best candidate's slower edge at its worst corner decides the next
+       width: 1.5 times wider when slewing takes more than half of its settling time,
+       1.5 times narrower otherwise. The loop stops when the best candidate no longer
+       improves, when the next width was run already, after six widths, or at the run
+       bound.
+5      From the step 4 choice, m down to the whole number nearest 0.8 of the last, M3,
+       M4, M7 and M8 with it, and R_dz = k R_b / m redrawn so that the dead-zone voltage
+       stays, for as long as every design corner that the choice passes still passes and
+       the worst settling time there stays within 80 % of the window. The misses of the
+       choice are printed and may go on.
 =====  ==================================================================================
 
 A candidate passes when both steps settle within the 25 ns window and end
@@ -136,47 +147,75 @@ deck's largest error over 0.4 V to 1.4 V is within 1 mV, each at every design
 corner. Slewing lasts from the start of phase 2 until the output first comes
 within the settling band of its final value from the side where it starts,
 the point where the thesis's waveform leaves its slewing phase and begins to
-overshoot. Every device is drawn in the fewest fingers of at most 4 um. With
-2 um fingers the same method chose a block whose extracted netlist held 4087
-resistors against 2075 for the hand sizes, and one step run at the typical
-corner took 105 s of one core against 53 s for the hand sizes. With 4 um
-fingers it holds 2080 and took 58 s (``ngspice -b`` of signoff's typical-corner
-deck on one core, with each block's extracted netlist, the same afternoon).
+overshoot. The trace says that a width "has not reached the ring-amplifier
+regime" when its k = 0 reference also settles at every design corner that
+its best k passes. Every device is drawn in the fewest fingers of at most
+4 um. With 2 um fingers an earlier run of the method chose a block whose
+extracted netlist held 4087 resistors against 2075 for the hand sizes, and
+one step run at the typical corner took 105 s of one core against 53 s for
+the hand sizes. With 4 um fingers it held 2080 and took 58 s (``ngspice -b``
+of signoff's typical-corner deck on one core, with each block's extracted
+netlist, the same afternoon). The netlister writes the drain and source
+areas and perimeters of every device (section 8), so the sizing runs carry
+the junction capacitance, but not the wiring capacitance of the layout.
 
 3.2 Trace
 ---------
 
-The trace below is that of ``bin/staramp size specs/ringamp_g2.tcl`` in the
-working tree of commit 2a5631b, which the command printed and wrote to
-``build/size/ringamp.trace.txt``. Steps 1 to 3 went as follows.
+The trace below is that of ``bin/staramp size specs/ringamp_g2.tcl --base
+design/ringamp.hand.sizes.tcl --devices design/devices.tcl`` with
+``STARAMP_JOBS=5``, run in the working tree that was committed as 10034f0,
+which printed it and wrote it to ``build/size/ringamp.trace.txt``. Steps 1 to
+3 went as follows.
 
 - Step 1 sized M1 at 8 um and M2 at 16 um, twice the hand sizes, the width
   that the hand analysis needs for the amplifier's share of the noise row at
   ff_1v98_125.
 - Step 1a found no pair of lengths within its rule. With the starting
   lengths A beta is 1197 at ff_1v98_125. Every longer output group lowered the
-  phase 2 crossover at all four design corners, and a longer input inverter
+  phase 2 crossover at all five design corners, and a longer input inverter
   alone (0.25 um) needed 2165 uA by hand. The starting lengths stayed.
 - Step 2 took m = 8, the cap of twice the start, with 113 uA of stage 2 and
   bias current at the worst design corner.
 - Step 3 was recorded as not applicable.
 
-Step 4 ran the two widths listed below. Each row gives the best of the seven
-R_b values.
+Step 4 drew R_b = 33.3 kOhm at the typical corner in 16 segments of
+0.69 um by 0.69 um, so that k = 0.5 is one segment of R_dz at m = 8. It
+started from 170 uA, the current that moves the 0.6 V step across C_L,eff in
+2.38 ns, a quarter of the 9.5 ns amplify phase, which M5 and M6 reach at
+sf_1v62_m40 when scaled by 0.986 (M5 3.945 um, M6 1.97 um). It ran the two
+widths below, with seven runs at each of the five design corners.
 
-==========  ==========  ===============  ==============================  =============  ======
-M5 W (um)   Best R_b    Missing corners  Worst settling                  Slewing of it  Next
-==========  ==========  ===============  ==============================  =============  ======
-4           11.8 kOhm   3                3.04 ns, ff_1v98_125 falling    1.14 ns        narrow
-2.665       11.8 kOhm   3                3.34 ns, ff_1v98_125 falling    1.44 ns        stop
-==========  ==========  ===============  ==============================  =============  ======
+==========  ======  ===============  ============================  =============  ==============================
+M5 W (um)   Best k  Missing corners  Worst settling                Slewing of it  k = 0 reference
+==========  ======  ===============  ============================  =============  ==============================
+3.945       1.5     3                8.30 ns, tt falling           1.55 ns        8.82 ns, 3 missing corners
+2.63        1       4                6.74 ns, ff_1v98_125 falling  1.67 ns        7.47 ns, 4 missing corners
+==========  ======  ===============  ============================  =============  ==============================
 
-The best candidates missed at the typical corner on the auto-zero residual
-(0.052 mV for the choice) and at the two cold corners on settling, so the
-ranking fell to the time at ff_1v98_125, whose falling edge spent under half
-of its time slewing. The narrower output was slower, and the loop stopped. The two
-highest R_b values missed at ff_1v98_125 as well. Step 5 did not run, because
-the choice misses at the design corners.
+At 3.945 um the k values from 0.5 to 2 each missed three corners and
+settled in 8.70 ns, 8.54 ns, 8.30 ns and 11.56 ns at their worst corners.
+k = 1.5, the best, missed the two cold ones on settling and ff_1v62_125 on
+the auto-zero residual (0.068 mV). k = 2.5 missed three corners and k = 3 four. The
+falling edge at tt spent 1.55 ns of its 8.30 ns slewing, so the loop went
+narrower. At 2.63 um the best candidate also missed at ff_1v98_125, so it
+ranked below the first width, and the loop stopped. At both widths the
+trace said that the width has not reached the ring-amplifier regime: the
+k = 0 reference settled at every design corner that the best k passed, and
+was slower by 0.52 ns and 0.73 ns.
+
+Step 5 then ran from the 3.945 um choice, whose misses were printed: at
+ss_1v62_m40 and sf_1v62_m40 it settles in 49.89 ns and 45.99 ns, with
+auto-zero residuals of 76 mV and 103 mV and static errors of 464 mV and
+226 mV, and at ff_1v62_125 its auto-zero residual is 0.068 mV. m = 6, 5, 4
+and 3 were kept, with worst settling times of 9.13 ns, 10.16 ns, 10.09 ns and
+13.36 ns at the corners that the choice passes, and m = 2 was refused,
+because it misses at ff_1v98_125. The choice is M5 3.945 um, k = 1.5 and
+m = 3, with M3 at 3 um, M4 at 6 um, and R_b drawn in two segments of
+0.35 um by 2.29 um with R_dz one more. The run took 125 transients of its
+bound of 300 and 5 min 37 s on five workers (21 min 29 s of processor time).
+The same method at the first four design corners, in the working tree of
+commit c380b3d, chose the same sizes in 100 transients.
 
 3.3 Figures of the choice
 -------------------------
@@ -184,81 +223,88 @@ the choice misses at the design corners.
 The final table of the same run is listed below. Misses are marked with a
 star.
 
-====================  ====  ========  ===========  ===========  ===========  =====
-Figure                Unit  tt        ss_1v62_m40  sf_1v62_m40  ff_1v98_125  Limit
-====================  ====  ========  ===========  ===========  ===========  =====
-Settling time         ns    4.486     99.88 *      72.07 *      3.036        25
-Final error           mV    0.1509    436.9 *      245.2 *      0.6555       1
-Auto-zero residual    mV    0.0524 *  150.4 *      173.1 *      0.0175       0.03
-Supply current        uA    269.5     46.65        52           877.3        1000
-Static error          mV    0.2599    755.9 *      362.9 *      1.038 *      1
-====================  ====  ========  ===========  ===========  ===========  =====
+====================  ====  ========  ===========  ===========  ===========  ===========  =====
+Figure                Unit  tt        ss_1v62_m40  sf_1v62_m40  ff_1v98_125  ff_1v62_125  Limit
+====================  ====  ========  ===========  ===========  ===========  ===========  =====
+Settling time         ns    7.64      48.78 *      47.48 *      10.57        13.36        25
+Final error           mV    0.263     280.4 *      29.68 *      0.2663       0.687        1
+Auto-zero residual    mV    0.0002    114.2 *      19.25 *      0.0051       0.0118       0.03
+Supply current        uA    228.8     31.89        38.01        708.2        322          1000
+Static error          mV    0.3       395.1 *      220 *        0.5965       0.744        1
+====================  ====  ========  ===========  ===========  ===========  ===========  =====
 
-The run took 60 transients of its bound of 300. On 2 cores,
-``taskset -c 0,1 tclsh bin/staramp size specs/ringamp_g2.tcl --output ...``
-in the same working tree took 340 s, within the 8 minutes that the plan gives
-to sizing, while the grid run of section 3.4 used the other six cores.
-Its sizes equal the committed ones line for line below the banner.
+Step 5 cut stage 2 from m = 8 to m = 3, which brought the supply current at
+tt to 228.8 uA, while the worst settling time at the passing corners rose from 8.30 ns to 13.36 ns,
+within the 20 ns that the rule allows. The cold design corners still miss
+for the reason of section 5.4.
 
 3.4 Against a full grid
 -----------------------
 
 ``tclsh doc/method_grid.tcl`` runs the step 4 sweep at six output widths,
-from 1.5^-3 to 1.5^2 times 4 um, each over the same seven R_b values at the
-design corners, and ranks each width's best candidate by the method's rule.
-Its output at commit 2a5631b is listed below.
+from 1.5^-3 to 1.5^2 times the start width, each over the same k grid and
+the k = 0 reference at the design corners, and ranks each width's best
+candidate by the method's rule. Its output in the working tree of commit
+c380b3d, at the first four design corners and with ``STARAMP_JOBS=2``, is
+listed below.
 
-==========  ==========  ===============  ====================  ============
-M5 W (um)   Best R_b    Missing corners  Worst settling (ns)   Worst corner
-==========  ==========  ===============  ====================  ============
-1.185       11.8 kOhm   2                6.15                  tt
-1.78        11.8 kOhm   2                5.44                  tt
-2.665       11.8 kOhm   3                3.34                  ff_1v98_125
-4           11.8 kOhm   3                3.04                  ff_1v98_125
-6           11.8 kOhm   3                2.78                  ff_1v98_125
-9           47.1 kOhm   3                7.84                  tt
-==========  ==========  ===============  ====================  ============
+==========  ======  ===============  ====================  ============  ==================
+M5 W (um)   Best k  Missing corners  Worst settling (ns)   Worst corner  k = 0 (ns, misses)
+==========  ======  ===============  ====================  ============  ==================
+1.17        0.5     3                8.01                  ff_1v98_125   8.37, 3
+1.755       1       3                7.20                  ff_1v98_125   7.93, 3
+2.63        1       3                6.74                  ff_1v98_125   7.47, 3
+3.945       1.5     2                8.30                  tt            8.82, 2
+5.92        1.5     2                7.80                  tt            8.11, 2
+8.88        1.5     2                7.17                  tt            7.28, 2
+==========  ======  ===============  ====================  ============  ==================
 
-The grid's best by the method's ranking is the 1.78 um output with
-11.8 kOhm, which misses at two design corners (the cold ones) and settles in
-5.44 ns at the typical corner, at a cost of 168 transients. The method took
-60 and stopped at 4 um with three missing corners, because its first step
-down, to 2.665 um, still missed the typical corner's residual and was slower,
-so the loop ended before reaching 1.78 um. The stop rule of step 4 thus
-misses a better width two steps away when the ranking is decided by the
-count of missing corners. The lowest R_b of the grid was the best at five of
-the six widths. It lies near the supply row: the choice draws 877 uA at
-ff_1v98_125, and a schematic sweep of R_b from 2.4 kOhm to 4.7 kOhm at
-2.665 um, with the 2 um fingers of an earlier run, drew 3.2 mA there and
-1.0 mA at the typical corner.
+The grid's best by the method's ranking is the widest output, 8.88 um with
+k = 1.5, which misses the two cold corners and settles in 7.17 ns at its
+worst, at a cost of 168 transients. The method took the start width and
+went narrower, because at 3.945 um the falling edge at tt spent under half
+of its time slewing, and the narrower width missed one more corner. Against
+the grid, the split rule of step 4 points the wrong way for this block: the
+wider outputs settle faster, although at the start width stabilization
+outweighed slewing, which by the thesis's rule calls for a narrower output.
+The k = 0 reference lies 0.11 ns to 0.73 ns behind each width's best k and
+misses as many corners, so no width of the grid reaches the ring-amplifier
+regime in schematic.
 
 3.5 The dead zone
 -----------------
 
-The dead zone still does little work in the method's block. The step deck
-of the tool's own runs (``::staramp::benches::own_deck``), in schematic at six
-corners, gave the figures below for the block of commit 2a5631b, through the
-package and through a copy of it with ``tests/faults/short_dead_zone.patch``
-applied.
+In schematic the dead zone gains little: at every width of the trace and of
+the grid the shorted block, the k = 0 reference, settles at the same design
+corners as the best k and within 0.8 ns of it. On the extracted netlist
+the dead zone costs time. ``signoff sim signoff/ringamp.toml step --samples
+0 -j 4`` on a copy of commit 10034f0 with
+``tests/faults/short_dead_zone.patch`` applied, beside the block's own
+figures from ``signoff run`` (section 4.1), read the figures below.
 
 ==============  =========================  =========================
 Corner          Method's sizes             R_dz shorted
 ==============  =========================  =========================
-tt              4.49 ns, 0.151 mV          4.53 ns, 0.183 mV
-ff_1v98_125     3.04 ns, 0.655 mV          3.14 ns, 0.620 mV
-ff_1v98_m40     4.10 ns, 0.775 mV          4.24 ns, 0.729 mV
-fs_1v62_125     4.41 ns, 0.476 mV          4.46 ns, 0.493 mV
-sf_1v62_m40     72.1 ns, 245 mV            71.7 ns, 320 mV
-ss_1v62_m40     99.9 ns, 437 mV            99.9 ns, 421 mV
+tt              12.93 ns, 0.477 mV         8.57 ns, 0.541 mV
+ff_1v98_125     14.55 ns, 0.706 mV         7.11 ns, 0.718 mV
+ff_1v62_125     19.06 ns, 1.302 mV         10.30 ns, 0.999 mV
+sf_1v62_m40     48.67 ns, 305 mV           48.54 ns, 347 mV
+ss_1v62_m40     49.78 ns, 267 mV           49.78 ns, 287 mV
 ==============  =========================  =========================
 
-With k = 1 the output gates rest at V_SG9 + V_GS10 and the output stage
-carries I_b times the width ratio of M5 to M9 rather than sitting in weak
-inversion, so a shorted R_dz changes the settling by a few percent. Step 4
-sweeps R_b with R_dz following it at a fixed k, which moves I_b and the
-currents but not the dead zone, and so cannot move the block into the
-ring-amplifier regime of the thesis. The fault therefore has no
-``[[fault]]`` entry and stays in ``signoff/pending`` with these figures.
+The shorted block settles within 25 ns at the same 22 corners as the block
+and ends within 1 mV of the ideal output at all 22, where the block misses
+the band at ff_1v62_125. No design corner where the chosen k passes fails
+with R_dz shorted, so the fault still has no ``[[fault]]`` entry and stays
+in ``signoff/pending`` with these figures, and the design was not changed
+to catch it. The wiring runs of section 4.1 point at the cause: on the
+extracted netlist vp and vn carry 6.8 fF and 5.5 fF of wiring beside the
+gates of M5 and M6, and these loads alone slow the schematic block from
+7.64 ns to 16.43 ns at tt. With the dead zone, stage 2 must move vp and vn
+apart by the dead-zone voltage before the output stage turns off, through
+that wiring and with the 3/8 of its current that step 5 left it. The
+shorted block has no such voltage to cross. A run of the shorted block with
+the wiring loads alone was not made.
 
 4 Sign-off results
 ==================
@@ -266,75 +312,129 @@ ring-amplifier regime of the thesis. The fault therefore has no
 4.1 Method's sizes
 ------------------
 
-The figures below come from ``signoff run signoff/ringamp.toml`` on the
-method's sizes in the working tree of commit 2a5631b, which ended in SIGNOFF
-OPEN. DRC was clean in the KLayout deck and in Magic's full rules, LVS
-matched, the three planted faults of the layout were each caught, and the
-three ``[[rebuilt]]`` entries, the sizes among them, matched. The area is
-1205.9 um2 against the 2500 um2 limit. The table was written by the step
-table generator of that commit from ``build/signoff/ringamp/spec/step``,
-whose output ``python3 doc/bench_table.py step`` repeats.
+The block is the method's choice of section 3: M5 3.945 um, M6 1.97 um,
+k = 1.5 and m = 3. The figures below come from the sign-off run of
+``.ci/run`` in a fresh clone of commit 10034f0 on 2 cores (``doc/ci_time.rst``,
+section 7), which ended in SIGNOFF OPEN with the settle, static_error, noise
+and settle_yield rows open and the supply and area rows met. ``signoff run
+signoff/ringamp.toml -j 6`` in the working tree of commit c380b3d with the
+same sizes, block netlist and layout gave the same tables to the last
+digit. DRC was clean in the KLayout deck and in Magic's
+full rules, LVS matched, the three planted faults of the layout were each
+caught, and the three ``[[rebuilt]]`` entries matched. The area is
+569.1 um2, against 1205.9 um2 for the block of k = 1 and m = 8 and the
+2500 um2 limit. Each cell of the table gives that earlier block's figure
+from the runs of section 4.3 and then the new block's, as ``python3
+doc/bench_table.py BENCH`` printed them from both runs' logs, rounded to
+three figures. ``final_error_mv`` is the larger of the two steps' errors at
+the end of the 50 ns measured phase 2.
 
-=================  =========  =========  ==============  ==============  ==============  =======
-Corner             settle_ns  settle_ok  phase_error_mv  az_residual_mv  final_error_mv  iavg_ua
-=================  =========  =========  ==============  ==============  ==============  =======
-ff_1v62_125        6.675      1          0.883           0.004           0.919           362.775
-ff_1v62_m40        23.425     0          32.5739         4.4243          14.9821         95.4664
-ff_1v98_125        4.04812    1          0.451           0.0037          0.45            806.31
-ff_1v98_125_rhigh  4.598      1          0.426           0.0029          0.425           792.752
-ff_1v98_125_rlow   3.54819    1          0.484           0.0035          0.483           822.46
-ff_1v98_m40        6.20897    1          0.3046          0.0034          0.3429          458.189
-ff_1v98_m40_rhigh  6.70845    1          0.2414          0.0046          0.318           454.162
-ff_1v98_m40_rlow   5.65915    1          0.3614          0.0025          0.3789          463.172
-fs_1v62_125        5.625      1          0.712           0.0001          0.723           284.898
-fs_1v62_m40        30.925     0          106.184         39.2633         116.699         65.841
-fs_1v98_125        3.75318    1          0.52            0.004           0.519           680.556
-fs_1v98_m40        5.86103    1          0.331           0.0029          0.337           338.686
-sf_1v62_125        5.60002    1          0.624           0.0013          0.649           242.826
-sf_1v62_m40        69.025     0          53.234          46.895          204.713         46.6136
-sf_1v98_125        3.64874    1          0.266           0.0027          0.265           620.901
-sf_1v98_m40        5.95263    1          0.2637          0.0008          0.2956          271.13
-ss_1v62_125        9.62404    0          3.2776          2.7448          2.704           196.485
-ss_1v62_125_rhigh  8.87461    1          0.258           0.2885          0.6607          193.991
-ss_1v62_125_rlow   11.0698    0          41.1996         25.8503         40.2057         203.312
-ss_1v62_m40        99.875     0          228.131         117.128         319.998         33.7468
-ss_1v62_m40_rhigh  99.875     0          8.427           58.391          325.291         40.3873
-ss_1v62_m40_rlow   99.875     0          255.168         215.244         319.999         31.7348
-ss_1v98_125        3.65786    0          22.255          30.4624         22.254          537.193
-ss_1v98_m40        9.05681    1          0.306           0.1906          0.6793          219.083
-tt_1v62_125        5.20261    1          0.702           0.0013          0.716           264.353
-tt_1v62_m40        48.075     0          321.003         55.2921         182.579         54.608
-tt_1v98_125        3.70083    1          0.391           0.0027          0.39            652.388
-tt_1v98_m40        5.75642    1          0.12            0.0024          0.122           305.365
-tt                 6.57311    1          0.453           0.0016          0.467           256.496
-=================  =========  =========  ==============  ==============  ==============  =======
+=================  ===========  ==============  ===============  ==========  ==============  ===============
+Corner             settle_ns    final_error_mv  static error_mv  vin_uv      supply iavg_ua  start-up cycles
+=================  ===========  ==============  ===============  ==========  ==============  ===============
+ff_1v62_125        6.69 / 19.1  0.93 / 1.30     0.97 / 2.89      605 / 1058  351 / 291       1 / 5
+ff_1v62_m40        23.4 / 47.2  14.9 / 10.1     28.7 / 121       330 / 422   88 / 79         5 / 5
+ff_1v98_125        4.05 / 14.6  0.65 / 0.71     0.77 / 0.31      669 / 1393  793 / 631       1 / 5
+ff_1v98_125_rhigh  4.59 / 16.9  0.60 / 0.91     0.72 / 1.70      716 / 1434  779 / 627       1 / 5
+ff_1v98_125_rlow   3.58 / 12.3  0.72 / 0.59     0.84 / 0.66      626 / 1329  809 / 637       1 / 5
+ff_1v98_m40        6.24 / 14.0  0.27 / 0.25     0.29 / 0.34      580 / 804   449 / 387       1 / 1
+ff_1v98_m40_rhigh  6.75 / 15.7  0.28 / 0.30     0.28 / 1.15      577 / 805   444 / 384       1 / 5
+ff_1v98_m40_rlow   5.72 / 12.4  0.28 / 0.24     0.33 / 0.30      583 / 801   455 / 389       1 / 5
+fs_1v62_125        5.54 / 14.0  0.72 / 0.67     0.76 / 0.90      447 / 626   273 / 219       1 / 5
+fs_1v62_m40        31.0 / 46.8  115 / 109       168 / 160        285 / 315   54 / 45         5 / 5
+fs_1v98_125        3.76 / 11.4  0.58 / 0.55     0.63 / 0.55      487 / 901   665 / 518       1 / 1
+fs_1v98_m40        5.92 / 8.68  0.32 / 0.30     0.30 / 0.24      443 / 584   329 / 272       1 / 1
+sf_1v62_125        5.64 / 14.1  0.70 / 0.68     0.73 / 0.77      458 / 585   233 / 189       1 / 5
+sf_1v62_m40        49.1 / 48.7  175 / 305       267 / 625        271 / 264   41 / 28         5 / 5
+sf_1v98_125        3.66 / 10.6  0.49 / 0.45     0.56 / 0.47      483 / 798   607 / 478       1 / 1
+sf_1v98_m40        5.98 / 10.8  0.18 / 0.17     0.20 / 0.21      415 / 454   265 / 219       1 / 2
+ss_1v62_125        9.70 / 10.9  2.42 / 0.66     4.46 / 0.67      586 / 434   186 / 145       1 / 1
+ss_1v62_125_rhigh  8.95 / 12.2  0.73 / 0.58     0.77 / 0.59      484 / 425   182 / 143       1 / 1
+ss_1v62_125_rlow   11.2 / 9.73  33.2 / 0.75     43.8 / 0.77      1559 / 453  193 / 147       5 / 1
+ss_1v62_m40        49.9 / 49.8  320 / 267       296 / 900        656 / 253   33 / 23         5 / 5
+ss_1v62_m40_rhigh  49.9 / 49.7  353 / 217       371 / 758        417 / 236   36 / 24         5 / 5
+ss_1v62_m40_rlow   49.9 / 49.6  320 / 338       405 / 900        749 / 274   31 / 21         5 / 5
+ss_1v98_125        3.62 / 6.85  44.9 / 0.52     43.5 / 0.55      640 / 581   519 / 394       5 / 1
+ss_1v98_m40        9.10 / 8.83  0.76 / 0.29     0.85 / 0.25      474 / 378   213 / 165       1 / 2
+tt                 6.63 / 12.9  0.50 / 0.48     0.45 / 0.48      437 / 562   248 / 203       1 / 1
+tt_1v62_125        5.25 / 14.0  0.72 / 0.68     0.75 / 0.85      452 / 614   253 / 205       1 / 5
+tt_1v62_m40        46.7 / 47.4  183 / 226       218 / 230        273 / 287   45 / 36         5 / 5
+tt_1v98_125        3.71 / 11.1  0.55 / 0.51     0.60 / 0.52      484 / 861   638 / 500       1 / 1
+tt_1v98_m40        5.81 / 10.6  0.26 / 0.23     0.26 / 0.25      425 / 512   297 / 246       1 / 1
+=================  ===========  ==============  ===============  ==========  ==============  ===============
 
-The settle row holds at 23 of the 29 corners, one more than the hand sizes,
-and misses the three ss_1v62_m40 corners (still oscillating at the end of
-phase 2), sf_1v62_m40 (69.0 ns), tt_1v62_m40 (48.1 ns) and fs_1v62_m40
-(30.9 ns). Four corners settle within the window but end outside the band of
-the ideal output, where the hand sizes ended within it: ss_1v98_125 (22.3 mV,
-with an auto-zero residual of 30 mV), ss_1v62_125_rlow (40.2 mV),
-ff_1v62_m40 (15.0 mV) and ss_1v62_125 (2.7 mV). Both steps therefore end
-within 1 mV of the ideal output at 19 corners, against 22 for the hand sizes.
-None of these four corners is a design corner of the specification, so the
-method never ran them. The stronger stage 2 and the higher I_b make the
-block faster where both steps end within the band (3.5 ns to 9.1 ns against
-4.4 ns to 11.2 ns) and draw up to 822 uA at ff_1v98_125_rlow in the step
-bench, against 372 uA.
+The settle row holds at 22 corners against 23 and misses the seven at
+1.62 V and -40 C, where the supply leaves the ring without the overdrive
+that it needs (section 5.4). Of the 22, ff_1v62_125 settles in 19.1 ns but
+ends 1.30 mV from its ideal output, so both steps end within the band at 21
+corners, against 19 for the earlier block. The stalls of the earlier block
+at ss_1v98_125, ss_1v62_125_rlow and ss_1v62_125 (44.9 mV, 33.2 mV and
+2.4 mV) are gone, and with them its static misses there. The new block is
+about twice as slow: 12.9 ns at tt against 6.6 ns, and 6.9 ns to 19.1 ns
+where it settles, so the stretch rows of the 9.5 ns phase and of start-up
+now miss at most corners. The static row holds at 19 corners, as before,
+but the misses moved: besides the seven cold corners it now misses
+ff_1v62_125 (2.89 mV), ff_1v98_125_rhigh (1.70 mV) and ff_1v98_m40_rhigh
+(1.15 mV), each at the 1.4 V end of the range. The noise row holds only at
+ss_1v62_m40_rhigh (236 uV), a corner where the block does not settle, and
+rises at tt from 437 uV to 562 uV. The supply bench's current fell by a fifth to
+a third at every corner, to 637 uA at most.
 
 The 40-sample Monte Carlo of the settle_yield row gave the shares below, from
-the same run. The stretch row ratio_error reads 0.143 % for the mean plus
+the same run. The stretch row ratio_error reads 0.148 % for the mean plus
 three sigma of the capacitor-ratio error over the 40 typical samples.
 
 ===========  =======  =======  =====
 Corner       Samples  Settled  Yield
 ===========  =======  =======  =====
-ff_1v98_125  40       40       1.000
+ff_1v98_125  40       39       0.975
 sf_1v62_m40  40       0        0.000
 ss_1v62_m40  40       0        0.000
-tt           40       40       1.000
+tt           40       38       0.950
 ===========  =======  =======  =====
+
+The typical corner holds the 0.95 yield with two misses in 40 samples,
+where the earlier block settled all 40.
+
+The method's schematic runs foresaw none of the slowing. At tt they read
+7.64 ns and the extracted block 12.93 ns, and at ff_1v62_125 13.36 ns
+against 19.06 ns, where the extracted block also leaves the band.
+``tclsh doc/wire_load.tcl design/ringamp.sizes.tcl EXTRACTED tt
+ff_1v62_125``, with ``STARAMP_JOBS=1`` in the working tree of commit
+10034f0 and the extracted netlist of the run in the working tree of
+commit c380b3d, sums the
+extracted capacitance of each net, coupling capacitors counted in full at
+both of their nets, and adds it to the schematic step deck as capacitors
+to vss. The sums are vp 6.82 fF, vn 5.50 fF, a 9.05 fF, out 4.07 fF,
+bp 8.14 fF, bn 6.47 fF, t2p 7.13 fF, t2n 4.57 fF, in 4.64 fF, p1 11.50 fF
+and n1 6.27 fF.
+
+==============  ==================  =========  =========  ===============  ===============
+Corner          Wiring              Rise (ns)  Fall (ns)  Rise error (mV)  Fall error (mV)
+==============  ==================  =========  =========  ===============  ===============
+tt              schematic           7.140      7.640      -0.262           -0.052
+tt              all nets            12.080     12.370     -0.485           -0.267
+tt              vp and vn           16.430     15.900     -0.291           0.050
+tt              all but vp and vn   4.650      6.160      -0.508           -0.267
+tt              extracted           12.630     12.930     -0.477           -0.264
+ff_1v62_125     schematic           13.060     13.360     -0.688           -0.101
+ff_1v62_125     all nets            17.990     17.590     -0.538           -0.975
+ff_1v62_125     vp and vn           22.330     21.430     -0.874           -0.391
+ff_1v62_125     all but vp and vn   10.970     11.070     -0.849           -0.315
+ff_1v62_125     extracted           19.060     18.470     -0.357           -1.302
+==============  ==================  =========  =========  ===============  ===============
+
+The extracted rows are signoff's. With every net loaded the schematic deck
+comes within 0.6 ns and 0.02 mV of the extracted block at tt and within
+1.1 ns at ff_1v62_125. The wiring of vp and vn alone slows the block by
+more than the whole wiring does, and the wiring of the other nets alone
+makes it faster. So the method's runs leave out the load that decides the
+block's speed: the gates of M5 and M6 are about 8 fF and 4 fF, and their
+wiring adds about as much again, on nodes that step 5 then drives with 3/8
+of the current. Step 5's rule of 80 % of the window left the schematic
+block 13.36 ns at its worst, which the wiring turns into 19.1 ns and a miss
+at ff_1v62_125. Until the sizing decks carry the layout's wiring, a choice
+of the method can pass in schematic and miss after extraction.
 
 4.2 Hand sizes
 --------------
@@ -416,10 +516,13 @@ ss_1v62_m40  40       0        0.000
 tt           40       39       0.975
 ===========  =======  =======  =====
 
-4.3 All five benches
---------------------
+4.3 All five benches of the block of k = 1 and m = 8
+----------------------------------------------------
 
-The figures below come from ``signoff run signoff/ringamp.toml -j 5`` on the
+The block before the dead-zone sweep, M5 4 um, k = 1 and m = 8 with R_b in
+eight segments of 1.41 um by 1 um, was chosen by the method's earlier R_b
+sweep of step 4 (commit 2a5631b). Its figures stay here for the comparison
+of section 4.1. They come from ``signoff run signoff/ringamp.toml -j 5`` on the
 method's sizes in the working tree of commit ca234a9, whose step deck is
 that of commit 05b74f2. The run ended in SIGNOFF OPEN with the settle,
 static_error, noise and settle_yield rows open and the supply and area rows
@@ -1050,37 +1153,41 @@ ff_1v98_125_rlow, and ``ipeak_ma`` within 9 %.
 7 Misses
 ========
 
-The settle row holds at 23 of the 29 corners on the extracted netlist and
-misses the six listed in section 4.1, where the supply at -40 C leaves the
-ring without the overdrive that it needs (section 5.4). The yield row misses
-at ss_1v62_m40 and sf_1v62_m40 for the same reason. Both rows stay in
-``signoff/pending`` with these figures. The static row misses at the seven
-corners at 1.62 V and -40 C and at three slow corners at 125 C, and the
-noise row at every corner (section 4.3), so both stay in
-``signoff/pending``. The supply row holds at every corner and left the
-list.
+The settle row holds at 22 of the 29 corners on the extracted netlist and
+misses the seven at 1.62 V and -40 C, where the supply leaves the ring
+without the overdrive that it needs (section 5.4). ff_1v62_125 settles in
+time but ends 1.30 mV from its ideal output, because the wiring of vp and vn
+slows a stage 2 that step 5 cut to m = 3 (section 4.1). The yield row misses
+at ss_1v62_m40 and sf_1v62_m40, and holds at tt with 38 of 40 samples. Both
+rows stay in ``signoff/pending`` with these figures. The static row misses
+at the seven cold corners and at ff_1v62_125, ff_1v98_125_rhigh and
+ff_1v98_m40_rhigh, each at 1.4 V, and the noise row at 28 corners, so both
+stay in ``signoff/pending``. The supply row holds at every corner.
 
 The planted fault ``tests/faults/quarter_input.patch`` cuts M1 and M2 to a
 quarter of their width in the sizes file, so the netlist and the layout
-both carry it. On the extracted netlist (``signoff sim signoff/ringamp.toml
-noise --samples 0`` in a patched copy of the working tree of commit
-e828904) it raises the noise bench from 437 uV to 762 uV at the typical
-corner and from 271 uV to 477 uV at the best corner, but the committed
-block already misses the noise row at every corner. The fault therefore has
-no passing row to fail, gets no ``[[fault]]`` entry, and stays in
-``signoff/pending`` with both figures.
+both carry it. On the extracted netlist of the block of k = 1 and m = 8
+(``signoff sim signoff/ringamp.toml noise --samples 0`` in a patched copy
+of the working tree of commit e828904) it raised the noise bench from
+437 uV to 762 uV at the typical corner and from 271 uV to 477 uV at the best
+corner. The committed block holds the noise row only at ss_1v62_m40_rhigh,
+where it does not settle, so the row fails without the fault. The fault
+therefore has no passing row of a working block to fail, gets no
+``[[fault]]`` entry, and stays in ``signoff/pending`` with both figures.
 
-The method's own acceptance missed at three of its four design corners in
-schematic: the auto-zero residual at the typical corner (0.052 mV against
-0.03 mV), settling at ss_1v62_m40 and sf_1v62_m40, and the static error at
-ff_1v98_125 (1.038 mV against 1 mV). With the netlister's junction areas
-the same sizes read 0.0254 mV and 0.655 mV there, and with the step deck's
-truncation-error step as well 0.0017 mV and 0.655 mV (``make size`` in the
-2-core CI run of commit 8a8a69e), so the choice now misses only at the two
-cold corners (section 8). Its pending row stays open as not met.
+The fault that shorts R_dz stays in ``signoff/pending`` as well: the
+shorted block fails no design corner that the chosen k passes, and is
+faster after extraction (section 3.5).
 
-The stretch row of the 9.5 ns phase error holds at 19 corners and misses at
-ten, the worst at tt_1v62_m40 with 321 mV.
+The method's own acceptance misses at the two cold design corners in
+schematic, where its choice settles in 48.78 ns and 47.48 ns. It holds at
+tt, ff_1v98_125 and ff_1v62_125 in schematic, but the extracted block misses
+ff_1v62_125, so its pending row stays open as not met.
+
+The stretch row of the 9.5 ns phase error holds at 3 corners and misses at
+26, the worst at ss_1v62_m40_rhigh with 610 mV, and the start-up stretch row
+misses at 16 corners: the block settles in 6.9 ns to 19.1 ns, mostly past
+the 9.5 ns phase.
 
 8 Observations
 ==============
@@ -1123,11 +1230,34 @@ Until commit fc254e6 the schematic runs of the tool left out the junction
 capacitance of the drains, so a size chosen on them could miss after
 extraction, as the cold-corner attempts did. The netlister now writes the
 drain and source areas and perimeters of every device from the fingers and
-shared diffusion that the layout generator draws. For M1 (nf = 2) they equal
-the sums over its fingers of Magic's extraction (``signoff run
-signoff/ringamp.toml --only drc,lvs,pex`` in the working tree of commit
-5c74b47), AD 1.32 um2, PD 8.66 um, AS 2.48 um2 and PS 17.24 um, and the
-other eleven devices match as well. With the areas, the method chose the
-same sizes, and its typical-corner auto-zero residual read 0.0254 mV
-against 0.0524 mV without them (``bin/staramp size`` on the default
-specification in the working tree of commit 5c74b47).
+shared diffusion that the layout generator draws. For M1 (nf = 2) they
+equal the sums over its two fingers of Magic's extraction in the sign-off
+run of section 4.1, AD 1.32 um2, PD 8.66 um, AS 2.48 um2 and PS 17.24 um, and
+for M3 (nf = 2 of 1.5 um) AD 0.495 um2, PD 3.66 um, AS 0.93 um2 and PS
+7.24 um. The table below compares the step figures of the committed block
+in schematic without the areas, in schematic with them, and extracted. The
+schematic rows are those of ``tclsh doc/junction_areas.tcl
+design/ringamp.sizes.tcl tt ff_1v98_125 sf_1v62_m40`` with
+``STARAMP_JOBS=2`` in the working tree of commit 10034f0, and the extracted
+rows those of the sign-off run of section 4.1.
+
+==============  ============  =========  =========  ===============  ===============
+Corner          Netlist       Rise (ns)  Fall (ns)  Rise error (mV)  Fall error (mV)
+==============  ============  =========  =========  ===============  ===============
+tt              no areas      9.050      9.060      -0.139           0.061
+tt              areas         7.140      7.640      -0.262           -0.052
+tt              extracted     12.630     12.930     -0.477           -0.264
+ff_1v98_125     no areas      10.000     11.840     -0.137           0.382
+ff_1v98_125     areas         10.500     10.570     -0.248           0.268
+ff_1v98_125     extracted     14.550     14.400     -0.706           0.229
+sf_1v62_m40     no areas      49.120     46.050     -109.162         852.452
+sf_1v62_m40     areas         39.900     47.480     -15.065          -29.793
+sf_1v62_m40     extracted     48.670     46.950     -69.266          305.012
+==============  ============  =========  =========  ===============  ===============
+
+The areas move the schematic figures by up to 1.9 ns and 0.12 mV where the
+block settles, but not towards the extracted ones: at tt they make it
+faster, and the extracted block is slower than either by 2.6 ns to 5.5 ns.
+The wiring of section 4.1, not the junctions, makes most of that gap. At
+sf_1v62_m40 no netlist settles, and the final errors of a block that still
+oscillates at the end of the phase say only that.

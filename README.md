@@ -21,7 +21,7 @@ The tool's own commands are listed below.
 | `bin/staramp size --hand SPEC` | sizes the input inverter for the noise budget and prints the predicted figures of the hand first cut against the specification's limits, writing `build/size/NAME.hand.sizes.tcl` |
 | `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks `step`, `static`, `noise`, `supply` and `startup` into `build/bench/` |
 
-`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row. `make size` sizes the default specification by the method and prints the hand first cut of the second; signoff holds the committed `design/ringamp.sizes.tcl` to the fresh `build/size/ringamp.sizes.tcl`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes, block netlist and device fits over the committed `design/ringamp.sizes.tcl`, `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification by the method and prints the hand first cut of the second; signoff holds the committed `design/ringamp.sizes.tcl` to the fresh `build/size/ringamp.sizes.tcl`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes over the committed `design/ringamp.sizes.tcl`, writes the block netlist of them, and copies it and the device fits over `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
