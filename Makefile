@@ -9,10 +9,11 @@ SIZES      := design/ringamp.sizes.tcl
 HAND_SIZES := design/ringamp.hand.sizes.tcl
 SPEC       := specs/ringamp_g2.tcl
 SECOND     := specs/ringamp_g4_1p.tcl
+SECOND_SIZES := build/size/ringamp_g4_1p.sizes.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 BENCHES    := $(addprefix build/bench/,$(addsuffix .sp,step static noise supply startup))
 
-.PHONY: all devices size netlist design layout check-guard check-spec signoff test unit clean
+.PHONY: all devices size netlist design layout check-guard check-spec signoff mc test unit clean
 
 all: netlist layout
 
@@ -25,13 +26,17 @@ devices: build/devices/devices.tcl
 build/devices/devices.tcl: bin/staramp $(wildcard lib/staramp/*.tcl) $(SPEC)
 	tclsh bin/staramp devices $(SPEC)
 
-# The default specification is sized by the method, and the second one
-# gets its hand first cut with the predicted misses.
-size: build/size/ringamp.sizes.tcl
-	tclsh bin/staramp size --hand $(SECOND) --base $(HAND_SIZES) --devices design/devices.tcl
+# Both specifications are sized by the method, each printing its trace and
+# its figures against the limits with every miss marked. Only the default
+# one becomes the block.
+size: build/size/ringamp.sizes.tcl $(SECOND_SIZES)
 
 build/size/ringamp.sizes.tcl: bin/staramp $(wildcard lib/staramp/*.tcl) $(SPEC) $(HAND_SIZES) design/devices.tcl
 	tclsh bin/staramp size $(SPEC) --base $(HAND_SIZES) --devices design/devices.tcl
+	@echo
+
+$(SECOND_SIZES): bin/staramp $(wildcard lib/staramp/*.tcl) $(SECOND) $(HAND_SIZES) design/devices.tcl
+	tclsh bin/staramp size $(SECOND) --base $(HAND_SIZES) --devices design/devices.tcl --output $@
 	@echo
 
 # the default specification against the locked limits
@@ -47,11 +52,14 @@ netlist: build/netlist/ringamp.spice
 build/netlist/ringamp.spice $(BENCHES) &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
-# copies the fresh sizes over the committed ones, writes the block netlist
-# of them, and copies it and the device fits over the committed ones
+# copies the fresh sizes of both specifications over the committed ones,
+# writes the block netlist of the default one, and copies it and the
+# device fits over the committed ones
 design: build/devices/devices.tcl
 	test -s build/size/ringamp.sizes.tcl
+	test -s $(SECOND_SIZES)
 	cp build/size/ringamp.sizes.tcl $(SIZES)
+	cp $(SECOND_SIZES) design/ringamp_g4_1p.sizes.tcl
 	$(MAKE) netlist
 	cp build/netlist/ringamp.spice design/ringamp.spice
 	cp build/devices/devices.tcl design/devices.tcl
@@ -75,8 +83,18 @@ check-guard: build/layout/ringamp.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: devices netlist layout build/size/ringamp.sizes.tcl
+signoff: devices netlist layout build/size/ringamp.sizes.tcl $(SECOND_SIZES)
 	signoff run signoff/ringamp.toml
+
+# Monte Carlo of the extracted block at the four yield corners of the
+# locked limits, 500 fixed-seed samples each, not part of CI. CORNERS runs
+# fewer while designing: make mc CORNERS=tt
+MC_CORNERS := tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125
+MC_SAMPLES := 500
+CORNERS    ?= $(MC_CORNERS)
+
+mc: netlist layout
+	tclsh bin/staramp mc --samples $(MC_SAMPLES) --corners "$(CORNERS)"
 
 unit:
 	tclsh tests/all.tcl

@@ -90,9 +90,12 @@ The findings on ordinary operation are listed below.
      - Built in the sizing-method step for the default specification.
        ``make test`` runs ``bin/staramp size specs/ringamp_g2.tcl`` and a
        ``[[rebuilt]]`` entry holds ``design/ringamp.sizes.tcl`` to
-       ``build/size/ringamp.sizes.tcl``. The second specification still gets
-       its hand first cut only. The rebuilt check is signoff's own and has no
-       project test.
+       ``build/size/ringamp.sizes.tcl``. From the corners step the second
+       specification is sized by the method in ``make size`` as well, and a
+       second ``[[rebuilt]]`` entry holds ``design/ringamp_g4_1p.sizes.tcl``
+       to ``build/size/ringamp_g4_1p.sizes.tcl`` (method-5.4 checks that
+       ``make size`` runs both). The rebuilt check is signoff's own and has
+       no project test.
    * - OP5
      - Grid keys for supply, temperature and process gave 45 points against
        the 25 then locked and could not express the R and C corners. The

@@ -306,6 +306,69 @@ that wiring and with the 3/8 of its current that step 5 left it. The
 shorted block has no such voltage to cross. A run of the shorted block with
 the wiring loads alone was not made.
 
+3.6 The second specification
+----------------------------
+
+``make size`` also sizes ``specs/ringamp_g4_1p.tcl``, a gain-of-4 stage at
+50 MHz into 1 pF with the same limits and the four yield corners as its
+design corners, by the same method, and writes
+``build/size/ringamp_g4_1p.sizes.tcl``, which signoff holds to the committed
+``design/ringamp_g4_1p.sizes.tcl``. The second specification is sized only:
+it has no layout, no extraction and no sign-off, so its figures below are
+the method's schematic runs at its own load and gain. The run described here
+is ``bin/staramp size specs/ringamp_g4_1p.tcl --base
+design/ringamp.hand.sizes.tcl --devices design/devices.tcl --output
+build/size/ringamp_g4_1p.sizes.tcl`` with ``STARAMP_JOBS=3`` in the working
+tree of commit e42d490. It took 128 transients of its bound of 300 and
+578 s on three workers.
+
+- Step 1 sized M1 at 6 um and M2 at 12 um, narrower than for the default
+  specification, because the larger capacitors of the 1 pF stage leave a
+  smaller sampled k T / C and so a larger share of the noise row to the
+  amplifier.
+- Step 1a kept the starting lengths, for the same reasons as in section
+  3.2: A beta is 721 at ff_1v98_125 with them.
+- Step 2 took m = 8 with 113 uA of stage 2 and bias current.
+- Step 4 started from 279 uA, which M5 and M6 reach at sf_1v62_m40 when
+  scaled by 1.615 (M5 6.46 um), 1.64 times the current of the default
+  specification for its larger C_L,eff. It ran three widths. The best k
+  was 1 at 6.46 um (9.02 ns) and at 4.305 um (8.94 ns), and 0.5 at 2.87 um
+  (10.12 ns), each missing the two cold corners, so the loop stopped and
+  chose 4.305 um with k = 1. The k = 0 reference settled at tt and
+  ff_1v98_125 at every width, 0.6 ns to 1.2 ns behind the best k.
+- Step 5 kept m = 6, 5, 4 and 3 and refused m = 2, whose worst settling
+  time at the corners that the choice passes, 21.35 ns, passed 80 % of the
+  window.
+
+The choice is M5 4.305 um, M6 2.155 um, k = 1 and m = 3. Its figures at the
+design corners are listed below, with the misses marked by a star.
+
+====================  ====  ========  ===========  ===========  ===========  =====
+Figure                Unit  tt        ss_1v62_m40  sf_1v62_m40  ff_1v98_125  Limit
+====================  ====  ========  ===========  ===========  ===========  =====
+Settling time         ns    14.87     48.4 *       48.96 *      12.66        25
+Final error           mV    0.538     842.1 *      109.8 *      0.496        1
+Auto-zero residual    mV    0.0002    217.8 *      12.36 *      0.0007       0.03
+Supply current        uA    196       23.77        46.56        557.9        1000
+Static error          mV    0.593     900 *        188.2 *      0.7581       1
+====================  ====  ========  ===========  ===========  ===========  =====
+
+The eight misses all lie at the two cold design corners, ss_1v62_m40 and
+sf_1v62_m40, and what stops them is what stops the default block there
+(section 5.4): at ss, 1.62 V and -40 C, V_thn + \|V_thp\| is 1.70 V against
+the 1.62 V supply, so every stage of the ring balances in weak inversion
+and the loop still rings at the end of the 50 ns phase. sf_1v62_m40, with
+the slow nfet, misses in the same way in every run of the trace; its
+thresholds were not read for this specification. No width or k of the
+trace settles at either corner, as none did for the default specification,
+so the misses stay until the low-threshold devices or the split stage 2 of
+section 5.4 are built. The hand first cut predicted one miss, 1.06 mV of static error at
+ff_1v98_125; the method's choice reads 0.758 mV there. These are schematic
+figures: section 4.1 showed that the wiring of vp and vn slowed the default
+block, also cut to m = 3 by step 5, from 7.64 ns to 12.93 ns after
+extraction, so the 14.87 ns at tt would need a layout and extraction before
+anything is claimed for this block.
+
 4 Sign-off results
 ==================
 

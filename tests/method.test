@@ -767,6 +767,18 @@ test method-5.3 {a specification with an unknown process stops the tool} -body {
     size_command $path
 } -match glob -result {1 *nokit*}
 
+# make -n prints the sizing commands without running them, and -B prints
+# them whether or not the sizes files are fresh.
+test method-5.4 {make size sizes both specifications by the method} -body {
+    set before [pwd]
+    cd $root
+    set lines [split [exec make -n --no-print-directory -B size 2>@1] \n]
+    cd $before
+    lsearch -all -inline -glob $lines {tclsh bin/staramp size *}
+} -result {{tclsh bin/staramp size specs/ringamp_g2.tcl --base design/ringamp.hand.sizes.tcl --devices design/devices.tcl}\
+{tclsh bin/staramp size specs/ringamp_g4_1p.tcl --base design/ringamp.hand.sizes.tcl --devices design/devices.tcl\
+--output build/size/ringamp_g4_1p.sizes.tcl}}
+
 # ----------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------

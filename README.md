@@ -9,7 +9,7 @@ The two commands below are run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
-| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes the default specification by the five-step method and prints the hand first cut of the second, builds everything from source, runs `signoff run signoff/ringamp.toml`, which judges the five benches on the extracted block at every locked corner and the step bench also under mismatch, and prints `signoff/pending` |
+| `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes both specifications by the five-step method, builds everything from source, runs `signoff run signoff/ringamp.toml`, which judges the five benches on the extracted block at every locked corner and the step bench also under mismatch, and prints `signoff/pending` |
 
 The tool's own commands are listed below.
 
@@ -19,9 +19,10 @@ The tool's own commands are listed below.
 | `bin/staramp devices [SPEC]` | fits the device parameters of the hand analysis from ngspice sweeps at the design corners into `build/devices/devices.tcl` |
 | `bin/staramp size SPEC` | sizes the block by the five-step method at the specification's design corners, starting from `design/ringamp.hand.sizes.tcl`, prints a progress line as runs finish, the method's trace and a table of the final figures against the limits with each miss marked, and writes `build/size/ringamp.sizes.tcl` (or the path given with `--output`); it exits non-zero only when it cannot size at all |
 | `bin/staramp size --hand SPEC` | sizes the input inverter for the noise budget and prints the predicted figures of the hand first cut against the specification's limits, writing `build/size/NAME.hand.sizes.tcl` |
+| `bin/staramp mc --corners CORNERS [--samples N]` | runs `signoff sim signoff/ringamp.toml step` on the extracted block with N fixed-seed mismatch samples (500 unless given) at each corner in turn, and prints the yield that signoff wrote with its 95 % Wilson interval and each sample that missed with its settling time and final error; it fails when signoff's output lacks a corner, a figure or a sample's log |
 | `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks `step`, `static`, `noise`, `supply` and `startup` into `build/bench/` |
 
-`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification by the method and prints the hand first cut of the second; signoff holds the committed `design/ringamp.sizes.tcl` to the fresh `build/size/ringamp.sizes.tcl`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes over the committed `design/ringamp.sizes.tcl`, writes the block netlist of them, and copies it and the device fits over `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification and the second one, `specs/ringamp_g4_1p.tcl` (1 pF, gain 4), by the method; a miss of the second is printed and gates nothing, and only the default one becomes the block. signoff holds the committed `design/ringamp.sizes.tcl` and `design/ringamp_g4_1p.sizes.tcl` to the fresh files in `build/size/`. `make mc` runs `bin/staramp mc` with 500 samples at the four yield corners of the locked limits, tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, or at the corners given as `CORNERS`; CI does not run it. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes of both specifications over the committed ones, writes the block netlist of the default one, and copies it and the device fits over `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
