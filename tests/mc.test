@@ -20,13 +20,14 @@ proc case {name} {
 }
 
 # A folder of sample logs like signoff's spec/step, from the written
-# template sample.log: FIGURES is a list of {folder settle_ok settle_ns
-# final_error_mv} for each sample, and a settle_ok of "none" leaves the
-# line out.
+# template sample_log.txt, which has the lines of a run log and a .txt
+# name because the repository ignores .log files. FIGURES is a list of
+# {folder settle_ok settle_ns final_error_mv} for each sample, and a
+# settle_ok of "none" leaves the line out.
 proc sample_folder {name figures} {
     set folder [file join $::scratch $name]
     file delete -force $folder
-    set channel [open [case sample.log] r]
+    set channel [open [case sample_log.txt] r]
     set template [read $channel]
     close $channel
     foreach entry $figures {

@@ -624,9 +624,24 @@ proc start_output {path} {
         sizes devices M5 w]
 }
 
+# the default specification with the text OLD, found once, replaced by
+# NEW, written to the scratch folder
+proc edited_default {name old new} {
+    set text [read_text $::default_spec]
+    set start [string first $old $text]
+    if {$start < 0 || [string first $old $text [expr {$start + 1}]] >= 0} {
+        error "\"$old\" is not found exactly once in $::default_spec"
+    }
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+    close $channel
+    return $path
+}
+
 set default_spec [file join $root specs ringamp_g2.tcl]
-set heavy_spec   [file join $cases method load_1p.tcl]
-set slow_spec    [file join $cases method clock_25meg.tcl]
+set heavy_spec   [edited_default load_1p "load           0.5p" "load           1p"]
+set slow_spec    [edited_default clock_25meg "clock          50meg" "clock          25meg"]
 
 test method-7.1 {the start width grows with the load, in both orders} -body {
     set light [start_output $default_spec]
