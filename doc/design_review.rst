@@ -498,4 +498,9 @@ or run that belongs to another step is named as such.
        time restated from the measured cost per run.
      - The recorded ``make mc`` run and a test of the interval against a
        hand value.
-     - Open. ``make mc`` belongs to the corners step.
+     - Built. ``make mc`` runs ``signoff sim`` with 500 samples at each of
+       the four yield corners and puts the Wilson interval around the yield
+       that signoff writes (mc-1.1 and mc-1.2 against hand values). Its run
+       of the committed block took 2695 s on five workers, about 1.35 s of
+       wall time a sample, and read 0.990 at tt, 0 at both cold corners
+       and 0.948 at ff_1v98_125 (study, section 4.4).

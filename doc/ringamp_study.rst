@@ -844,6 +844,54 @@ settles are the seven at 1.62 V and -40 C and the two slow corners at 125 C
 that also stall in the step bench, ss_1v98_125 and ss_1v62_125_rlow. The
 start-up row is a stretch row and gates nothing.
 
+4.4 Monte Carlo of 500 samples
+------------------------------
+
+``STARAMP_JOBS=5 make mc``, in the working tree of commit e42d490 with the
+``make mc`` code of commit 4129883, ran ``signoff sim signoff/ringamp.toml
+step --corner C --samples 500 -j 5`` on the extracted block at the four
+yield corners of the locked limits in turn, 2000 mismatch samples with
+signoff's fixed seeds. It took 2695 s on five workers, while the test
+suites, a 2-core CI run and a probe on one core shared the machine for
+about 20 of its 45 minutes. The yields that signoff
+wrote, with the 95 % Wilson intervals that ``bin/staramp mc`` put around
+them, are listed below.
+
+===========  =======  =======  =====  ================
+Corner       Samples  Settled  Yield  95 % interval
+===========  =======  =======  =====  ================
+tt           500      495      0.990  0.9768 to 0.9957
+ss_1v62_m40  500      0        0.000  0.0000 to 0.0076
+sf_1v62_m40  500      0        0.000  0.0000 to 0.0076
+ff_1v98_125  500      474      0.948  0.9249 to 0.9643
+===========  =======  =======  =====  ================
+
+The typical corner holds the 0.95 row with its whole interval. Its five
+misses (samples 29, 32, 305, 340 and 400) settle in 11.1 ns to 14.5 ns and
+end 1.00 mV to 1.11 mV from the ideal output, just outside the band, beside
+0.477 mV for the nominal sample. The cold corners settle no sample: at
+ss_1v62_m40 every sample is still ringing at 47.1 ns to 49.9 ns of the
+50 ns phase, with 7.9 mV to 672 mV of final error, and at sf_1v62_m40 at
+44.9 ns to 49.8 ns with 91 mV to 735 mV, for the reason of section 5.4.
+
+ff_1v98_125 misses the row: 474 of 500 is 0.948, and the interval reaches
+from 0.925 to 0.964, so the yield there may lie on either side of 0.95. The
+40 samples of CI read 39 of 40 there and pass. All 26 misses settle in
+13.8 ns to 20.9 ns, within the window, and end 1.00 mV to 1.42 mV from the
+ideal output, beside 0.706 mV for the nominal sample: the nominal final
+error at ff_1v98_125 already uses 71 % of the band, and the spread under
+mismatch carries about one sample in twenty past it. The settle row is
+therefore met at ff_1v98_125 in CI but not with the stated confidence, and
+its pending row says so.
+
+The samples of ``signoff sim`` are those of ``signoff run``: ``signoff sim
+signoff/ringamp.toml step --corner tt --samples 40 -j 1`` in the CI clone of
+commit 10034f0 gave the settling time of each of its 40 samples to the last
+digit of the CI run's, with samples 29 and 32 missing in both, and the same
+two samples miss among the first 40 of the 500 above. The Wilson interval is
+held to a hand value at 495 of 500 and at 40 of 40 in ``tests/mc.test``
+(mc-1.1 and mc-1.2); the first is the typical corner's figure above.
+
 5 Cold-corner study
 ===================
 
