@@ -320,3 +320,38 @@ devices and 1353 resistors, against 2080 resistors for the block of k = 1
 and m = 8 (study, section 3.1), with M7 and M8 three copies each instead of
 eight and R_b in two segments instead of eight. The step run's median fell
 from 14.6 s to 5 s.
+
+8 The second specification and make mc
+======================================
+
+From commit 4129883 ``make size`` sizes the second specification by the
+method too, and ``make mc`` exists but is not part of CI. The split of
+commit 720daca, which differs from 4129883 only in the Monte Carlo suite's
+template file and the method suite's load and clock cases, is listed
+below. It was measured on 2 cores while ``make mc`` ran its last corner on
+five of the other cores for the run's first minute.
+
+=====================================  ============  ============  ==================================================
+Step                                   10034f0 (s)   720daca (s)   Content at 720daca
+=====================================  ============  ============  ==================================================
+Tests                                  360           393           tcltest suites, 558 tests and 8 listed misses
+Specification against the lock        0             0             ``make check-spec``
+Build                                  34            40            device fits at five corners, block netlist, five
+                                                                   bench decks and layout
+Sizing                                 748           1456          ``make size``: the method on the default
+                                                                   specification (125 transients, about 750 s) and
+                                                                   on the second (128 transients, about 700 s by
+                                                                   difference)
+Guard ring check                       0             0             KLayout reading of the GDS
+DRC, LVS and extraction                18            17            drc 10 s, lvs 2 s, pex 5 s
+Bench runs                             1013          903           the five benches: step median 5 s, static 12 s,
+                                                                   noise 3 s, supply 6 s, start-up 5 s
+Planted faults                         13            10            three layout faults
+Whole ``make test``                    2170          2804
+=====================================  ============  ============  ==================================================
+
+The run took 47 minutes, within the 60. Sizing is now the second largest
+share after the benches, and more than half of it is step 5, which runs
+the step and static decks for each value of m. ``make mc`` of section 4.4
+of the study took 2695 s on five workers, about 1.35 s of wall time for
+each of its 2000 samples, and would not fit CI.
