@@ -351,7 +351,8 @@ Whole ``make test``                    2170          2804
 =====================================  ============  ============  ==================================================
 
 The run took 47 minutes, within the 60. Sizing is now the second largest
-share after the benches, and more than half of it is step 5, which runs
+share after the benches. In the run folders of the default specification's
+sizing on five workers, about half of the time went to step 5, which runs
 the step and static decks for each value of m. ``make mc`` of section 4.4
 of the study took 2695 s on five workers, about 1.35 s of wall time for
 each of its 2000 samples, and would not fit CI.
