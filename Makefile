@@ -13,9 +13,9 @@ SECOND_SIZES := build/size/ringamp_g4_1p.sizes.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 BENCHES    := $(addprefix build/bench/,$(addsuffix .sp,step static noise supply startup))
 
-.PHONY: all devices size netlist design layout check-guard check-spec signoff mc test unit clean
+.PHONY: all devices size netlist design layout views check-guard check-spec signoff mc test unit clean
 
-all: netlist layout
+all: netlist layout views
 
 # ----------------------------------------------------------------------
 # Device fits and sizing
@@ -53,8 +53,8 @@ build/netlist/ringamp.spice $(BENCHES) &: $(SOURCES)
 	tclsh bin/staramp netlist $(SIZES)
 
 # copies the fresh sizes of both specifications over the committed ones,
-# writes the block netlist of the default one, and copies it and the
-# device fits over the committed ones
+# writes the block netlist of the default one, and copies it, the device
+# fits and the LEF abstract over the committed ones
 design: build/devices/devices.tcl
 	test -s build/size/ringamp.sizes.tcl
 	test -s $(SECOND_SIZES)
@@ -63,6 +63,9 @@ design: build/devices/devices.tcl
 	$(MAKE) netlist
 	cp build/netlist/ringamp.spice design/ringamp.spice
 	cp build/devices/devices.tcl design/devices.tcl
+	$(MAKE) views
+	mkdir -p views
+	cp build/views/ringamp.lef views/ringamp.lef
 
 # ----------------------------------------------------------------------
 # Layout
@@ -75,6 +78,14 @@ build/layout/ringamp.gds: layout/ringamp.tcl $(SOURCES)
 	STARAMP_SIZES=$(SIZES) $(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	test -s $@
 
+# the LEF abstract of the built layout
+views: build/views/ringamp.lef
+
+build/views/ringamp.lef: layout/lef.tcl build/layout/ringamp.gds
+	mkdir -p build/views
+	$(MAGIC) layout/lef.tcl < /dev/null > build/views/lef.log 2>&1 || { tail -n 40 build/views/lef.log; exit 1; }
+	test -s $@
+
 # closed tap rings around the input inverter
 check-guard: build/layout/ringamp.gds
 	$(PYTHON_EXE) layout/check_guard.py build/layout/ringamp.gds
@@ -83,7 +94,7 @@ check-guard: build/layout/ringamp.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
-signoff: devices netlist layout build/size/ringamp.sizes.tcl $(SECOND_SIZES)
+signoff: devices netlist layout views build/size/ringamp.sizes.tcl $(SECOND_SIZES)
 	signoff run signoff/ringamp.toml
 
 # Monte Carlo of the extracted block at the four yield corners of the
@@ -105,7 +116,7 @@ timed = start=$$(date +%s); $(2); status=$$?; echo "time: $(1) $$(( $$(date +%s)
 test:
 	@$(call timed,tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,specification,$(MAKE) --no-print-directory check-spec)
-	@$(call timed,build,$(MAKE) --no-print-directory devices netlist layout)
+	@$(call timed,build,$(MAKE) --no-print-directory devices netlist layout views)
 	@$(call timed,sizing,$(MAKE) --no-print-directory size)
 	@$(call timed,guard check,$(MAKE) --no-print-directory check-guard)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)

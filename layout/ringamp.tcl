@@ -129,10 +129,14 @@ proc line {layer x0 y0 x1 y1 width} {
     paint_list $layer [wire $x0 $y0 $x1 $y1 $width]
 }
 
-proc port_label {name layer rectangle} {
+# A port with its LEF direction (input, output, inout) and use (signal,
+# power, ground), which lef write turns into the pin's DIRECTION and USE.
+proc port_label {name layer rectangle class use} {
     box values {*}[lmap value $rectangle {microns $value}]
     label $name c $layer
     port make
+    port class $class
+    port use $use
 }
 
 # ----------------------------------------------------------------------
@@ -929,7 +933,7 @@ if {[catch {
         [lindex $gate_input 2] [expr {$y_channel + $half}]]
     paint_list m1 $input_wire
     port_label in metal1 [list $x_west [lindex $input_wire 1] \
-        [expr {$x_west + [rule pin]}] [lindex $input_wire 3]]
+        [expr {$x_west + [rule pin]}] [lindex $input_wire 3]] input signal
 
     # a: the drains of M2 and M1 and the gate line of M4 and M3
     join_gates $M4 $M3
@@ -1005,14 +1009,14 @@ if {[catch {
         $x_east [expr {$y_out + $half}]]
     paint_list m2 $output_wire
     port_label out metal2 [list [expr {$x_east - [rule pin]}] [lindex $output_wire 1] \
-        $x_east [lindex $output_wire 3]]
+        $x_east [lindex $output_wire 3]] output signal
 
     # ----------------------------------------------------------------------
     # Ports and output
     # ----------------------------------------------------------------------
 
-    port_label vdd metal1 $rail_vdd
-    port_label vss metal1 $rail_vss
+    port_label vdd metal1 $rail_vdd inout power
+    port_label vss metal1 $rail_vss inout ground
 
     select top cell
     writeall force

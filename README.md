@@ -8,7 +8,7 @@ The two commands below are run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the block netlist and the bench decks into `build/`, and draws the layout into `build/layout/ringamp.gds` |
+| `make` | writes the block netlist and the bench decks into `build/`, draws the layout into `build/layout/ringamp.gds`, and writes its LEF abstract into `build/views/ringamp.lef` |
 | `make test` | runs the tcltest suites, compares the default specification with the locked limits, fits the devices, sizes both specifications by the five-step method, builds everything from source, runs `signoff run signoff/ringamp.toml`, which judges the five benches on the extracted block at every locked corner and the step bench also under mismatch, and prints `signoff/pending` |
 
 The tool's own commands are listed below.
@@ -22,7 +22,7 @@ The tool's own commands are listed below.
 | `bin/staramp mc --corners CORNERS [--samples N]` | runs `signoff sim signoff/ringamp.toml step` on the extracted block with N fixed-seed mismatch samples (500 unless given) at each corner in turn, and prints the yield that signoff wrote with its 95 % Wilson interval and each sample that missed with its settling time and final error; it fails when signoff's output lacks a corner, a figure or a sample's log |
 | `bin/staramp netlist [SIZES]` | writes the block netlist and the sign-off bench decks `step`, `static`, `noise`, `supply` and `startup` into `build/bench/` |
 
-`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification and the second one, `specs/ringamp_g4_1p.tcl` (1 pF, gain 4), by the method; a miss of the second is printed and gates nothing, and only the default one becomes the block. signoff holds the committed `design/ringamp.sizes.tcl` and `design/ringamp_g4_1p.sizes.tcl` to the fresh files in `build/size/`. `make mc` runs `bin/staramp mc` with 500 samples at the four yield corners of the locked limits, tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, or at the corners given as `CORNERS`; CI does not run it. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes of both specifications over the committed ones, writes the block netlist of the default one, and copies it and the device fits over `design/ringamp.spice` and `design/devices.tcl`. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification and the second one, `specs/ringamp_g4_1p.tcl` (1 pF, gain 4), by the method; a miss of the second is printed and gates nothing, and only the default one becomes the block. signoff holds the committed `design/ringamp.sizes.tcl` and `design/ringamp_g4_1p.sizes.tcl` to the fresh files in `build/size/`. `make mc` runs `bin/staramp mc` with 500 samples at the four yield corners of the locked limits, tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, or at the corners given as `CORNERS`; CI does not run it. `make views` loads the built layout into Magic again and writes its LEF abstract with `lef write`, each port a pin with its direction and use; signoff's lef check judges the committed `views/ringamp.lef`, and a `[[rebuilt]]` entry holds it to the fresh one. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes of both specifications over the committed ones, writes the block netlist of the default one, and copies it, the device fits and the LEF abstract over `design/ringamp.spice`, `design/devices.tcl` and `views/ringamp.lef`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
@@ -51,6 +51,7 @@ The folders below hold the sources. Build products go to `build/`, which is not 
 | `lib/staramp/` | Tcl package: specification reader, device fits, hand analysis, sizing method, ngspice runner, netlister, benches |
 | `specs/` | specifications and their comparison with the locked limits |
 | `design/` | the hand sizes that the method starts from, the generated sizes, device fits and block netlist |
+| `views/` | the hand-over views of the block, so far its LEF abstract, written by `make views` |
 | `layout/` | Magic Tcl layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review table, study and CI time |
