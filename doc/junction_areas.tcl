@@ -11,18 +11,14 @@
 # Run from the repository root; it is not part of CI:
 #   tclsh doc/junction_areas.tcl SIZES CORNER ...
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require staramp::method
+source [file join [file dirname [file normalize [info script]]] step_runs.tcl]
 
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh doc/junction_areas.tcl SIZES CORNER ..."
     exit 2
 }
-set spec  [::staramp::spec::read [file join $root specs ringamp_g2.tcl]]
 set sizes [::staramp::netlist::read_sizes [lindex $argv 0]]
 set names [lrange $argv 1 end]
-set deck  [::staramp::benches::step $sizes [::staramp::method::conditions $spec]]
 
 # The block without areas: every AD, AS, PD and PS parameter taken out.
 proc without_areas {text} {
@@ -33,43 +29,11 @@ proc without_areas {text} {
     return $stripped
 }
 
-set jobs {}
+set runs {}
 foreach name $names {
-    set corner [::staramp::spec::corner $spec $name]
-    set with [::staramp::benches::own_deck $deck $corner $sizes]
-    lappend jobs \
-        [dict create name areas_$name deck $with figures $::staramp::benches::step_figures] \
-        [dict create name no_areas_$name deck [without_areas $with] \
-            figures $::staramp::benches::step_figures]
+    set with [step_deck $sizes $name]
+    lappend runs \
+        [dict create name no_areas_$name corner $name label "no areas" deck [without_areas $with]] \
+        [dict create name areas_$name corner $name label areas deck $with]
 }
-set figures [dict create]
-foreach job $jobs result [::staramp::ngspice::run_all $jobs] {
-    if {[dict get $result status] ne "ok"} {
-        puts stderr "run [dict get $result name] failed: [dict get $result reason]"
-        exit 1
-    }
-    dict set figures [dict get $job name] [dict get $result figures]
-}
-
-set format "%-14s  %-12s  %-9s  %-9s  %-15s  %-15s"
-set rule [format $format [string repeat = 14] [string repeat = 12] [string repeat = 9] \
-    [string repeat = 9] [string repeat = 15] [string repeat = 15]]
-puts $rule
-puts [string trimright [format $format Corner Netlist "Rise (ns)" "Fall (ns)" \
-    "Rise error (mV)" "Fall error (mV)"]]
-puts $rule
-foreach name $names {
-    foreach {tag label} {no_areas_ "no areas" areas_ "areas"} {
-        set values [dict get $figures $tag$name]
-        set row {}
-        foreach figure {settle_rise_ns settle_fall_ns error_rise_mv error_fall_mv} {
-            set value [dict get $values $figure]
-            if {[string is double -strict $value]} {
-                set value [format %.3f $value]
-            }
-            lappend row $value
-        }
-        puts [string trimright [format $format $name $label {*}$row]]
-    }
-}
-puts $rule
+step_table [run_steps $runs] Netlist 12

@@ -15,9 +15,7 @@
 # not part of CI:
 #   tclsh doc/wire_load.tcl SIZES EXTRACTED CORNER ...
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require staramp::method
+source [file join [file dirname [file normalize [info script]]] step_runs.tcl]
 
 if {[llength $argv] < 3} {
     puts stderr "usage: tclsh doc/wire_load.tcl SIZES EXTRACTED CORNER ..."
@@ -25,9 +23,7 @@ if {[llength $argv] < 3} {
 }
 lassign $argv sizes_path extracted
 set names [lrange $argv 2 end]
-set spec  [::staramp::spec::read [file join $root specs ringamp_g2.tcl]]
 set sizes [::staramp::netlist::read_sizes $sizes_path]
-set deck  [::staramp::benches::step $sizes [::staramp::method::conditions $spec]]
 set nets  {vp vn a out bp bn t2p t2n in p1 n1}
 
 # capacitance of each net in fF. Magic names the pieces of a net NET__*
@@ -85,38 +81,14 @@ set cases [list \
     "all nets" $sums \
     "vp and vn" [dict filter $sums key vp vn] \
     "all but vp and vn" [dict remove $sums vp vn]]
-set jobs {}
+set runs {}
 foreach name $names {
-    set corner [::staramp::spec::corner $spec $name]
-    set base [::staramp::benches::own_deck $deck $corner $sizes]
+    set base [step_deck $sizes $name]
     set index 0
     foreach {label loads} $cases {
-        lappend jobs [dict create name wire_${index}_$name label $label corner $name \
-            deck [loaded $base $loads] figures $::staramp::benches::step_figures]
+        lappend runs [dict create name wire_${index}_$name corner $name label $label \
+            deck [loaded $base $loads]]
         incr index
     }
 }
-
-set format "%-14s  %-18s  %-9s  %-9s  %-15s  %-15s"
-set rule [format $format [string repeat = 14] [string repeat = 18] [string repeat = 9] \
-    [string repeat = 9] [string repeat = 15] [string repeat = 15]]
-puts $rule
-puts [string trimright [format $format Corner Wiring "Rise (ns)" "Fall (ns)" \
-    "Rise error (mV)" "Fall error (mV)"]]
-puts $rule
-foreach job $jobs result [::staramp::ngspice::run_all $jobs] {
-    if {[dict get $result status] ne "ok"} {
-        puts stderr "run [dict get $result name] failed: [dict get $result reason]"
-        exit 1
-    }
-    set row {}
-    foreach figure {settle_rise_ns settle_fall_ns error_rise_mv error_fall_mv} {
-        set value [dict get $result figures $figure]
-        if {[string is double -strict $value]} {
-            set value [format %.3f $value]
-        }
-        lappend row $value
-    }
-    puts [string trimright [format $format [dict get $job corner] [dict get $job label] {*}$row]]
-}
-puts $rule
+step_table [run_steps $runs] Wiring 18
