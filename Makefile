@@ -13,7 +13,7 @@ SECOND_SIZES := build/size/ringamp_g4_1p.sizes.tcl
 SOURCES    := bin/staramp $(wildcard lib/staramp/*.tcl) $(SIZES)
 BENCHES    := $(addprefix build/bench/,$(addsuffix .sp,step static noise supply startup))
 
-.PHONY: all devices size netlist design layout views check-guard check-spec signoff mc test unit clean
+.PHONY: all devices size netlist design layout views check-guard check-spec check-views signoff datasheet doc-datasheet mc test unit clean
 
 all: netlist layout views
 
@@ -63,9 +63,9 @@ design: build/devices/devices.tcl
 	$(MAKE) netlist
 	cp build/netlist/ringamp.spice design/ringamp.spice
 	cp build/devices/devices.tcl design/devices.tcl
-	$(MAKE) views
+	$(MAKE) build/views/ringamp.lef build/views/ringamp_settle.va
 	mkdir -p views
-	cp build/views/ringamp.lef views/ringamp.lef
+	cp build/views/ringamp.lef build/views/ringamp_settle.va build/views/ringamp_settle.spice views/
 
 # ----------------------------------------------------------------------
 # Layout
@@ -78,13 +78,30 @@ build/layout/ringamp.gds: layout/ringamp.tcl $(SOURCES)
 	STARAMP_SIZES=$(SIZES) $(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	test -s $@
 
-# the LEF abstract of the built layout
-views: build/views/ringamp.lef
+# The LEF abstract of the built layout, and the settling model fitted to
+# the extracted step runs with its cards. OpenVAF compiles the committed
+# model, which signoff holds to the fresh one.
+views: build/views/ringamp.lef build/views/ringamp_settle.va build/views/ringamp_settle.osdi
 
 build/views/ringamp.lef: layout/lef.tcl build/layout/ringamp.gds
 	mkdir -p build/views
 	$(MAGIC) layout/lef.tcl < /dev/null > build/views/lef.log 2>&1 || { tail -n 40 build/views/lef.log; exit 1; }
 	test -s $@
+
+build/extracted/ringamp.spice: build/layout/ringamp.gds build/netlist/ringamp.spice signoff/ringamp.toml
+	signoff extract signoff/ringamp.toml ringamp
+
+build/views/ringamp_settle.va build/views/ringamp_settle.spice &: build/extracted/ringamp.spice build/bench/step.sp \
+		lib/staramp/settle_model.va lib/staramp/views.tcl $(SPEC)
+	tclsh bin/staramp views $(SPEC)
+
+build/views/ringamp_settle.osdi: views/ringamp_settle.va
+	mkdir -p build/views
+	openvaf views/ringamp_settle.va -o $@
+
+# the committed model against signoff's extracted step runs
+check-views: build/views/ringamp_settle.osdi build/bench/step.sp
+	tclsh bin/staramp views --check $(SPEC)
 
 # closed tap rings around the input inverter
 check-guard: build/layout/ringamp.gds
@@ -94,8 +111,21 @@ check-guard: build/layout/ringamp.gds
 # Sign-off and tests
 # ----------------------------------------------------------------------
 
+# The run record names the commit and command of the sign-off run and the
+# hash of its report, so the datasheet can refuse a report of another run.
 signoff: devices netlist layout views build/size/ringamp.sizes.tcl $(SECOND_SIZES)
 	signoff run signoff/ringamp.toml
+	{ echo "commit = $$(git describe --always --dirty)"; \
+	  echo "command = signoff run signoff/ringamp.toml"; \
+	  echo "report_sha256 = $$(sha256sum build/signoff/ringamp/report.json | cut -d ' ' -f 1)"; \
+	} > build/signoff/ringamp.run.txt
+
+# the datasheet of the last sign-off run, and its copy into doc
+datasheet:
+	tclsh bin/staramp datasheet
+
+doc-datasheet: datasheet
+	cp build/datasheet/ringamp_datasheet.rst build/datasheet/*.png doc/
 
 # Monte Carlo of the extracted block at the four yield corners of the
 # locked limits, 500 fixed-seed samples each, not part of CI. CORNERS runs
@@ -120,6 +150,8 @@ test:
 	@$(call timed,sizing,$(MAKE) --no-print-directory size)
 	@$(call timed,guard check,$(MAKE) --no-print-directory check-guard)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call timed,views check,$(MAKE) --no-print-directory check-views)
+	@$(call timed,datasheet,$(MAKE) --no-print-directory datasheet)
 	@echo "open rows of signoff/pending:"
 	@cat signoff/pending
 

@@ -64,6 +64,35 @@ proc ::staramp::benches::corner_header {corner} {
     return [join $lines \n]
 }
 
+# The same models as the section's own lines with absolute paths, which is
+# how signoff writes its header. ngspice takes about 6 s longer to load a
+# section through .lib than through its lines.
+proc ::staramp::benches::section_header {corner} {
+    foreach key {res cap} {
+        if {[dict exists $corner $key]} {
+            error "corner [dict get $corner name] sets $key, which the tool's own runs do not model"
+        }
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set channel [open [file join $folder sky130.lib.spice] r]
+    set text [read $channel]
+    close $channel
+    set process [dict get $corner process]
+    if {![regexp -lineanchor "^\\.lib $process\n(.*?)^\\.endl $process\$" $text -> section]} {
+        error "the combined library has no section $process"
+    }
+    set lines {}
+    foreach line [split $section \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            lappend lines ".include [file join $folder $path]"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        }
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd = [dict get $corner vdd]"
+    return [join $lines \n]
+}
+
 # ----------------------------------------------------------------------
 # Step bench
 # ----------------------------------------------------------------------

@@ -89,7 +89,9 @@ proc ::staramp::ngspice::check_name {name} {
     }
 }
 
-proc ::staramp::ngspice::run_folder {name} {
+# A run folder with its start-up file, which takes the lines of INIT after
+# the tool's own.
+proc ::staramp::ngspice::run_folder {name {init {}}} {
     variable runs_root
     variable spiceinit
     check_name $name
@@ -99,8 +101,10 @@ proc ::staramp::ngspice::run_folder {name} {
     file mkdir $folder
 
     set lines {}
-    foreach line [split [string trim $spiceinit] \n] {
-        lappend lines [string trim $line]
+    foreach line [split [string trim "$spiceinit\n$init"] \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
     }
     write_text [file join $folder .spiceinit] "[join $lines \n]\n"
     return $folder
@@ -293,7 +297,8 @@ proc ::staramp::ngspice::launch {token index} {
     set job [lindex $pool(jobs) $index]
     incr pool(running)
 
-    set folder [run_folder [dict get $job name]]
+    set init [expr {[dict exists $job init] ? [dict get $job init] : ""}]
+    set folder [run_folder [dict get $job name] $init]
     set log [file join $folder run.log]
     write_text [file join $folder deck.sp] [dict get $job deck]
 
