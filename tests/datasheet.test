@@ -83,7 +83,10 @@ set pictures [dict create \
             deck run/spec/step/tt_cload_0.5p_fclk_50meg/run.sp settle_ns 12.93] \
         [dict create corner sf_1v62_125 file ringamp_step_sf_1v62_125.png \
             folder build/runs/datasheet_step_sf_1v62_125 \
-            deck run/spec/step/sf_1v62_125_cload_0.5p_fclk_50meg/run.sp settle_ns 31.2]]]
+            deck run/spec/step/sf_1v62_125_cload_0.5p_fclk_50meg/run.sp settle_ns 31.2]] \
+    check [list \
+        [dict create corner tt figure settle_rise_ns extracted 12.63 model 12.12] \
+        [dict create corner tt figure error_fall_mv extracted -0.2641 model -0.2584]]]
 
 # ----------------------------------------------------------------------
 # Worst corner and margin
@@ -172,14 +175,14 @@ test datasheet-3.1 {a miss outside the design corners shows marked in the table 
 
 test datasheet-3.2 {the sections come in datasheet order} -body {
     set text [::staramp::datasheet::document [load_case base] $pictures]
-    regexp -all -inline -line {^[1-9] [A-Z].*$} $text
-} -result {{1 Design} {2 Pins} {3 Operating conditions} {4 Specification} {5 Figures at every corner} {6 Monte Carlo yield} {7 Area} {8 Layout} {9 Step response}}
+    regexp -all -inline -line {^[1-9][0-9]? [A-Z].*$} $text
+} -result {{1 Design} {2 Pins} {3 Operating conditions} {4 Specification} {5 Figures at every corner} {6 Monte Carlo yield} {7 Area} {8 Layout} {9 Step response} {10 Settling model}}
 
 # the sections of a document that hold a table or a figure but do not
 # name the run's commit and command
 proc unnamed_sections {text} {
     set unnamed {}
-    set parts [regexp -all -inline -indices -line {^[1-9] [A-Z].*$} $text]
+    set parts [regexp -all -inline -indices -line {^[1-9][0-9]? [A-Z].*$} $text]
     foreach part $parts next [lrange $parts 1 end] {
         set end [expr {$next eq "" ? [string length $text] : [lindex $next 0] - 1}]
         set section [string range $text [lindex $part 0] $end]
@@ -197,7 +200,7 @@ proc unnamed_sections {text} {
 test datasheet-3.3 {every section with a table or a plot names the commit and command of the run} -body {
     set text [::staramp::datasheet::document [load_case base] $pictures]
     list [regexp -all -line {^=+(  =+)+$} $text] [unnamed_sections $text]
-} -result {21 {}}
+} -result {24 {}}
 
 # the cells of a table line, which two spaces or more keep apart
 proc cells {line} {
@@ -424,6 +427,73 @@ test datasheet-7.5 {staramp datasheet without a run prints one line and exits 1}
     list $status [lindex [dict get $options -errorcode] end] [llength [split $output \n]] \
         [string match "staramp datasheet: *no_run/report.json is missing" $output]
 } -result {1 1 1 1}
+
+# ----------------------------------------------------------------------
+# Settling model
+# ----------------------------------------------------------------------
+
+set check_report [file join $cases run report.json]
+set check_hash [::sha2::sha256 -hex -filename $check_report]
+
+# a check record of the written report, with LINES after its hash
+proc check_case {name lines {hash ""}} {
+    if {$hash eq ""} {
+        set hash $::check_hash
+    }
+    set path [file join $::scratch $name.check.txt]
+    write_file $path "* settling model\nreport_sha256 = $hash\n[join $lines \n]\n"
+    return $path
+}
+
+set check_lines {
+    "tt  settle_rise_ns  10.0  11.99"
+    "tt  error_fall_mv   -1.0  -0.799"
+}
+
+test datasheet-9.1 {a check record of the run reads each line} -body {
+    lmap line [::staramp::datasheet::read_check [check_case good $check_lines] $check_report] {
+        dict values $line
+    }
+} -result {{tt settle_rise_ns 10.0 11.99} {tt error_fall_mv -1.0 -0.799}}
+
+test datasheet-9.2 {a check record of another report fails} -body {
+    ::staramp::datasheet::read_check [check_case stale $check_lines [string repeat 0 64]] $check_report
+} -returnCodes error -match glob -result {*stale.check.txt is stale, its report_sha256 is not the hash of*}
+
+test datasheet-9.3 {a garbled check line fails} -body {
+    ::staramp::datasheet::read_check [check_case garbled {"tt settle_rise_ns 10.0"}] $check_report
+} -returnCodes error -match glob -result {*garbled.check.txt line 3 is not a check line: tt settle_rise_ns 10.0}
+
+test datasheet-9.4 {a model figure of nan fails} -body {
+    ::staramp::datasheet::read_check [check_case nan {"tt iavg_ua 213.6 nan"}] $check_report
+} -returnCodes error -match glob -result {*nan.check.txt line 3 is not a check line*}
+
+test datasheet-9.5 {a missing record, one without a hash and one without figures fail} -body {
+    set path [file join $scratch unhashed.check.txt]
+    write_file $path "tt iavg_ua 213.6 213.5\n"
+    list [catch {::staramp::datasheet::read_check [file join $scratch none.check.txt] $check_report} one] \
+        [string match {*none.check.txt is missing} $one] \
+        [catch {::staramp::datasheet::read_check $path $check_report} two] \
+        [string match {*unhashed.check.txt has no report_sha256} $two] \
+        [catch {::staramp::datasheet::read_check [check_case empty {}] $check_report} three] \
+        [string match {*empty.check.txt holds no figure} $three]
+} -result {1 1 1 1 1 1}
+
+test datasheet-9.6 {the section marks a figure just past the share and not one just within} -body {
+    set check [::staramp::datasheet::read_check [check_case marks [list \
+        "tt  settle_rise_ns  10.0  11.99" \
+        "tt  settle_fall_ns  10.0  12.01" \
+        "tt  error_fall_mv   -1.0  -0.799" \
+        "tt  error_rise_mv   -1.0  -0.801"]] $check_report]
+    set model [dict create record [dict create commit 1234abc command "signoff run signoff/ringamp.toml"]]
+    set marked {}
+    foreach line [split [::staramp::datasheet::model_section $model $check] \n] {
+        if {[regexp {^tt\s+(\w+_(?:ns|mv))\s+\S+\s+(\S+)} $line -> figure value]} {
+            lappend marked $figure [expr {[string index $value end] eq "*"}]
+        }
+    }
+    set marked
+} -result {settle_rise_ns 0 settle_fall_ns 1 error_fall_mv 1 error_rise_mv 0}
 
 file delete -force $scratch
 cleanupTests

@@ -10,6 +10,7 @@ package require staramp::spec
 package require staramp::benches
 package require staramp::mc
 package require staramp::ngspice
+package require staramp::views
 
 namespace eval ::staramp::datasheet {
     namespace export read_run generate document lef_pins
@@ -22,15 +23,6 @@ namespace eval ::staramp::datasheet {
     variable yield_row    settle_yield
     variable area_row     area
     variable settle_bench step
-
-    # signoff's own ngspice settings, so that the rerun repeats its figures
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
 
     variable table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
     variable values_header "row,where,value,unit,netlist"
@@ -750,7 +742,7 @@ proc ::staramp::datasheet::step_folder {signoff entry} {
 # Runs the step deck of a sign-off run folder again in a folder of its
 # own with v(load) written out, and holds its settling time to signoff's.
 proc ::staramp::datasheet::rerun_step {source folder} {
-    variable spiceinit
+    set spiceinit $::staramp::ngspice::signoff_spiceinit
     foreach file {run.sp cells.spice run.log} {
         if {![file isfile [file join $source $file]]} {
             fail "[file join $source $file] is missing"
@@ -1189,9 +1181,82 @@ proc ::staramp::datasheet::step_section {model pictures} {
         append text "   :alt: step response at [dict get $step corner]\n"
         append text \n [indented [paragraph "Step response at [dict get $step corner].\
             The rerun in ``[dict get $step folder]`` repeats the deck\
-            ``[dict get $step deck]`` of [run_phrase $model], and settles in\
-            [dict get $step settle_ns] ns as signoff's run did."]]
+            ``[dict get $step deck]`` of [run_phrase $model], and reads a settling\
+            time of [dict get $step settle_ns] ns, as signoff's run did."]]
     }
+    return $text
+}
+
+# ----------------------------------------------------------------------
+# Settling model
+# ----------------------------------------------------------------------
+
+# The record of bin/staramp views --check: the hash of the sign-off report
+# that it read, then a line of corner, figure, extracted figure and model
+# figure each. A record of another report fails.
+proc ::staramp::datasheet::read_check {path report_path} {
+    set text [read_text $path]
+    set hash ""
+    set lines {}
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[string match "\\**" $line]} {
+            continue
+        }
+        if {[regexp {^report_sha256 = ([0-9a-f]{64})$} $line -> value]} {
+            if {$hash ne ""} {
+                fail "$path line $number gives report_sha256 a second time"
+            }
+            set hash $value
+        } elseif {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> corner figure extracted value]
+                  && [number $extracted] && [number $value]} {
+            lappend lines [dict create corner $corner figure $figure extracted $extracted model $value]
+        } else {
+            fail "$path line $number is not a check line: $line"
+        }
+    }
+    if {$hash eq ""} {
+        fail "$path has no report_sha256"
+    }
+    if {$hash ne [sha256 $report_path]} {
+        fail "$path is stale, its report_sha256 is not the hash of $report_path"
+    }
+    if {[llength $lines] == 0} {
+        fail "$path holds no figure"
+    }
+    return $lines
+}
+
+proc ::staramp::datasheet::model_section {model check} {
+    set tolerance $::staramp::views::tolerance
+    set text [heading "10 Settling model" =]
+    append text \n [paragraph "The Verilog-A model ``views/ringamp_settle.va`` stands for\
+        the block in system simulation. It has a slew-limited output current for each\
+        edge, an internal delay that sets the damping with the load, a static error on\
+        each side of the auto-zero level, and the supply current. OpenVAF compiles it\
+        for ngspice's ``pre_osdi``. Its defaults are fitted at tt by ``bin/staramp\
+        views``, and ``views/ringamp_settle.spice`` holds a card for tt and one for the\
+        design corner that settles slowest within the window."]
+    append text \n [paragraph "The table compares each card, run inside the\
+        switched-capacitor stage of the step testbench by ``bin/staramp views\
+        --check``, with signoff's extracted step run at that corner in\
+        [run_phrase $model]. A model figure more than [expr {round(100 * $tolerance)}] %\
+        of the extracted figure away from it is marked with ``*``."]
+    set rows {}
+    foreach line $check {
+        set extracted [dict get $line extracted]
+        set value [dict get $line model]
+        set share ""
+        if {$extracted != 0} {
+            set share [format %+.1f [expr {100.0 * ($value - $extracted) / abs($extracted)}]]
+        }
+        if {abs($value - $extracted) > $tolerance * abs($extracted)} {
+            append value *
+        }
+        lappend rows [list [dict get $line corner] [dict get $line figure] $extracted $value $share]
+    }
+    append text \n [table [list {Corner Figure Extracted Model "Difference %"}] $rows]
     return $text
 }
 
@@ -1207,7 +1272,8 @@ proc ::staramp::datasheet::document {model pictures} {
             [yield_section $model] \
             [area_section $model] \
             [layout_section $model $pictures] \
-            [step_section $model $pictures]] {
+            [step_section $model $pictures] \
+            [model_section $model [dict get $pictures check]]] {
         append text \n $section
     }
     return $text
@@ -1219,13 +1285,16 @@ proc ::staramp::datasheet::document {model pictures} {
 
 # Writes NAME_datasheet.rst and its pictures into OUTPUT and returns the
 # paths written.
-proc ::staramp::datasheet::generate {signoff output {spec_path ""} {lef_path ""} {gds_path ""}} {
+proc ::staramp::datasheet::generate {signoff output {spec_path ""} {lef_path ""} {gds_path ""} {check_path ""}} {
     variable root
     variable settle_row
     set signoff [file normalize $signoff]
     set output [file normalize $output]
     if {$spec_path eq ""} {
         set spec_path [file join $root specs ringamp_g2.tcl]
+    }
+    if {$check_path eq ""} {
+        set check_path [file join $root build views ringamp_settle.check.txt]
     }
     if {$lef_path eq ""} {
         set report [read_report [file join $signoff report.json]]
@@ -1234,6 +1303,7 @@ proc ::staramp::datasheet::generate {signoff output {spec_path ""} {lef_path ""}
     set model [read_run $signoff $spec_path $lef_path]
     set name [dict get $model name]
     set report_path [dict get $model paths report]
+    set check [read_check $check_path $report_path]
 
     # the layout that the run judged, beside the run folder or in build
     if {$gds_path eq ""} {
@@ -1284,7 +1354,8 @@ proc ::staramp::datasheet::generate {signoff output {spec_path ""} {lef_path ""}
 
     set pictures [dict create \
         layout [dict create file $layout_file gds [shown_path $gds_path]] \
-        steps $steps]
+        steps $steps \
+        check $check]
     set path [file join $output ${name}_datasheet.rst]
     write_text $path [document $model $pictures]
     lappend written $path

@@ -23,6 +23,17 @@ namespace eval ::staramp::ngspice {
         set ngbehavior=hsa
     }
 
+    # Signoff's start-up lines, for runs that must print its figures. Its
+    # ng_nomodcheck alone moved the extracted step run's final error at
+    # ff_1v62_125 by 0.009 mV.
+    variable signoff_spiceinit {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+
     # error line openings
     variable error_starts {error fatal pperror}
 
@@ -89,22 +100,22 @@ proc ::staramp::ngspice::check_name {name} {
     }
 }
 
-# A run folder with its start-up file, which takes the lines of INIT after
-# the tool's own.
-proc ::staramp::ngspice::run_folder {name {init {}}} {
+# A run folder with its start-up file, the tool's own unless SPICEINIT
+# gives other lines.
+proc ::staramp::ngspice::run_folder {name {spiceinit ""}} {
     variable runs_root
-    variable spiceinit
     check_name $name
+    if {$spiceinit eq ""} {
+        set spiceinit $::staramp::ngspice::spiceinit
+    }
 
     set folder [file join $runs_root $name]
     file delete -force -- $folder
     file mkdir $folder
 
     set lines {}
-    foreach line [split [string trim "$spiceinit\n$init"] \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines [string trim $line]
-        }
+    foreach line [split [string trim $spiceinit] \n] {
+        lappend lines [string trim $line]
     }
     write_text [file join $folder .spiceinit] "[join $lines \n]\n"
     return $folder
@@ -297,8 +308,8 @@ proc ::staramp::ngspice::launch {token index} {
     set job [lindex $pool(jobs) $index]
     incr pool(running)
 
-    set init [expr {[dict exists $job init] ? [dict get $job init] : ""}]
-    set folder [run_folder [dict get $job name] $init]
+    set spiceinit [expr {[dict exists $job spiceinit] ? [dict get $job spiceinit] : ""}]
+    set folder [run_folder [dict get $job name] $spiceinit]
     set log [file join $folder run.log]
     write_text [file join $folder deck.sp] [dict get $job deck]
 

@@ -7,6 +7,7 @@ package provide staramp::views 1.0
 package require staramp::ngspice
 package require staramp::benches
 package require staramp::spec
+package require sha256
 
 namespace eval ::staramp::views {
     namespace export fit check compare extreme_corner
@@ -47,12 +48,6 @@ namespace eval ::staramp::views {
     variable corrections 2
     variable digits 4
 
-    # signoff's ngspice settings, so the tool's extracted runs print its figures
-    variable signoff_init {
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-    }
 }
 
 proc ::staramp::views::fail {text} {
@@ -116,10 +111,9 @@ proc ::staramp::views::figures {} {
 # Runs JOBS, a list of dicts of name and deck, with signoff's settings,
 # and returns the figures of each. A failed run stops the fit.
 proc ::staramp::views::run {jobs} {
-    variable signoff_init
     set batch [lmap job $jobs {
         dict create name [dict get $job name] deck [dict get $job deck] \
-            figures [figures] init $signoff_init
+            figures [figures] spiceinit $::staramp::ngspice::signoff_spiceinit
     }]
     set results {}
     foreach result [::staramp::ngspice::execute $batch 0] {
@@ -670,5 +664,28 @@ proc ::staramp::views::check {spec step_path cards_path osdi signoff} {
             lappend misses "$name $figure"
         }
     }
-    return [dict create table [comparison_table $rows] misses $misses]
+    set report [file join $signoff report.json]
+    if {![file isfile $report]} {
+        fail "$report is missing"
+    }
+    return [dict create table [comparison_table $rows] misses $misses rows $rows \
+        report_sha256 [::sha2::sha256 -hex -file $report]]
+}
+
+# The record of a check for the datasheet: the hash of the sign-off report
+# it read, and a line of corner, figure, transistor and model figure each.
+proc ::staramp::views::check_text {result} {
+    variable compared
+    set lines [list \
+        "* settling model against signoff's extracted step runs" \
+        "* written by bin/staramp views --check" \
+        "report_sha256 = [dict get $result report_sha256]"]
+    foreach row [dict get $result rows] {
+        lassign $row corner model transistor
+        foreach name $compared {
+            lappend lines [format "%-16s %-16s %12s %12s" $corner $name \
+                [dict get $transistor $name] [dict get $model $name]]
+        }
+    }
+    return [join $lines \n]
 }
