@@ -1372,3 +1372,87 @@ faster, and the extracted block is slower than either by 2.6 ns to 5.5 ns.
 The wiring of section 4.1, not the junctions, makes most of that gap. At
 sf_1v62_m40 no netlist settles, and the final errors of a block that still
 oscillates at the end of the phase say only that.
+
+9 Settling model
+================
+
+9.1 Model
+---------
+
+``views/ringamp_settle.va`` stands for the block in a system simulation of
+the switched-capacitor stage. Its input error against a trip level, a share
+of the supply, drives an internal node through a first-order lag of time
+constant ``tdelay``. That node sets the output current, up to ``islew_rise``
+sourced from ``vdd`` and ``islew_fall`` sunk into ``vss``, with a
+small-signal transconductance ``gm``. In the stage, ``gm`` with the load and
+``tdelay`` sets the damping of the settling tail. A static error, given as
+an input-referred error at the two step levels (``error_rise`` at 1.3 V and
+``error_fall`` at 0.7 V) and zero at the auto-zero level, sets the final
+value of each edge, and ``idd`` is the supply current beside the output
+current. The model has no absolute delay element, because OpenVAF compiles
+``absdelay`` but ngspice 45 stopped with a segmentation fault on the first
+test deck that used it.
+
+9.2 Fit
+-------
+
+``bin/staramp views`` runs the step deck on signoff's extraction of the
+block (``signoff extract``) at the five design corners, with signoff's own
+model lines and ngspice settings, so that its figures equal those of the
+sign-off run. It fits the model at tt and at the design corner whose slower
+edge settles last within the window. At commit fccd1cb that corner is
+ff_1v62_125 (19.06 ns), since ss_1v62_m40 and sf_1v62_m40 do not settle.
+A Nelder-Mead search over the logarithms of ``islew_rise``, ``islew_fall``,
+``gm`` and ``tdelay``, at most 60 runs at each corner, matches the settling
+time and slewing time of each edge and, with a tenth of the weight, its
+overshoot. Three linear corrections then set ``error_rise``, ``error_fall``
+and ``idd`` from the final errors and the average supply current. The fit
+took 64 s on two workers in the working tree of commit fccd1cb.
+
+The table below compares the committed model, run by ``bin/staramp views
+--check`` with each card inside the step deck, with signoff's extracted step
+run of the sign-off run of commit fccd1cb.
+
+===========  ==============  =========  =======  ============
+Corner       Figure          Extracted  Model    Difference %
+===========  ==============  =========  =======  ============
+tt           settle_rise_ns  12.63      12.12    -4.0
+tt           settle_fall_ns  12.93      12.71    -1.7
+tt           error_rise_mv   -0.477     -0.477   +0.0
+tt           error_fall_mv   -0.2641    -0.2584  +2.2
+tt           iavg_ua         213.602    213.591  -0.0
+ff_1v62_125  settle_rise_ns  19.06      16.71    -12.3
+ff_1v62_125  settle_fall_ns  18.47      17.25    -6.6
+ff_1v62_125  error_rise_mv   -0.357     -0.378   -5.9
+ff_1v62_125  error_fall_mv   -1.302     -1.2607  +3.2
+ff_1v62_125  iavg_ua         300.264    300.238  -0.0
+===========  ==============  =========  =======  ============
+
+9.3 Where the model departs
+---------------------------
+
+The model settles 12 % early on the rising edge at ff_1v62_125. The
+extracted waveform of that corner, written from signoff's deck with
+``wrdata``, shows why. Its rising output peaks 71 mV over its final value
+at 4.5 ns and then rings at -12 mV, +2.1 mV and -0.5 mV at about 9.5 ns,
+16 ns and 22.5 ns. The first half period lasts 5 ns and the later ones
+6.5 ns, while the decay from peak to peak falls from six times to four
+times. At tt the half periods grow from 3 ns to 5 ns. The ring amplifier
+slows as it settles, because its output stage enters the dead zone and its
+transconductance falls, and one linear damping can follow either the first
+overshoot or the tail but not both. With equal weights on the settling
+time, the slewing time and the overshoot, the search left both settling
+times at ff_1v62_125 16 % to 19 % short. The overshoot therefore has a
+tenth of the weight, and the model's overshoots are the ones that give:
+125 mV against 89 mV rising at tt, and 116 mV against 71 mV at ff_1v62_125.
+
+9.4 Swapped edges
+-----------------
+
+The model with ``islew_rise`` and ``islew_fall``, and ``error_rise`` and
+``error_fall``, exchanged misses the comparison at both corners
+(``tests/views.test``). At tt it is caught by the final errors alone:
+-0.291 mV against -0.477 mV rising and -0.008 mV against -0.264 mV falling,
+while its settling times of 11.73 ns and 13.28 ns lie within 8 % of the
+extracted 12.63 ns and 12.93 ns. At ff_1v62_125 its final errors are
+-4.48 mV and +6.84 mV against -0.357 mV and -1.302 mV.

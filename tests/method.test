@@ -448,7 +448,7 @@ test method-3.8 {a failed run stops the method} -body {
 test method-4.1 {the sweep deck loads the models once and reruns each k} -body {
     set sizes [dict replace $base m 4 rb_segments 8]
     set deck [::staramp::method::sweep_deck $spec $sizes $typical {0 0.5 1 3}]
-    list [regexp -all -line {^\.lib } $deck] \
+    list [regexp -all -line {^\.include .*/parameters_fet_tt\.spice$} $deck] \
         [regexp -all -line {^alterparam dead_zone_count = } $deck] \
         [regexp -all -line {^reset$} $deck] \
         [regexp -all -line {^run$} $deck] \

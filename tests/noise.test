@@ -192,7 +192,7 @@ test noise-1.2 {the hold is a noiseless resistor of at most 1 GOhm across the am
 
 test noise-1.3 {the tool's own deck adds the corner and the block} -body {
     set deck [block_deck]
-    list [regexp -line {^\.lib .*sky130\.lib\.spice tt$} $deck] \
+    list [regexp -line {^\.include .*/combined/continuous/parameters_fet_tt\.spice$} $deck] \
         [regexp -line {^\.temp 27$} $deck] \
         [regexp -line {^\.subckt ringamp vdd vss in out$} $deck] \
         [lindex [split $deck \n] 0]

@@ -93,7 +93,7 @@ test static-1.1 {the sign-off deck holds no models and no copy of the block} -bo
 
 test static-1.2 {the tool's own deck adds the corner and the block} -body {
     set deck [::staramp::benches::own_deck [::staramp::benches::static $sizes] $typical $sizes]
-    list [regexp -line {^\.lib .*sky130\.lib\.spice tt$} $deck] \
+    list [regexp -line {^\.include .*/combined/continuous/parameters_fet_tt\.spice$} $deck] \
         [regexp -line {^\.temp 27$} $deck] \
         [regexp -line {^\.subckt ringamp vdd vss in out$} $deck]
 } -result {1 1 1}

@@ -211,8 +211,8 @@ test views-5.7 {a corner without signoff's run fails} -body {
     ::staramp::views::signoff_log [file join $scratch signoff] ss_1v62_m40
 } -returnCodes error -match glob -result {signoff's step output in * holds 0 runs at ss_1v62_m40, not one}
 
-test views-5.8 {the section header holds the combined library's lines of its process} -body {
-    set header [::staramp::benches::section_header {name ff_1v62_125 process ff vdd 1.62 temp 125}]
+test views-5.8 {the corner header holds the combined library's lines of its process} -body {
+    set header [::staramp::benches::corner_header {name ff_1v62_125 process ff vdd 1.62 temp 125}]
     list [regexp -all -line {^\.include .*/combined/continuous/parameters_fet_ff\.spice$} $header] \
         [regexp -all -line {^\.include .*/combined/corners/ff\.spice$} $header] \
         [regexp -all -line {^\.include } $header] \
@@ -221,7 +221,7 @@ test views-5.8 {the section header holds the combined library's lines of its pro
 } -result {1 1 13 0 {{.temp 125} {.param vdd = 1.62}}}
 
 test views-5.9 {an unknown process has no section} -body {
-    ::staramp::benches::section_header {name nokit process nokit vdd 1.8 temp 27}
+    ::staramp::benches::corner_header {name nokit process nokit vdd 1.8 temp 27}
 } -result {the combined library has no section nokit} -returnCodes error
 
 # ----------------------------------------------------------------------

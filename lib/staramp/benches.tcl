@@ -47,27 +47,13 @@ proc ::staramp::benches::value {name {overrides {}}} {
     return [dict get $conditions $name]
 }
 
-# models, temperature and supply for the tool's own runs
+# Models, temperature and supply for the tool's own runs: the lines of the
+# process's section of the combined library with absolute paths, as signoff
+# writes its header. ngspice takes about 6 s longer to load a section
+# through .lib than through its lines. The combined library pairs R and C
+# corners with tt devices only, so the tool's own runs refuse them rather
+# than drop them.
 proc ::staramp::benches::corner_header {corner} {
-    # The combined library pairs R and C corners with tt devices only, so
-    # the tool's own runs refuse them rather than drop them.
-    foreach key {res cap} {
-        if {[dict exists $corner $key]} {
-            error "corner [dict get $corner name] sets $key, which the tool's own runs do not model"
-        }
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set process [dict get $corner process]
-    set lines [list ".lib $library $process" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd = [dict get $corner vdd]"]
-    return [join $lines \n]
-}
-
-# The same models as the section's own lines with absolute paths, which is
-# how signoff writes its header. ngspice takes about 6 s longer to load a
-# section through .lib than through its lines.
-proc ::staramp::benches::section_header {corner} {
     foreach key {res cap} {
         if {[dict exists $corner $key]} {
             error "corner [dict get $corner name] sets $key, which the tool's own runs do not model"

@@ -71,7 +71,7 @@ proc ::staramp::views::deck {step corner cell control wave} {
     if {$at < 0 || [lsearch -exact $lines linearize] < 0} {
         fail "the step deck has no .control section with linearize"
     }
-    set header [::staramp::benches::section_header $corner]
+    set header [::staramp::benches::corner_header $corner]
     set lines [linsert $lines [expr {$at + 1}] {*}$control]
     set lines [linsert $lines $at $header ".option klu" $cell ""]
     set at [lsearch -exact $lines linearize]
