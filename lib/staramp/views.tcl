@@ -47,11 +47,20 @@ namespace eval ::staramp::views {
     variable probe_error 1e-3
     variable corrections 2
     variable digits 4
-
 }
 
 proc ::staramp::views::fail {text} {
     return -code error -errorcode {STARAMP VIEWS} $text
+}
+
+proc ::staramp::views::read_text {path} {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # a plain decimal number, which nan and inf are not
@@ -63,32 +72,22 @@ proc ::staramp::views::number {text} {
 # Decks
 # ----------------------------------------------------------------------
 
-# The step deck with a corner header, extra lines before .control, lines
-# right after .control and a wrdata of the load after linearize.
-proc ::staramp::views::deck {step corner cell control wave} {
+# The step deck with a corner header and the cell before .control, and
+# CONTROL right after it.
+proc ::staramp::views::deck {step corner cell control} {
     set lines [split $step \n]
     set at [lsearch -exact $lines .control]
-    if {$at < 0 || [lsearch -exact $lines linearize] < 0} {
-        fail "the step deck has no .control section with linearize"
+    if {$at < 0} {
+        fail "the step deck has no .control section"
     }
     set header [::staramp::benches::corner_header $corner]
     set lines [linsert $lines [expr {$at + 1}] {*}$control]
     set lines [linsert $lines $at $header ".option klu" $cell ""]
-    set at [lsearch -exact $lines linearize]
-    set lines [linsert $lines [expr {$at + 1}] "wrdata $wave v(load)"]
     return [join $lines \n]
 }
 
 proc ::staramp::views::transistor_deck {step corner netlist} {
-    return [deck $step $corner $netlist {} wave.txt]
-}
-
-proc ::staramp::views::card_line {name parameters} {
-    set line ".model $name ringamp_settle"
-    dict for {key value} $parameters {
-        append line " $key=$value"
-    }
-    return $line
+    return [deck $step $corner $netlist {}]
 }
 
 proc ::staramp::views::model_deck {step corner osdi parameters} {
@@ -96,8 +95,8 @@ proc ::staramp::views::model_deck {step corner osdi parameters} {
         ".subckt ringamp vdd vss in out" \
         "nsettle vdd vss in out settle" \
         ".ends ringamp" \
-        [card_line settle $parameters]] \n]
-    return [deck $step $corner $cell [list "pre_osdi $osdi"] wave.txt]
+        [card_text settle $parameters]] \n]
+    return [deck $step $corner $cell [list "pre_osdi $osdi"]]
 }
 
 # ----------------------------------------------------------------------
@@ -451,9 +450,7 @@ proc ::staramp::views::parameter_order {} {
 # keys must be a parameter of the template.
 proc ::staramp::views::model_text {parameters banner} {
     variable template
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $template]
 
     dict for {key value} $parameters {
         set pattern "(parameter real $key +=) +\[^ ;]+"
@@ -480,12 +477,7 @@ proc ::staramp::views::card_text {name parameters} {
 # line that is neither a comment, a .model line nor a parameter of the
 # card before it stops the read.
 proc ::staramp::views::read_cards {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set cards [dict create]
     set card ""
     set number 0
@@ -512,16 +504,6 @@ proc ::staramp::views::read_cards {path} {
 # ----------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------
-
-proc ::staramp::views::read_text {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc ::staramp::views::compile {source osdi} {
     file mkdir [file dirname $osdi]
