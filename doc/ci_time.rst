@@ -6,7 +6,7 @@ CI runs ``.ci/run``, which installs what it needs and runs ``make test``.
 Each step of ``make test`` prints its wall time, the test runner prints the
 time of each suite, and signoff prints the time of each of its checks. CI
 must end within 60 minutes on a machine with 2 cores. Each split of
-sections 1, 4 and 5 comes from one run of
+sections 1, 4, 5 and 9 comes from one run of
 ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` in a fresh clone of
 the commit named, with a copy of the locked files beside it, on 2 of this
 machine's cores. Section 1 names what else ran on the machine.
@@ -356,3 +356,46 @@ sizing on five workers, about half of the time went to step 5, which runs
 the step and static decks for each value of m. ``make mc`` of section 4.4
 of the study took 2695 s on five workers, about 1.35 s of wall time for
 each of its 2000 samples, and would not fit CI.
+
+9 Views, datasheet and the corner header
+========================================
+
+From commit fccd1cb the build fits the settling model to the extracted
+step runs (``bin/staramp views``), and after sign-off ``make test`` runs the
+model against signoff's step runs (``make check-views``) and writes the
+datasheet. From commit 612125e the tool's own decks load their corner
+through the lines of its section of the combined library, as signoff's
+header does, instead of through ``.lib``, which had taken about 6 s more of
+each run to load. The sizing runs chose the same sizes and wrote the same
+trace. The split of commit cd97136 is listed below beside that of 720daca.
+Nothing else ran on the run's two cores, while a second fresh clone of the
+same commit ran ``.ci/run`` on six of the other cores and passed in 1033 s.
+
+=====================================  ============  ============  ==================================================
+Step                                   720daca (s)   cd97136 (s)   Content at cd97136
+=====================================  ============  ============  ==================================================
+Tests                                  393           175           tcltest suites, 648 tests and 8 listed misses
+Specification against the lock         0             0             ``make check-spec``
+Build                                  40            103           device fits at five corners, block netlist, five
+                                                                   bench decks, layout, LEF, and the settling model's
+                                                                   fit, about 65 s of it on two workers: five
+                                                                   extracted step runs and about 130 runs of the
+                                                                   model
+Sizing                                 1456          739           ``make size`` of both specifications
+Guard ring check                       0             0             KLayout reading of the GDS
+DRC, LVS and extraction                17            13            drc 7 s, lvs 2 s, pex 4 s
+Bench runs                             903           969           the five benches: step median 5.2 s, static 13.2
+                                                                   s, noise 3.1 s, supply 6.0 s, start-up 5.7 s
+Planted faults                         10            13            three layout faults
+Views check                            --            2             two runs of the model
+Datasheet                              --            13            two reruns of signoff's step deck, the layout
+                                                                   picture and the plots
+Whole ``make test``                    2804          2016
+=====================================  ============  ============  ==================================================
+
+The run took 34 minutes. The sizing share halved with the corner header,
+and the tests fell from 393 s to 175 s for the same reason, because most
+suites run the tool's own decks. The bench runs are signoff's, whose header
+already loaded the models through their lines, so they moved by machine
+noise only.
+
