@@ -54,7 +54,8 @@ build/netlist/ringamp.spice $(BENCHES) &: $(SOURCES)
 
 # copies the fresh sizes of both specifications over the committed ones,
 # writes the block netlist of the default one, and copies it, the device
-# fits and the LEF abstract over the committed ones
+# fits, the LEF abstract and the settling model with its cards over the
+# committed ones
 design: build/devices/devices.tcl
 	test -s build/size/ringamp.sizes.tcl
 	test -s $(SECOND_SIZES)
@@ -92,7 +93,7 @@ build/extracted/ringamp.spice: build/layout/ringamp.gds build/netlist/ringamp.sp
 	signoff extract signoff/ringamp.toml ringamp
 
 build/views/ringamp_settle.va build/views/ringamp_settle.spice &: build/extracted/ringamp.spice build/bench/step.sp \
-		lib/staramp/settle_model.va lib/staramp/views.tcl $(SPEC)
+		lib/staramp/settle_model.va $(SOURCES) $(SPEC)
 	tclsh bin/staramp views $(SPEC)
 
 build/views/ringamp_settle.osdi: views/ringamp_settle.va

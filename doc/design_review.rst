@@ -453,8 +453,12 @@ or run that belongs to another step is named as such.
        yield row's corners (spec-7.4 to spec-7.4c). ff_1v98_125_rhigh and
        ff_1v98_m40_rhigh also miss the static row, but the tool's corner
        header cannot run R corners, so they stay in the all-corner table of
-       the study, section 4.1. The datasheet and its test belong to the
-       views step.
+       the study, section 4.1. From commit cd97136 the datasheet
+       ``doc/ringamp_datasheet.rst``, written by ``bin/staramp datasheet``
+       from signoff's report, table and values, gives every row at every
+       corner and marks the design corners, so the static misses at the two
+       R corners show there. Its suite holds a report with a miss outside
+       the design corners (``tests/datasheet.test``).
    * - DZ3
      - A 29-corner table of the step and static decks at the end of every
        sizing run costs about 11.5 minutes on 2 cores against the 8 that
