@@ -56,19 +56,9 @@ proc ::staramp::datasheet::say {text} {
 # Files
 # ----------------------------------------------------------------------
 
-proc ::staramp::datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "$path cannot be read: $message"
-    }
-    return $text
-}
+# the same reader and number check as the views package
+interp alias {} ::staramp::datasheet::read_text {} ::staramp::views::read_text
+interp alias {} ::staramp::datasheet::number {} ::staramp::views::number
 
 proc ::staramp::datasheet::write_text {path text} {
     file mkdir [file dirname $path]
@@ -94,14 +84,6 @@ proc ::staramp::datasheet::shown_path {path} {
         return [string range $path [string length $prefix] end]
     }
     return $path
-}
-
-# a finite decimal number
-proc ::staramp::datasheet::number {text} {
-    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
-        return 0
-    }
-    return 1
 }
 
 # ----------------------------------------------------------------------
@@ -739,10 +721,9 @@ proc ::staramp::datasheet::step_folder {signoff entry} {
     return [file join $signoff spec $settle_bench $name]
 }
 
-# Runs the step deck of a sign-off run folder again in a folder of its
-# own with v(load) written out, and holds its settling time to signoff's.
-proc ::staramp::datasheet::rerun_step {source folder} {
-    set spiceinit $::staramp::ngspice::signoff_spiceinit
+# Runs the step deck of a sign-off run folder again in the run folder NAME
+# with v(load) written out, and holds its settling time to signoff's.
+proc ::staramp::datasheet::rerun_step {source name} {
     foreach file {run.sp cells.spice run.log} {
         if {![file isfile [file join $source $file]]} {
             fail "[file join $source $file] is missing"
@@ -755,28 +736,18 @@ proc ::staramp::datasheet::rerun_step {source folder} {
         fail "[file join $source run.sp] has [llength $at] linearize lines, not one"
     }
     set lines [linsert $lines [expr {[lindex $at 0] + 1}] "wrdata load.txt v(load)"]
-
-    file delete -force -- $folder
-    file mkdir $folder
-    file copy [file join $source cells.spice] [file join $folder cells.spice]
-    write_text [file join $folder run.sp] [join $lines \n]
-    write_text [file join $folder .spiceinit] \
-        "[join [lmap line [split [string trim $spiceinit] \n] {string trim $line}] \n]\n"
-
-    # ngspice reads .spiceinit from the folder it starts in.
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp < /dev/null >& run.log} message]
-    cd $here
-    if {$failed} {
-        fail "ngspice failed on [file join $folder run.sp] (log [file join $folder run.log])"
+    set cells [lsearch -all -exact $lines ".include cells.spice"]
+    if {[llength $cells] != 1} {
+        fail "[file join $source run.sp] includes cells.spice [llength $cells] times, not once"
     }
-    if {[catch {
-        set rerun [dict get [::staramp::ngspice::parse \
-            [read_text [file join $folder run.log]] settle_ns] settle_ns]
-    } message]} {
-        fail "rerun [file join $folder run.log]: $message"
+    lset lines [lindex $cells 0] ".include [file join $source cells.spice]"
+
+    if {[catch {::staramp::ngspice::run $name [join $lines \n] settle_ns \
+            $::staramp::ngspice::signoff_spiceinit} figures]} {
+        fail $figures
     }
+    set rerun [dict get $figures settle_ns]
+    set folder [file join $::staramp::ngspice::runs_root $name]
     if {[catch {
         set signed [dict get [::staramp::ngspice::parse \
             [read_text [file join $source run.log]] settle_ns] settle_ns]
@@ -1342,9 +1313,9 @@ proc ::staramp::datasheet::generate {signoff output {spec_path ""} {lef_path ""}
     foreach entry $places {
         set corner [dict get $entry corner]
         set source [step_folder $signoff $entry]
-        set folder [file join $root build runs datasheet_step_$corner]
+        set folder [file join $::staramp::ngspice::runs_root datasheet_step_$corner]
         say "datasheet: step deck at $corner again in [shown_path $folder]"
-        set rerun [rerun_step $source $folder]
+        set rerun [rerun_step $source datasheet_step_$corner]
         set file ${name}_step_$corner.png
         plot_step $rerun "$name step response at $corner" [file join $output $file]
         lappend written [file join $output $file]

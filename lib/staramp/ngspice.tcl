@@ -239,8 +239,8 @@ proc ::staramp::ngspice::fail {kind message} {
 # Runs
 # ----------------------------------------------------------------------
 
-proc ::staramp::ngspice::run {name deck figures} {
-    set job [dict create name $name deck $deck figures $figures]
+proc ::staramp::ngspice::run {name deck figures {spiceinit ""}} {
+    set job [dict create name $name deck $deck figures $figures spiceinit $spiceinit]
     set result [lindex [execute [list $job] 0] 0]
     if {[dict get $result status] ne "ok"} {
         return -code error -errorcode [list STARAMP NGSPICE FAILED $name] \

@@ -54,12 +54,16 @@ proc ::staramp::views::fail {text} {
 }
 
 proc ::staramp::views::read_text {path} {
-    if {![file exists $path]} {
+    if {![file isfile $path]} {
         fail "$path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "$path cannot be read: $message"
+    }
     return $text
 }
 
