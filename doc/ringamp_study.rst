@@ -1407,7 +1407,8 @@ A Nelder-Mead search over the logarithms of ``islew_rise``, ``islew_fall``,
 time and slewing time of each edge and, with a tenth of the weight, its
 overshoot. Three linear corrections then set ``error_rise``, ``error_fall``
 and ``idd`` from the final errors and the average supply current. The fit
-took 64 s on two workers in the working tree of commit fccd1cb.
+took 69 s on two workers (``STARAMP_JOBS=2``) at commit 8ab12b9, which
+wrote the same model and cards as fccd1cb.
 
 The table below compares the committed model, run by ``bin/staramp views
 --check`` with each card inside the step deck, with signoff's extracted step
@@ -1432,8 +1433,8 @@ ff_1v62_125  iavg_ua         300.264    300.238  -0.0
 ---------------------------
 
 The model settles 12 % early on the rising edge at ff_1v62_125. The
-extracted waveform of that corner, written from signoff's deck with
-``wrdata``, shows why. Its rising output peaks 71 mV over its final value
+extracted waveform of that corner, written with ``wrdata`` from signoff's
+deck of the sign-off run of commit bdee977 (the same block), shows why. Its rising output peaks 71 mV over its final value
 at 4.5 ns and then rings at -12 mV, +2.1 mV and -0.5 mV at about 9.5 ns,
 16 ns and 22.5 ns. The first half period lasts 5 ns and the later ones
 6.5 ns, while the decay from peak to peak falls from six times to four
@@ -1443,15 +1444,17 @@ transconductance falls, and one linear damping can follow either the first
 overshoot or the tail but not both. With equal weights on the settling
 time, the slewing time and the overshoot, the search left both settling
 times at ff_1v62_125 16 % to 19 % short. The overshoot therefore has a
-tenth of the weight, and the model's overshoots are the ones that give:
-125 mV against 89 mV rising at tt, and 116 mV against 71 mV at ff_1v62_125.
+tenth of the weight, and the model's overshoots are the ones that give. In
+the fit's last runs at commit fccd1cb they read 125 mV against 89 mV rising
+at tt, and 116 mV against 71 mV at ff_1v62_125.
 
 9.4 Swapped edges
 -----------------
 
 The model with ``islew_rise`` and ``islew_fall``, and ``error_rise`` and
 ``error_fall``, exchanged misses the comparison at both corners
-(``tests/views.test``). At tt it is caught by the final errors alone:
+(``tests/views.test``). In runs of the check's decks at commit fccd1cb with
+the two pairs exchanged, tt is caught by the final errors alone:
 -0.291 mV against -0.477 mV rising and -0.008 mV against -0.264 mV falling,
 while its settling times of 11.73 ns and 13.28 ns lie within 8 % of the
 extracted 12.63 ns and 12.93 ns. At ff_1v62_125 its final errors are
