@@ -67,12 +67,25 @@ proc static_figures {error} {
     return $figures
 }
 
-# step 4 choice that passes everywhere, as step 5 takes it
+# Input-referred noise at every design corner, above the 250 uV row as
+# every block of the method reads, with its two amplifier terms.
+proc noise_figures {{vin 430.0}} {
+    set figures [dict create]
+    foreach name [dict get $::spec design_corners] {
+        dict set figures $name [dict create vin_uv $vin amp_uv 250.0 az_uv 300.0 sampled_uv 110.0]
+    }
+    return $figures
+}
+
+# sizes, figures and judgement as step 5 takes and gives them
+proc judged_entry {sizes figures static noise} {
+    return [dict create sizes $sizes figures $figures static $static noise $noise \
+        judged [::staramp::method::judge $::spec $figures $static $noise]]
+}
+
+# step 4 choice that settles everywhere, as step 5 takes it
 proc chosen {sizes} {
-    set figures [candidate]
-    set static [static_figures 0.3]
-    return [dict create sizes $sizes figures $figures static $static \
-        judged [::staramp::method::judge $::spec $figures $static]]
+    return [judged_entry $sizes [candidate] [static_figures 0.3] [noise_figures]]
 }
 
 # k R_b / (m R_dz) of a sizes dict at one corner
@@ -116,6 +129,9 @@ proc improving_runner {kind spec sizes args} {
             }
             return $result
         }
+        noise {
+            return [noise_figures]
+        }
     }
 }
 
@@ -137,6 +153,9 @@ proc passing_runner {kind spec sizes args} {
         static {
             lassign $args corners
             return [static_figures 0.3]
+        }
+        noise {
+            return [noise_figures]
         }
     }
 }
@@ -344,7 +363,7 @@ foreach {first stand_in prefix} {1 written {} 7 driven driven_} {
 # ----------------------------------------------------------------------
 
 test method-3.1 {a loop that never stops improving ends at six widths} -body {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
     list [llength $widths] [dict get $best stop] \
         [lmap width $widths {dict get $width exponent}]
@@ -354,24 +373,26 @@ test method-3.2 {the run bound stops the loop before a batch would pass it} -set
     set saved $::staramp::method::run_limit
     set ::staramp::method::run_limit 80
 } -body {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
-    list [llength $widths] [dict get $best stop] $::staramp::method::transients
+    list [llength $widths] [dict get $best stop] $::staramp::method::runs
 } -cleanup {
     set ::staramp::method::run_limit $saved
 } -result {2 {stopped at the bound of the run} 70}
 
 # At the five design corners of the default specification the longest run
-# is six widths of seven runs (210), the static deck of the choice (5) and
-# step 5 down from m = 8 to m = 1 in six steps of both decks (60).
-test method-3.3 {a whole sizing run counts its transients and stays within 300} -body {
+# is six widths of seven runs (210), the static and noise decks of the
+# choice (10) and step 5 in steps of the step, static and noise decks (15
+# each). Five steps down from m = 8 reach m = 2 at 295, and the sixth would
+# pass the bound.
+test method-3.3 {a whole sizing run counts its deck runs and stays within 300} -body {
     set result [::staramp::method::size $spec $base $fits improving_runner]
-    set transients [dict get $result transients]
-    list $transients [expr {$transients <= 300}]
-} -result {275 1}
+    set runs [dict get $result runs]
+    list $runs [expr {$runs <= 300}] [dict get $result trace step5 stop] [dict get $result sizes m]
+} -result {295 1 {stopped at the bound of the run} 2}
 
 test method-3.4 {every sizes dict of step 5 keeps k R_b / (m R_dz) at 1} -body {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     set start $stage2_sizes
     lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     set reference [::staramp::devices::corner_fits $fits tt]
@@ -406,7 +427,7 @@ proc raised_output {chain} {
 }
 
 test method-3.5 {step 5 never raises the output quiescent current} -body {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     set start $stage2_sizes
     lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     raised_output [concat [list $start] [lmap row $scaled {dict get $row sizes}]]
@@ -526,11 +547,14 @@ proc shorted_runner {reference kind spec sizes args} {
         static {
             return [static_figures 0.3]
         }
+        noise {
+            return [noise_figures]
+        }
     }
 }
 
 proc step4_with {runner} {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     set start $::stage2_sizes
     return [::staramp::method::step4 $::spec $start $::fits $runner]
 }
@@ -681,30 +705,35 @@ proc missing_at {args} {
     return $figures
 }
 
-proc refused {passing figures} {
-    set judged [::staramp::method::judge $::spec $figures [static_figures 0.3]]
-    return [expr {[::staramp::method::refusal $::spec $passing $figures $judged] ne ""}]
+# refusal of a cut with the given figures against a choice with its own
+proc refused {choice figures} {
+    set static [static_figures 0.3]
+    set noise [noise_figures]
+    set reasons [::staramp::method::refusal $::spec \
+        [judged_entry {} $choice $static $noise] [judged_entry {} $figures $static $noise]]
+    return [expr {[llength $reasons] > 0}]
 }
 
 test method-8.1 {a step that adds a miss is refused and one that adds none is kept, in both orders} -body {
-    set passing {tt sf_1v62_m40 ff_1v98_125}
+    set choice [missing_at ss_1v62_m40 ff_1v62_125]
     set adding [missing_at ss_1v62_m40 tt]
     set same [missing_at ss_1v62_m40]
-    list [refused $passing $adding] [refused $passing $same] \
-        [refused $passing $same] [refused $passing $adding]
+    list [refused $choice $adding] [refused $choice $same] \
+        [refused $choice $same] [refused $choice $adding]
 } -result {1 0 0 1}
 
 test method-8.2 {a step slower than 80 % of the window at a corner the choice passes is refused} -body {
-    set passing {tt sf_1v62_m40 ff_1v98_125}
+    set choice [missing_at ss_1v62_m40 ff_1v62_125]
     set inside [missing_at ss_1v62_m40]
     dict set inside tt settle_ns 19.9
     set past [missing_at ss_1v62_m40]
     dict set past tt settle_ns 20.1
-    list [refused $passing $inside] [refused $passing $past]
+    list [refused $choice $inside] [refused $choice $past]
 } -result {0 1}
 
 # Stand-in runs in which every candidate misses at ss_1v62_m40. With
 # "adding" each also misses at tt, which the choice of scaled_with passes.
+# The noise meets its row, so the misses counted are those of settling.
 proc scaling_runner {mode kind spec sizes args} {
     switch -- $kind {
         sweep {
@@ -722,16 +751,16 @@ proc scaling_runner {mode kind spec sizes args} {
         static {
             return [static_figures 0.3]
         }
+        noise {
+            return [noise_figures 200.0]
+        }
     }
 }
 
 proc scaled_with {mode} {
-    set ::staramp::method::transients 0
+    set ::staramp::method::runs 0
     set start $::stage2_sizes
-    set figures [missing_at ss_1v62_m40]
-    set static [static_figures 0.3]
-    set choice [dict create sizes $start figures $figures static $static \
-        judged [::staramp::method::judge $::spec $figures $static]]
+    set choice [judged_entry $start [missing_at ss_1v62_m40] [static_figures 0.3] [noise_figures 200.0]]
     lassign [::staramp::method::step5 $::spec $::fits [list scaling_runner $mode] $choice] \
         last scaled stop
     return [list [dict get $last sizes m] [llength $scaled] \
@@ -742,6 +771,7 @@ test method-8.3 {step 5 runs past a missing corner of the choice and stops at a 
     list [scaled_with adding] [scaled_with same] [scaled_with same] [scaled_with adding]
 } -result {{8 1 1 1} {1 6 1 0} {1 6 1 0} {8 1 1 1}}
 
+# The trace prints the miss under the choice and under each of six cuts.
 test method-8.4 {a sizing run whose choice misses a corner runs step 5 and prints the misses} -body {
     set result [::staramp::method::size $spec $base $fits {scaling_runner same}]
     set lines [::staramp::method::trace_lines $result]
@@ -749,7 +779,253 @@ test method-8.4 {a sizing run whose choice misses a corner runs step 5 and print
     list [llength [dict get $step5 scaled]] [dict get $step5 stop] \
         [llength [lsearch -all -glob $lines "    ss_1v62_m40: settles in 40.00 ns*"]] \
         [dict get $result sizes m]
-} -result {6 {stopped at m = 1} 1 1}
+} -result {6 {stopped at m = 1} 7 1}
+
+# ----------------------------------------------------------------------
+# Guards of step 5
+# ----------------------------------------------------------------------
+
+# Stand-in runs whose figures follow m. CHANGES maps a value of m to the
+# figures that differ there from the good ones, in groups of kind, corner,
+# figure and value. The noise misses its row at every corner throughout.
+proc stepped_runner {changes kind spec sizes args} {
+    switch -- $kind {
+        sweep  { set result [candidate] }
+        static { set result [static_figures 0.3] }
+        noise  { set result [noise_figures] }
+    }
+    set m [dict get $sizes m]
+    if {[dict exists $changes $m]} {
+        foreach {changed corner name value} [dict get $changes $m] {
+            if {$changed eq $kind} {
+                dict set result $corner $name $value
+            }
+        }
+    }
+    if {$kind eq "sweep"} {
+        return [lrepeat [llength [lindex $args 0]] $result]
+    }
+    return $result
+}
+
+proc stepped {changes} {
+    set ::staramp::method::runs 0
+    lassign [::staramp::method::step5 $::spec $::fits [list stepped_runner $changes] \
+        [chosen $::stage2_sizes]] last scaled stop
+    return [list [dict get $last sizes m] \
+        [lmap row $scaled {expr {[llength [dict get $row reasons]] == 0 ? "[dict get $row m] kept" : "[dict get $row m] refused"}}] \
+        $stop]
+}
+
+# a judged choice or cut, good but for the groups of source, corner,
+# figure and value given
+proc entry_with {args} {
+    set parts [dict create figures [candidate] static [static_figures 0.3] noise [noise_figures]]
+    foreach {source corner name value} $args {
+        dict set parts $source $corner $name $value
+    }
+    return [judged_entry {} [dict get $parts figures] [dict get $parts static] [dict get $parts noise]]
+}
+
+proc kept {choice cut} {
+    return [expr {[llength [::staramp::method::refusal $::spec $choice $cut]] == 0}]
+}
+
+# Every candidate reads 430 uV at every design corner. Step 5 goes on while
+# the noise does not rise (425 uV at tt at m = 6, back to 430 uV at m = 5)
+# and stops at m = 4, where tt no longer settles.
+set quiet_changes {
+    6 {noise tt vin_uv 425.0}
+    4 {sweep tt settle_ns 40.0 sweep tt settle_rise_ns 40.0}
+}
+set quiet_result [::staramp::method::size $spec $base $fits [list stepped_runner $quiet_changes]]
+
+test method-9.1 {with no candidate meeting the noise row step 5 cuts while the guards hold and stops where a settled corner misses} -body {
+    set choice [dict get $quiet_result trace step5 choice judged]
+    list [dict get $choice failing] [llength [dict get $choice settled]] \
+        [llength [lsearch -all -glob [dict get $choice misses] "*: noise 430.0 uV"]] \
+        [lmap row [dict get $quiet_result trace step5 scaled] {
+            list [dict get $row m] [llength [dict get $row reasons]]
+        }] \
+        [dict get $quiet_result trace step5 stop] [dict get $quiet_result sizes m] \
+        [dict get $quiet_result runs]
+} -result {0 5 5 {{6 0} {5 0} {4 1}} {stopped at m = 4, because it no longer settles at tt, where the step 4 choice settles} 5 125}
+
+test method-9.2 {a cut that raises the noise at a corner the choice misses is refused and one that lowers it is kept} -body {
+    stepped {6 {noise tt vin_uv 420.0} 5 {noise tt vin_uv 440.0}}
+} -result {6 {{6 kept} {5 refused}} {stopped at m = 5, because its noise at tt rises from the step 4 choice's 430 uV to 440 uV}}
+
+test method-9.3 {a cut that makes a corner miss the static row that the choice meets is refused} -body {
+    stepped {6 {static ff_1v98_125 error_mv 0.9} 5 {static ff_1v98_125 error_mv 1.2}}
+} -result {6 {{6 kept} {5 refused}} {stopped at m = 5, because its static error at ff_1v98_125, 1.2 mV, misses the 1 mV that the step 4 choice meets with 0.3 mV}}
+
+# The slack is 0.01 mV of static error and 0.1 % of the noise where the
+# choice misses, and none where it meets the row.
+test method-9.4 {a guard just inside its slack keeps the cut and one just past it refuses it} -body {
+    set outcome {}
+    foreach {choice inside past} {
+        {static ff_1v98_125 error_mv 1.2}   {static ff_1v98_125 error_mv 1.2095} {static ff_1v98_125 error_mv 1.2105}
+        {noise tt vin_uv 400.0}             {noise tt vin_uv 400.35}            {noise tt vin_uv 400.45}
+        {static ff_1v98_125 error_mv 0.99}  {static ff_1v98_125 error_mv 1.0}   {static ff_1v98_125 error_mv 1.001}
+        {noise tt vin_uv 249.9}             {noise tt vin_uv 250.0}             {noise tt vin_uv 250.1}
+        {figures tt iavg_ua 990.0}          {figures tt iavg_ua 999.9}          {figures tt iavg_ua 1000.1}
+    } {
+        set before [entry_with {*}$choice]
+        lappend outcome [kept $before [entry_with {*}$inside]] [kept $before [entry_with {*}$past]]
+    }
+    set outcome
+} -result {1 0 1 0 1 0 1 0 1 0}
+
+# The guard holds each corner to itself, so a cut that lowers the noisier
+# corner and raises the quieter one is refused although its worst falls.
+test method-9.5 {unequal noise across corners is guarded corner by corner, in both orders} -body {
+    set refused_at {}
+    foreach {tt ff cut_tt cut_ff} {
+        400.0 450.0 420.0 430.0
+        450.0 400.0 430.0 420.0
+        400.0 450.0 390.0 440.0
+        450.0 400.0 440.0 390.0
+    } {
+        set choice [entry_with noise tt vin_uv $tt noise ff_1v98_125 vin_uv $ff]
+        set cut [entry_with noise tt vin_uv $cut_tt noise ff_1v98_125 vin_uv $cut_ff]
+        set corners {}
+        foreach reason [::staramp::method::refusal $spec $choice $cut] {
+            regexp {at (\S+) rises} $reason -> corner
+            lappend corners $corner
+        }
+        lappend refused_at $corners
+    }
+    set refused_at
+} -result {tt ff_1v98_125 {} {}}
+
+# the good noise figures with one figure at one corner dropped or garbled
+proc spoiled_runner {spoil kind spec sizes args} {
+    if {$kind ne "noise"} {
+        return [passing_runner $kind $spec $sizes {*}$args]
+    }
+    set figures [noise_figures]
+    lassign $spoil corner name value
+    if {$value eq "missing"} {
+        dict unset figures $corner $name
+    } else {
+        dict set figures $corner $name $value
+    }
+    return $figures
+}
+
+test method-9.6 {a noise figure that is missing or not a number stops step 5 and is never read as zero} -body {
+    set outcome {}
+    foreach spoil {
+        {sf_1v62_m40 vin_uv missing}
+        {tt vin_uv nan}
+        {ff_1v62_125 vin_uv {}}
+        {tt az_uv missing}
+    } {
+        set ::staramp::method::runs 0
+        set failed [catch {::staramp::method::step5 $spec $fits [list spoiled_runner $spoil] \
+            [chosen $stage2_sizes]} message options]
+        lappend outcome $failed [lrange [dict get $options -errorcode] 0 2] $message
+    }
+    set outcome
+} -result {1 {STARAMP METHOD FIGURE} {figure vin_uv is missing at sf_1v62_m40} 1 {STARAMP METHOD FIGURE} {figure vin_uv at tt is not a number: "nan"} 1 {STARAMP METHOD FIGURE} {figure vin_uv at ff_1v62_125 is not a number: ""} 1 {STARAMP METHOD FIGURE} {figure az_uv is missing at tt}}
+
+# A written deck without models in place of the noise deck, which prints
+# every noise figure as 1.5 but for the one changed.
+proc written_noise_deck {name text} {
+    set lines [list "* noise stand-in" "v1 a 0 1" "r1 a 0 1k" ".control" "op"]
+    foreach figure $::staramp::benches::noise_figures {
+        if {$figure ne $name} {
+            lappend lines "echo \"$figure = 1.5\""
+        } elseif {$text ne "missing"} {
+            lappend lines "echo \"$figure = $text\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+test method-9.7 {a noise run through ngspice that prints vin_uv garbled or not at all fails} -setup {
+    rename ::staramp::method::noise_deck ::staramp::method::noise_deck_saved
+} -body {
+    set outcome {}
+    foreach text {missing nan 4.2.1} {
+        proc ::staramp::method::noise_deck {spec sizes corner} [list written_noise_deck vin_uv $text]
+        set failed [catch {::staramp::method::ngspice_noise $spec $base {tt} garbled} message]
+        regexp {failed: ([^(]*?)\s*\(log} $message -> reason
+        lappend outcome $failed $reason
+    }
+    set outcome
+} -cleanup {
+    rename ::staramp::method::noise_deck {}
+    rename ::staramp::method::noise_deck_saved ::staramp::method::noise_deck
+} -result {1 {figure vin_uv is missing} 1 {figure vin_uv is not a number: "nan"} 1 {figure vin_uv is not a number: "4.2.1"}}
+
+test method-9.8 {the trace prints each cut's worst time, misses, noise at every corner and reason} -body {
+    set lines [::staramp::method::trace_lines $quiet_result]
+    set noise_lines [lsearch -all -inline -glob $lines "    noise: tt *"]
+    list [llength [lsearch -all -glob $lines "  m = ?: worst 5.00 ns at *, 5 misses, kept"]] \
+        [llength [lsearch -all -glob $lines "  m = 4: worst 5.00 ns at *, 6 misses, refused"]] \
+        [lindex $noise_lines 0] [lindex $noise_lines 1] [llength $noise_lines] \
+        [llength [lsearch -all -glob $lines "    held by the auto-zero: tt 300.0, *"]] \
+        [lsearch -all -inline -glob $lines "    tt: *"] \
+        [lsearch -all -inline -glob $lines "    refused: *"]
+} -result {2 1 {    noise: tt 430.0*, ss_1v62_m40 430.0*, sf_1v62_m40 430.0*, ff_1v98_125 430.0*, ff_1v62_125 430.0* uV} {    noise: tt 425.0*, ss_1v62_m40 430.0*, sf_1v62_m40 430.0*, ff_1v98_125 430.0*, ff_1v62_125 430.0* uV} 4 1 {{    tt: settles in 40.00 ns with 0.200 mV of final error}} {{    refused: it no longer settles at tt, where the step 4 choice settles}}}
+
+test method-9.9 {the figure table prints the noise at every design corner against its limit, misses marked} -body {
+    lassign [::staramp::method::table $spec $quiet_result] text misses
+    set line [lsearch -inline -glob [split $text \n] "input noise *"]
+    list [regexp -all {430\*} $line] [lindex $line end] $misses
+} -result {5 250 5}
+
+test method-9.10 {a noise or static miss fails no corner, so the ranking stays on settling, in both orders} -body {
+    set quiet_slow [::staramp::method::judge $spec [candidate settle_ns 9.0] \
+        [static_figures 0.3] [noise_figures 200.0]]
+    set noisy_fast [::staramp::method::judge $spec [candidate settle_ns 6.0] \
+        [static_figures 1.2] [noise_figures 430.0]]
+    list [dict get $noisy_fast failing] [llength [dict get $noisy_fast passing]] \
+        [llength [dict get $noisy_fast misses]] \
+        [::staramp::method::best [list $quiet_slow $noisy_fast]] \
+        [::staramp::method::best [list $noisy_fast $quiet_slow]]
+} -result {0 5 10 1 0}
+
+test method-9.11 {step 5 starts a cut only when its fifteen deck runs fit the bound} -body {
+    set outcome {}
+    foreach left {15 14} {
+        set ::staramp::method::runs [expr {$::staramp::method::run_limit - $left}]
+        lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $stage2_sizes]] last scaled stop
+        lappend outcome [llength $scaled] $stop $::staramp::method::runs
+    }
+    set outcome
+} -result {1 {stopped at the bound of the run} 300 0 {stopped at the bound of the run} 286}
+
+test method-9.14 {the settling guard names the slower of two corners past 80 % of the window, in both orders} -body {
+    set named {}
+    foreach {tt ff} {20.5 21.0 21.0 20.5} {
+        set cut [entry_with figures tt settle_ns $tt figures ff_1v98_125 settle_ns $ff]
+        lappend named [::staramp::method::refusal $spec [entry_with] $cut]
+    }
+    set named
+} -result {{{it settles in 21.00 ns at ff_1v98_125, past 80 % of the window}} {{it settles in 21.00 ns at tt, past 80 % of the window}}}
+
+# The noise deck of the method keeps its own sparse solver and takes the
+# corner's models and the block as the static deck does.
+test method-9.12 {the noise deck at a corner carries its header, the block and its own solver} -body {
+    set sizes [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
+    set deck [::staramp::method::noise_deck $spec $sizes $typical]
+    list [regexp -all -line {^\.include .*/parameters_fet_tt\.spice$} $deck] \
+        [regexp -all -line {^\.subckt ringamp } $deck] \
+        [regexp -all -line {^option sparse } $deck] \
+        [regexp -all -nocase {klu} $deck] \
+        [regexp -line {^\.temp 27$} $deck]
+} -result {1 1 1 0 1}
+
+test method-9.13 {a noise run at tt adds its three terms in power into vin_uv} -body {
+    set sizes [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
+    set figures [dict get [::staramp::method::ngspice_noise $spec $sizes {tt} check] tt]
+    dict with figures {}
+    set sum [expr {sqrt($sampled_uv ** 2 + $az_uv ** 2 + $amp_uv ** 2)}]
+    list [expr {$vin_uv > $sampled_uv}] [expr {abs($vin_uv / $sum - 1) < 1e-3}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Command line

@@ -31,6 +31,13 @@ namespace eval ::staramp::method {
     variable settle_share   0.8
     variable run_limit      300
 
+    # Slack of the step 5 guards on a row that the step 4 choice already
+    # misses, each the resolution of its bench. The static bench reads its
+    # final values to about 0.01 mV where the auto-zero settles, and the
+    # noise bench sums its spectrum to about 0.1 % of vin_uv.
+    variable static_resolution 0.01e-3
+    variable noise_resolution  0.001
+
     # Auto-zero residual at the summing node after a full-swing cycle. It
     # appears at the output times 1 / beta, about 0.1 mV.
     variable residual_limit 0.03e-3
@@ -54,8 +61,9 @@ namespace eval ::staramp::method {
     variable bias_devices   {M9 M10}
     variable stage2_devices {M3 M4}
 
-    # transients of the current sizing run
-    variable transients 0
+    # Deck runs of the current sizing run, one for each corner of a deck
+    # and each k of a sweep.
+    variable runs 0
 
     # progress lines on stdout
     variable verbose 0
@@ -63,9 +71,9 @@ namespace eval ::staramp::method {
 
 proc ::staramp::method::say {text} {
     variable verbose
-    variable transients
+    variable runs
     if {$verbose} {
-        puts "size: $text ($transients transients so far)"
+        puts "size: $text ($runs deck runs so far)"
         flush stdout
     }
 }
@@ -289,49 +297,81 @@ proc ::staramp::method::step2 {spec sizes fits} {
 # Judging candidates
 # ----------------------------------------------------------------------
 
-# Misses of one candidate at the design corners, the corners that pass,
-# and the worst settling time. A corner that misses cannot rank candidates
-# by time, so the worst time is taken over the corners that pass, and over
-# all when none does.
-proc ::staramp::method::judge {spec figures {static {}}} {
+# A figure that is missing or not a number stops the method, so that it
+# is never read as zero or as a pass. Tcl compares NaN as false.
+proc ::staramp::method::figure {figures corner name} {
+    if {![dict exists $figures $corner $name]} {
+        return -code error -errorcode {STARAMP METHOD FIGURE} \
+            "figure $name is missing at $corner"
+    }
+    set value [dict get $figures $corner $name]
+    if {![regexp $::staramp::ngspice::number_pattern $value]} {
+        return -code error -errorcode {STARAMP METHOD FIGURE} \
+            "figure $name at $corner is not a number: \"$value\""
+    }
+    return $value
+}
+
+# Misses of one candidate at the design corners, the corners where it
+# settles, the corners that pass, and the worst settling time. A corner
+# passes when it settles and meets the supply row. A corner that misses
+# cannot rank candidates by time, so the worst time is taken over the
+# corners that pass, and over all when none does. The static and noise
+# rows are listed among the misses and fail no corner, because they guard
+# step 5 and rank nothing.
+proc ::staramp::method::judge {spec figures {static {}} {noise {}}} {
     variable residual_limit
     set window_ns [expr {1e9 * [dict get $spec settle_window]}]
     set band_mv [expr {1e3 * [dict get $spec settle_band]}]
     set supply_ua [expr {1e6 * [dict get $spec limits supply_current]}]
     set static_mv [expr {1e3 * [dict get $spec limits static_error]}]
+    set noise_uv [expr {1e6 * [dict get $spec limits noise]}]
     set residual_mv [expr {1e3 * $residual_limit}]
 
     set misses {}
     set failing 0
+    set settled {}
     set passing {}
     set worst ""
     set worst_any ""
     dict for {corner values} $figures {
         set reasons {}
-        set settle [dict get $values settle_ns]
-        set final [dict get $values final_error_mv]
+        set settle [figure $figures $corner settle_ns]
+        set final [figure $figures $corner final_error_mv]
         if {$settle > $window_ns || $final >= $band_mv} {
             lappend reasons [format "settles in %.2f ns with %.3f mV of final error" $settle $final]
         }
-        set residual [dict get $values az_residual_mv]
+        set residual [figure $figures $corner az_residual_mv]
         if {$residual > $residual_mv} {
             lappend reasons [format "auto-zero residual %.4f mV" $residual]
         }
-        set current [dict get $values iavg_ua]
+        if {[llength $reasons] == 0} {
+            lappend settled $corner
+        }
+        set current [figure $figures $corner iavg_ua]
         if {$current > $supply_ua} {
             lappend reasons [format "supply current %.1f uA" $current]
         }
-        if {[dict exists $static $corner]} {
-            set error [dict get $static $corner error_mv]
+
+        # guard rows
+        set guards {}
+        if {[dict size $static] > 0} {
+            set error [figure $static $corner error_mv]
             if {$error > $static_mv} {
-                lappend reasons [format "static error %.3f mV" $error]
+                lappend guards [format "static error %.3f mV" $error]
             }
         }
-        foreach reason $reasons {
+        if {[dict size $noise] > 0} {
+            set input [figure $noise $corner vin_uv]
+            if {$input > $noise_uv} {
+                lappend guards [format "noise %.1f uV" $input]
+            }
+        }
+        foreach reason [concat $reasons $guards] {
             lappend misses "$corner: $reason"
         }
 
-        set edge [expr {[dict get $values settle_rise_ns] >= [dict get $values settle_fall_ns] ? "rise" : "fall"}]
+        set edge [expr {[figure $figures $corner settle_rise_ns] >= [figure $figures $corner settle_fall_ns] ? "rise" : "fall"}]
         set entry [list $settle $corner $edge]
         if {$worst_any eq "" || $settle > [lindex $worst_any 0]} {
             set worst_any $entry
@@ -349,11 +389,10 @@ proc ::staramp::method::judge {spec figures {static {}}} {
         set worst $worst_any
     }
     lassign $worst settle corner edge
-    set values [dict get $figures $corner]
-    return [dict create misses $misses failing $failing passing $passing \
+    return [dict create misses $misses failing $failing settled $settled passing $passing \
         worst_ns $settle corner $corner edge $edge \
-        slew_ns [dict get $values slew_${edge}_ns] \
-        edge_ns [dict get $values settle_${edge}_ns]]
+        slew_ns [figure $figures $corner slew_${edge}_ns] \
+        edge_ns [figure $figures $corner settle_${edge}_ns]]
 }
 
 proc ::staramp::method::accepts {judged} {
@@ -517,34 +556,75 @@ proc ::staramp::method::ngspice_static {spec sizes corners tag} {
     return $result
 }
 
-# runner of the method's transients through ngspice
+# The noise deck keeps its own option sparse, since ngspice runs no noise
+# analysis with KLU.
+proc ::staramp::method::noise_deck {spec sizes corner} {
+    return [::staramp::benches::own_deck \
+        [::staramp::benches::noise $sizes [conditions $spec]] $corner $sizes]
+}
+
+proc ::staramp::method::ngspice_noise {spec sizes corners tag} {
+    set jobs {}
+    foreach name $corners {
+        set corner [::staramp::spec::corner $spec $name]
+        lappend jobs [dict create name size-$tag-noise-$name \
+            deck [noise_deck $spec $sizes $corner] \
+            figures $::staramp::benches::noise_figures]
+    }
+    set result [dict create]
+    foreach name $corners run [checked [::staramp::ngspice::run_all $jobs]] {
+        dict set result $name [dict get $run figures]
+    }
+    return $result
+}
+
+# runner of the method's decks through ngspice
 proc ::staramp::method::ngspice_runner {kind args} {
     switch -- $kind {
         sweep  { return [ngspice_sweep {*}$args] }
         static { return [ngspice_static {*}$args] }
+        noise  { return [ngspice_noise {*}$args] }
     }
     error "unknown run kind $kind"
 }
 
 # A batch that would take the run past its bound is not started.
 proc ::staramp::method::affordable {count} {
-    variable transients
+    variable runs
     variable run_limit
-    return [expr {$transients + $count <= $run_limit}]
+    return [expr {$runs + $count <= $run_limit}]
+}
+
+# The figures that the method reads from a static or noise batch, each
+# checked at every corner.
+proc ::staramp::method::verified {result corners names} {
+    foreach corner $corners {
+        foreach name $names {
+            figure $result $corner $name
+        }
+    }
+    return $result
 }
 
 proc ::staramp::method::sweep {runner spec sizes factors tag} {
-    variable transients
+    variable runs
     set corners [dict get $spec design_corners]
-    incr transients [expr {[llength $factors] * [llength $corners]}]
+    incr runs [expr {[llength $factors] * [llength $corners]}]
     return [{*}$runner sweep $spec $sizes $factors $corners $tag]
 }
 
 proc ::staramp::method::static {runner spec sizes tag} {
-    variable transients
+    variable runs
     set corners [dict get $spec design_corners]
-    incr transients [llength $corners]
-    return [{*}$runner static $spec $sizes $corners $tag]
+    incr runs [llength $corners]
+    return [verified [{*}$runner static $spec $sizes $corners $tag] $corners {error_mv}]
+}
+
+proc ::staramp::method::noise {runner spec sizes tag} {
+    variable runs
+    set corners [dict get $spec design_corners]
+    incr runs [llength $corners]
+    return [verified [{*}$runner noise $spec $sizes $corners $tag] $corners {vin_uv amp_uv az_uv}]
 }
 
 # ----------------------------------------------------------------------
@@ -694,58 +774,104 @@ proc ::staramp::method::scale_stage2 {sizes fits reference_name factor} {
     return [with_chain $scaled [chain $scaled $reference $resistance [list [dict get $scaled k]]]]
 }
 
-# Why a step 5 candidate is refused, or nothing when it is kept. Only the
-# design corners that the step 4 choice passes hold it back, so a corner
-# that the choice misses may go on missing.
-proc ::staramp::method::refusal {spec passing figures judged} {
+# Reasons why a step 5 cut is refused, none when it is kept. The cut is
+# held to the step 4 choice, not to the cut before it, so the guards' slack
+# cannot add up over the steps. A corner where the choice settles must
+# still settle, within a share of the window. On the static, noise and
+# supply rows a corner where the choice meets the row must still meet it,
+# and one where the choice misses it must not get worse by more than the
+# bench resolves.
+proc ::staramp::method::refusal {spec choice cut} {
     variable settle_share
+    variable static_resolution
+    variable noise_resolution
+    set reasons {}
+
+    # settling
+    set settled [dict get $choice judged settled]
     set lost {}
-    foreach corner $passing {
-        if {$corner ni [dict get $judged passing]} {
+    foreach corner $settled {
+        if {$corner ni [dict get $cut judged settled]} {
             lappend lost $corner
         }
     }
     if {[llength $lost] > 0} {
-        return "it misses at [join $lost {, }], which the step 4 choice passes"
+        lappend reasons "it no longer settles at [join $lost {, }], where the step 4 choice settles"
     }
     set worst 0.0
-    foreach corner $passing {
-        set worst [expr {max($worst, [dict get $figures $corner settle_ns])}]
+    set slowest ""
+    foreach corner $settled {
+        if {$corner in $lost} {
+            continue
+        }
+        set settle [figure [dict get $cut figures] $corner settle_ns]
+        if {$slowest eq "" || $settle > $worst} {
+            set worst $settle
+            set slowest $corner
+        }
     }
     set window_ns [expr {1e9 * [dict get $spec settle_window]}]
     if {$worst > $settle_share * $window_ns} {
-        return [format "its worst settling time there, %.2f ns, passed %.0f %% of the window" \
-            $worst [expr {100 * $settle_share}]]
+        lappend reasons [format "it settles in %.2f ns at %s, past %.0f %% of the window" \
+            $worst $slowest [expr {100 * $settle_share}]]
     }
-    return ""
+
+    # static, noise and supply rows
+    set rows [list \
+        static  error_mv "static error"   mV [expr {1e3 * [dict get $spec limits static_error]}] \
+        noise   vin_uv   "noise"          uV [expr {1e6 * [dict get $spec limits noise]}] \
+        figures iavg_ua  "supply current" uA [expr {1e6 * [dict get $spec limits supply_current]}]]
+    foreach {source key label unit limit} $rows {
+        foreach corner [dict get $spec design_corners] {
+            set before [figure [dict get $choice $source] $corner $key]
+            set after [figure [dict get $cut $source] $corner $key]
+            switch -- $key {
+                error_mv { set slack [expr {1e3 * $static_resolution}] }
+                vin_uv   { set slack [expr {$noise_resolution * $before}] }
+                default  { set slack 0.0 }
+            }
+            if {$before <= $limit && $after > $limit} {
+                lappend reasons [format "its %s at %s, %.4g %s, misses the %.4g %s that the\
+                    step 4 choice meets with %.4g %s" $label $corner $after $unit $limit $unit \
+                    $before $unit]
+            } elseif {$before > $limit && $after > $before + $slack} {
+                lappend reasons [format "its %s at %s rises from the step 4 choice's %.4g %s\
+                    to %.4g %s" $label $corner $before $unit $after $unit]
+            }
+        }
+    }
+    return $reasons
 }
 
-proc ::staramp::method::step5 {spec fits runner candidate} {
+proc ::staramp::method::step5 {spec fits runner choice} {
     variable scale_factor
     set corners [dict get $spec design_corners]
-    set passing [dict get $candidate judged passing]
+    set kept $choice
     set trace {}
     set count 0
     while 1 {
-        if {![affordable [expr {2 * [llength $corners]}]]} {
-            return [list $candidate $trace "stopped at the bound of the run"]
+        if {![affordable [expr {3 * [llength $corners]}]]} {
+            return [list $kept $trace "stopped at the bound of the run"]
         }
-        set sizes [scale_stage2 [dict get $candidate sizes] $fits [lindex $corners 0] $scale_factor]
+        set sizes [scale_stage2 [dict get $kept sizes] $fits [lindex $corners 0] $scale_factor]
         if {$sizes eq ""} {
-            return [list $candidate $trace "stopped at m = 1"]
+            return [list $kept $trace "stopped at m = 1"]
         }
         incr count
         set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] s$count] 0]
         set static [static $runner $spec $sizes s$count]
-        set judged [judge $spec $figures $static]
-        set refusal [refusal $spec $passing $figures $judged]
-        lappend trace [dict create m [dict get $sizes m] sizes $sizes judged $judged refusal $refusal]
-        say [format "step 5, m = %d, worst %.2f ns, %d misses" [dict get $sizes m] \
-            [dict get $judged worst_ns] [llength [dict get $judged misses]]]
-        if {$refusal ne ""} {
-            return [list $candidate $trace "stopped at m = [dict get $sizes m], because $refusal"]
+        set noise [noise $runner $spec $sizes s$count]
+        set cut [dict create sizes $sizes figures $figures static $static noise $noise \
+            judged [judge $spec $figures $static $noise]]
+        set reasons [refusal $spec $choice $cut]
+        lappend trace [dict merge $cut [dict create m [dict get $sizes m] reasons $reasons]]
+        say [format "step 5, m = %d, worst %.2f ns, %d misses, noise %s uV" [dict get $sizes m] \
+            [dict get $cut judged worst_ns] [llength [dict get $cut judged misses]] \
+            [join [lmap corner $corners {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
+        if {[llength $reasons] > 0} {
+            return [list $kept $trace "stopped at m = [dict get $sizes m], because [lindex $reasons 0]"]
         }
-        set candidate [dict create sizes $sizes figures $figures static $static judged $judged]
+        set kept $cut
     }
 }
 
@@ -775,8 +901,8 @@ proc ::staramp::method::prepare {spec base fits} {
 # Sizes from the specification by the five steps. Returns the sizes, the
 # final figures, their judgement and a trace of each step's choice.
 proc ::staramp::method::size {spec base fits runner} {
-    variable transients
-    set transients 0
+    variable runs
+    set runs 0
 
     lassign [prepare $spec $base $fits] sizes trace
 
@@ -785,22 +911,26 @@ proc ::staramp::method::size {spec base fits runner} {
         [dict create widths $widths stop [dict get $candidate stop]]]
 
     set static [static $runner $spec [dict get $candidate sizes] final]
-    say "static bench of the step 4 choice"
+    set noise [noise $runner $spec [dict get $candidate sizes] final]
+    say "static and noise benches of the step 4 choice"
     dict set candidate static $static
-    dict set candidate judged [judge $spec [dict get $candidate figures] $static]
-    set choice_misses [dict get $candidate judged misses]
+    dict set candidate noise $noise
+    dict set candidate judged [judge $spec [dict get $candidate figures] $static $noise]
+    set choice $candidate
 
-    if {[llength [dict get $candidate judged passing]] > 0} {
+    if {[llength [dict get $candidate judged settled]] > 0} {
         lassign [step5 $spec $fits $runner $candidate] candidate scaled stop
     } else {
         set scaled {}
-        set stop "not run, because the step 4 choice passes no design corner"
+        set stop "not run, because the step 4 choice settles at no design corner"
     }
-    dict set trace step5 [dict create misses $choice_misses scaled $scaled stop $stop]
+    dict set trace step5 [dict create choice [dict remove $choice stop] \
+        scaled $scaled stop $stop]
 
     return [dict create sizes [dict get $candidate sizes] \
         figures [dict get $candidate figures] static [dict get $candidate static] \
-        judged [dict get $candidate judged] trace $trace transients $transients]
+        noise [dict get $candidate noise] judged [dict get $candidate judged] \
+        trace $trace runs $runs]
 }
 
 # ----------------------------------------------------------------------
@@ -818,6 +948,28 @@ proc ::staramp::method::judged_text {label judged} {
         "$label:" [dict get $judged failing] [dict get $judged worst_ns] \
         [dict get $judged corner] [dict get $judged edge] \
         [dict get $judged slew_ns] [dict get $judged edge_ns]]
+}
+
+# Noise at each corner, marked where the judged misses hold a noise miss.
+# The other misses are listed apart.
+proc ::staramp::method::noise_text {noise corners key {judged {}}} {
+    set marked {}
+    set others {}
+    if {$judged ne ""} {
+        foreach miss [dict get $judged misses] {
+            if {[regexp {^(\S+): noise } $miss -> corner]} {
+                lappend marked $corner
+            } else {
+                lappend others $miss
+            }
+        }
+    }
+    set parts {}
+    foreach corner $corners {
+        lappend parts [format "%s %.1f%s" $corner [dict get $noise $corner $key] \
+            [expr {$corner in $marked ? "*" : ""}]]
+    }
+    return [list "[join $parts {, }] uV" $others]
 }
 
 # each step's choice and the figures it was based on
@@ -898,27 +1050,45 @@ proc ::staramp::method::trace_lines {result} {
     }
     lappend lines "  [dict get $step4 stop]"
 
-    lappend lines "step 5: M3, M4, M7 and M8 scaled by $::staramp::method::scale_factor a step,\
-        R_dz up by as much, while every design corner that the step 4 choice passes still passes\
-        and settles within [format %.0f [expr {100 * $::staramp::method::settle_share}]] % of the window"
-    if {[llength [dict get $step5 misses]] == 0} {
-        lappend lines "  the step 4 choice misses nowhere"
-    } else {
-        lappend lines "  misses of the step 4 choice:"
-        foreach miss [dict get $step5 misses] {
-            lappend lines "    $miss"
-        }
+    lappend lines [format "step 5: M3, M4, M7 and M8 scaled by %s a step, R_dz up by as much, while\
+        every design corner where the step 4 choice settles still settles within %.0f %% of the\
+        window, no static, noise or supply figure that the choice meets starts to miss, and none that\
+        it misses rises by more than %s mV of static error or %s %% of the noise. A noise figure\
+        that misses its row is marked *." \
+        $::staramp::method::scale_factor [expr {100 * $::staramp::method::settle_share}] \
+        [expr {1e3 * $::staramp::method::static_resolution}] \
+        [expr {100 * $::staramp::method::noise_resolution}]]
+    set choice [dict get $step5 choice]
+    set corners [dict keys [dict get $choice noise]]
+    set judged [dict get $choice judged]
+    lappend lines [format "  step 4 choice, m = %d: worst %.2f ns at %s, %d misses" \
+        [dict get $choice sizes m] [dict get $judged worst_ns] [dict get $judged corner] \
+        [llength [dict get $judged misses]]]
+    lassign [noise_text [dict get $choice noise] $corners vin_uv $judged] text others
+    lappend lines "    noise: $text"
+    lappend lines "    amplifier in phase 2: [lindex [noise_text [dict get $choice noise] $corners amp_uv] 0]"
+    lappend lines "    held by the auto-zero: [lindex [noise_text [dict get $choice noise] $corners az_uv] 0]"
+    foreach miss $others {
+        lappend lines "    $miss"
     }
     foreach row [dict get $step5 scaled] {
         set judged [dict get $row judged]
-        set text [format "  m = %d: worst %.2f ns, %d misses" [dict get $row m] \
-            [dict get $judged worst_ns] [llength [dict get $judged misses]]]
-        if {[dict get $row refusal] eq ""} {
+        set text [format "  m = %d: worst %.2f ns at %s, %d misses" [dict get $row m] \
+            [dict get $judged worst_ns] [dict get $judged corner] [llength [dict get $judged misses]]]
+        if {[llength [dict get $row reasons]] == 0} {
             append text ", kept"
         } else {
             append text ", refused"
         }
         lappend lines $text
+        lassign [noise_text [dict get $row noise] $corners vin_uv $judged] text others
+        lappend lines "    noise: $text"
+        foreach miss $others {
+            lappend lines "    $miss"
+        }
+        foreach reason [dict get $row reasons] {
+            lappend lines "    refused: $reason"
+        }
     }
     lappend lines "  [dict get $step5 stop]"
     return $lines
@@ -932,7 +1102,8 @@ proc ::staramp::method::table {spec result} {
         final_error_mv "final error"        mV [expr {1e3 * [dict get $spec settle_band]}] \
         az_residual_mv "auto-zero residual" mV [expr {1e3 * $residual_limit}] \
         iavg_ua        "supply current"     uA [expr {1e6 * [dict get $spec limits supply_current]}] \
-        error_mv       "static error"       mV [expr {1e3 * [dict get $spec limits static_error]}]]
+        error_mv       "static error"       mV [expr {1e3 * [dict get $spec limits static_error]}] \
+        vin_uv         "input noise"        uV [expr {1e6 * [dict get $spec limits noise]}]]
     set corners [dict get $spec design_corners]
     set header [format "%-20s %-3s" figure unit]
     foreach name $corners {
@@ -944,10 +1115,10 @@ proc ::staramp::method::table {spec result} {
     foreach {key label unit limit} $rows {
         set line [format "%-20s %-3s" $label $unit]
         foreach name $corners {
-            if {$key eq "error_mv"} {
-                set value [dict get $result static $name $key]
-            } else {
-                set value [dict get $result figures $name $key]
+            switch -- $key {
+                error_mv { set value [dict get $result static $name $key] }
+                vin_uv   { set value [dict get $result noise $name $key] }
+                default  { set value [dict get $result figures $name $key] }
             }
             set mark " "
             if {$value > $limit || ($key eq "final_error_mv" && $value >= $limit)} {
