@@ -131,9 +131,12 @@ test devices-2.8 {a written device file reads back the same} -body {
     expr {[dict get [::staramp::devices::read_fits $path] corners] eq [dict get $fits corners]}
 } -result 1
 
-test devices-2.9 {a corner with resistor and capacitor corners is refused by the tool's own runs} -body {
-    ::staramp::devices::sweep_deck {name ss_1v62_m40_rlow process ss vdd 1.62 temp -40 res low cap low}
-} -returnCodes error -match glob -result {*ss_1v62_m40_rlow sets res*}
+test devices-2.9 {the sweep deck of an R and C corner loads its low resistor and capacitor files} -body {
+    set deck [::staramp::devices::sweep_deck \
+        {name ss_1v62_m40_rlow process ss vdd 1.62 temp -40 res low cap low}]
+    list [regexp -all -line {^\.include .*/(parameters_(res|cap)_low|res_low__cap_low(__lin)?)\.spice$} $deck] \
+        [regexp -all -line {^\.include .*/(parameters_(res|cap)_nom|res_typical__cap_typical(__lin)?)\.spice$} $deck]
+} -result {4 0}
 
 test devices-2.10 {the sweep deck sweeps every fitted device and resistor width} -body {
     set deck [::staramp::devices::sweep_deck [::staramp::spec::corner $spec tt]]

@@ -222,7 +222,7 @@ test views-5.8 {the corner header holds the combined library's lines of its proc
 
 test views-5.9 {an unknown process has no section} -body {
     ::staramp::benches::corner_header {name nokit process nokit vdd 1.8 temp 27}
-} -result {the combined library has no section nokit} -returnCodes error
+} -result {the combined library has no section nokit for corner nokit} -returnCodes error
 
 # ----------------------------------------------------------------------
 # Committed model in the switched-capacitor stage

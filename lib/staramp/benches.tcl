@@ -50,31 +50,75 @@ proc ::staramp::benches::value {name {overrides {}}} {
 # Models, temperature and supply for the tool's own runs: the lines of the
 # process's section of the combined library with absolute paths, as signoff
 # writes its header. ngspice takes about 6 s longer to load a section
-# through .lib than through its lines. The combined library pairs R and C
-# corners with tt devices only, so the tool's own runs refuse them rather
-# than drop them.
+# through .lib than through its lines. The library's own R and C sections
+# pair low or high R and C with tt devices only, so an R and C corner takes
+# its FET corner's section and swaps the nominal resistor and capacitor
+# files for the low or high ones, as signoff does.
 proc ::staramp::benches::corner_header {corner} {
+    if {[dict exists $corner name]} {
+        set name [dict get $corner name]
+    } else {
+        set name "at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C"
+    }
+
+    # resistor and capacitor levels
+    set levels [dict create res nom cap nom]
     foreach key {res cap} {
         if {[dict exists $corner $key]} {
-            error "corner [dict get $corner name] sets $key, which the tool's own runs do not model"
+            set level [dict get $corner $key]
+            if {$level ni {low high}} {
+                error "corner $name sets $key $level, which is not low or high"
+            }
+            dict set levels $key $level
         }
     }
+    set res [dict get $levels res]
+    set cap [dict get $levels cap]
+    set rescap [string map {nom typical} res_${res}__cap_$cap]
+    set swaps [list \
+        continuous/parameters_res_nom.spice          continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_nom.spice          continuous/parameters_cap_$cap.spice \
+        rescap/res_typical__cap_typical.spice        rescap/$rescap.spice \
+        rescap/res_typical__cap_typical__lin.spice   rescap/${rescap}__lin.spice]
+
+    # FET corner's section
     set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set channel [open [file join $folder sky130.lib.spice] r]
     set text [read $channel]
     close $channel
     set process [dict get $corner process]
     if {![regexp -lineanchor "^\\.lib $process\n(.*?)^\\.endl $process\$" $text -> section]} {
-        error "the combined library has no section $process"
+        error "the combined library has no section $process for corner $name"
     }
+
+    # section lines with swapped files
     set lines {}
+    set swapped {}
     foreach line [split $section \n] {
         if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            if {[dict exists $swaps $path]} {
+                lappend swapped $path
+                set path [dict get $swaps $path]
+                if {![file exists [file join $folder $path]]} {
+                    error "the kit has no $path for corner $name"
+                }
+            }
             lappend lines ".include [file join $folder $path]"
         } elseif {[string match .param* $line]} {
             lappend lines $line
         }
     }
+
+    # An R and C corner whose section misses a nominal file would run
+    # with a mix of levels, so it fails.
+    if {$res ne "nom" || $cap ne "nom"} {
+        foreach path [dict keys $swaps] {
+            if {$path ni $swapped} {
+                error "section $process of the combined library has no $path to swap for corner $name"
+            }
+        }
+    }
+
     lappend lines ".temp [dict get $corner temp]" ".param vdd = [dict get $corner vdd]"
     return [join $lines \n]
 }
