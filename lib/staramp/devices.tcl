@@ -13,6 +13,7 @@ namespace eval ::staramp::devices {
     namespace export sweep_deck fit_corner fit_spec read_fits write_fits \
         corner_fits transistor current gm gds vgs_for vds_for \
         triode_conductance gate_capacitance gate_drain_capacitance gamma \
+        flicker overlap_capacitance junction_capacitance \
         resistance thermal_voltage
 
     # Every fit is taken at one finger width, because the kit's models are
@@ -33,6 +34,17 @@ namespace eval ::staramp::devices {
     variable density_floor 1e-8
     variable noise_frequency 1e9
     variable noise_load 1e3
+
+    # Flicker noise is read a decade either side of the middle of the
+    # noise band, where the hand analysis integrates it.
+    variable flicker_frequencies {1e7 1e9}
+
+    # junction twins at zero bias: drain area in um2, drain perimeter in um
+    variable junction_twins {
+        area  {2 2}
+        base  {1 2}
+        side  {1 6}
+    }
 
     variable boltzmann 1.380649e-23
     variable charge    1.602176634e-19
@@ -63,6 +75,8 @@ proc ::staramp::devices::sweep_deck {corner} {
     variable resistor_lengths
     variable noise_frequency
     variable noise_load
+    variable flicker_frequencies
+    variable junction_twins
 
     set lines [list \
         "* device sweeps for the hand analysis" \
@@ -101,9 +115,23 @@ proc ::staramp::devices::sweep_deck {corner} {
             foreach quantity {id gm gds} {
                 lappend swept "@m.xs_$name.m$model\[$quantity\]"
             }
-            foreach quantity {gm gds cgg cgd} {
+            foreach quantity {gm gds cgg cgd cgdo} {
                 lappend twins "@m.xn_$name.m$model\[$quantity\]"
             }
+        }
+    }
+    lappend lines ""
+
+    # junction twins of the shortest length, every terminal on one rail
+    set shortest [lindex $lengths 0]
+    foreach type $types {
+        set model [dict get $models $type]
+        set rail [expr {$type eq "nfet" ? 0 : "vdd"}]
+        foreach {twin geometry} $junction_twins {
+            lassign $geometry area perimeter
+            lappend lines "xj_${twin}_$type $rail $rail $rail $rail $model\
+                W=$finger L=$shortest nf=1 AD=$area PD=$perimeter AS=$area PS=$perimeter"
+            lappend twins "@m.xj_${twin}_$type.m$model\[capbd\]"
         }
     }
     lappend lines ""
@@ -132,9 +160,12 @@ proc ::staramp::devices::sweep_deck {corner} {
         set model [dict get $models $type]
         foreach length $lengths {
             set name [label $type $length]
-            foreach quantity {gm gds cgg cgd} {
+            foreach quantity {gm gds cgg cgd cgdo} {
                 lappend lines "echo \"${quantity}_$name = \$&@m.xn_$name.m$model\[$quantity\]\""
             }
+        }
+        foreach twin [dict keys $junction_twins] {
+            lappend lines "echo \"junction_${twin}_$type = \$&@m.xj_${twin}_$type.m$model\[capbd\]\""
         }
     }
     foreach width $resistor_widths {
@@ -155,6 +186,12 @@ proc ::staramp::devices::sweep_deck {corner} {
                 "noise v(d_$name) $source lin 1 $noise_frequency $noise_frequency 1" \
                 "let thermal_$name = onoise.m.xn_$name.m$model.id" \
                 "echo \"noise_$name = \$&thermal_$name\""
+            foreach frequency $flicker_frequencies band {low high} {
+                lappend lines \
+                    "noise v(d_$name) $source lin 1 $frequency $frequency 1" \
+                    "let flicker_${band}_$name = onoise.m.xn_$name.m$model.1overf" \
+                    "echo \"flicker_${band}_$name = \$&flicker_${band}_$name\""
+            }
         }
     }
     lappend lines ".endc" "" ".end"
@@ -314,6 +351,8 @@ proc ::staramp::devices::fit_corner {corner sweep_path figures} {
     variable resistor_widths
     variable resistor_lengths
     variable boltzmann
+    variable flicker_frequencies
+    variable junction_twins
 
     set temp [dict get $corner temp]
     set vdd [dict get $corner vdd]
@@ -333,6 +372,13 @@ proc ::staramp::devices::fit_corner {corner sweep_path figures} {
             set sid [expr {([dict get $figures noise_$name] / $load) ** 2}]
             set gamma [expr {$sid / (4.0 * $boltzmann * ($temp + 273.15) * $gm)}]
 
+            # gate-referred flicker density kf / (w f^ef)
+            lassign $flicker_frequencies low high
+            set flicker_low  [expr {([dict get $figures flicker_low_$name] / $load / $gm) ** 2}]
+            set flicker_high [expr {([dict get $figures flicker_high_$name] / $load / $gm) ** 2}]
+            set ef [expr {log($flicker_low / $flicker_high) / log($high / $low)}]
+            set kf [expr {$flicker_low * $finger * $low ** $ef}]
+
             dict set fits $type $length [dict create \
                 vt       [format %.5f $vt] \
                 n        [format %.4f $n] \
@@ -342,8 +388,23 @@ proc ::staramp::devices::fit_corner {corner sweep_path figures} {
                 early    [early_table [dict get $sweeps $type $length]] \
                 cgg      [format %.4g [expr {[dict get $figures cgg_$name] / $finger}]] \
                 cgd      [format %.4g [expr {abs([dict get $figures cgd_$name]) / $finger}]] \
-                gamma    [format %.4f $gamma]]
+                cov      [format %.4g [expr {[dict get $figures cgdo_$name] / $finger}]] \
+                gamma    [format %.4f $gamma] \
+                kf       [format %.4g $kf] \
+                ef       [format %.4f $ef]]
         }
+
+        # Drain junction per um2 of area, per um of perimeter away from the
+        # gate and per um of gate edge, which the kit counts in the perimeter.
+        set base [dict get $figures junction_base_$type]
+        lassign [dict get $junction_twins base] base_area base_perimeter
+        lassign [dict get $junction_twins area] area_area
+        lassign [dict get $junction_twins side] - side_perimeter
+        set area [expr {([dict get $figures junction_area_$type] - $base) / ($area_area - $base_area)}]
+        set side [expr {([dict get $figures junction_side_$type] - $base) / ($side_perimeter - $base_perimeter)}]
+        set edge [expr {($base - $area * $base_area - $side * ($base_perimeter - $finger)) / $finger}]
+        dict set fits junction $type [dict create \
+            area [format %.4g $area] side [format %.4g $side] edge [format %.4g $edge]]
     }
 
     set drive [expr {$vdd / 2.0}]
@@ -371,7 +432,11 @@ proc ::staramp::devices::sweep_figures {} {
     foreach type $types {
         foreach length $lengths {
             set name [label $type $length]
-            lappend figures gm_$name gds_$name cgg_$name cgd_$name noise_$name
+            lappend figures gm_$name gds_$name cgg_$name cgd_$name cgdo_$name noise_$name \
+                flicker_low_$name flicker_high_$name
+        }
+        foreach twin [dict keys $::staramp::devices::junction_twins] {
+            lappend figures junction_${twin}_$type
         }
     }
     foreach width $resistor_widths {
@@ -396,7 +461,10 @@ proc ::staramp::devices::write_fits {path corners generator} {
         "# Generated by $generator from ngspice sweeps at each design corner," \
         "# do not edit. Widths are per um at the fitted finger width, vt is the" \
         "# magnitude of the threshold, early holds I_D / g_ds at |V_DS| = vdd / 2" \
-        "# against |V_GS|, and res_xhigh_po gives ohms per square and per end." \
+        "# against |V_GS|, kf and ef give the gate-referred flicker density" \
+        "# kf / (w f^ef), cov is the gate-drain overlap, junction holds the drain" \
+        "# junction at zero bias per um2, per um of free perimeter and per um of" \
+        "# gate edge, and res_xhigh_po gives ohms per square and per end." \
         "" \
         "dict create \\" \
         "    finger $finger \\" \
@@ -408,7 +476,7 @@ proc ::staramp::devices::write_fits {path corners generator} {
             lappend lines "            $type \{"
             dict for {length fit} [dict get $fits $type] {
                 set fields {}
-                foreach key {vt n is theta gamma cgg cgd residual} {
+                foreach key {vt n is theta gamma kf ef cgg cgd cov residual} {
                     lappend fields $key [dict get $fit $key]
                 }
                 lappend lines "                $length \{[join $fields { }]" \
@@ -416,6 +484,12 @@ proc ::staramp::devices::write_fits {path corners generator} {
             }
             lappend lines "            \}"
         }
+        lappend lines "            junction \{"
+        dict for {type fit} [dict get $fits junction] {
+            lappend lines "                $type \{area [dict get $fit area] side [dict get $fit side]\
+                edge [dict get $fit edge]\}"
+        }
+        lappend lines "            \}"
         lappend lines "            res_xhigh_po \{"
         dict for {width fit} [dict get $fits res_xhigh_po] {
             lappend lines "                $width \{square [dict get $fit square] end [dict get $fit end]\}"
@@ -592,6 +666,24 @@ proc ::staramp::devices::gate_drain_capacitance {device w} {
 
 proc ::staramp::devices::gamma {device} {
     return [dict get $device gamma]
+}
+
+# gate-referred flicker density at f for w um, V^2/Hz
+proc ::staramp::devices::flicker {device w frequency} {
+    return [expr {[dict get $device kf] / ($w * $frequency ** [dict get $device ef])}]
+}
+
+# gate-drain overlap of w um
+proc ::staramp::devices::overlap_capacitance {device w} {
+    return [expr {$w * [dict get $device cov]}]
+}
+
+# Junction at zero bias of one diffusion of ad um2 and pd um beside a gate
+# edge of w um.
+proc ::staramp::devices::junction_capacitance {corner_fits type ad pd w} {
+    set fit [dict get $corner_fits junction $type]
+    return [expr {[dict get $fit area] * $ad + [dict get $fit side] * max($pd - $w, 0.0) \
+        + [dict get $fit edge] * $w}]
 }
 
 # fit of one res_xhigh_po width
