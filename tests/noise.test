@@ -158,7 +158,11 @@ proc echo_text {deck value} {
 }
 
 proc parse_failure {text} {
-    if {![catch {::staramp::ngspice::parse $text $::figures} message options]} {
+    return [parse_failure_with $text $::figures]
+}
+
+proc parse_failure_with {text figures} {
+    if {![catch {::staramp::ngspice::parse $text $figures} message options]} {
         return "no failure, figures $message"
     }
     return [list [dict get $options -errorcode] $message]
@@ -267,6 +271,135 @@ test noise-2.3 {a figure printed as text fails, for each of the four noise terms
 } -result {{{STARAMP NGSPICE GARBLED} 1}}
 
 # ----------------------------------------------------------------------
+# Per-device noise summary
+# ----------------------------------------------------------------------
+
+# devices of the summary and their models
+set summary_devices {
+    m1 n m2 p m11 n m12 p m3 n m4 p m7 n m8 p m9 p m10 n m5 p m6 n
+    s2 n s3 n s5 n s6 n
+}
+
+# the integrated noise vector of one device in one noise plot
+proc summary_vector {plot name kind} {
+    set model [dict get $::staramp::netlist::models $kind]
+    if {[string match s* $name]} {
+        return "$plot.onoise_total.m.xsc.x$name.m$model"
+    }
+    return "$plot.onoise_total.m.xsc.xdut.x$name.m$model"
+}
+
+# The bench with each device's noise integrated over the band by ngspice
+# and referred to the stage input: phase 2 at load times C_f / C_s and
+# phase 1 held charge times (C_s + C_f) / C_s. The integrated plots are
+# noise2 and noise4, and the deck saves every vector so that they exist.
+proc summary_deck {} {
+    set deck [::staramp::benches::noise $::sizes]
+    regsub -line {^\.save .*$} $deck {} deck
+    set phase2 "noise v(load) vcm $::staramp::benches::noise_band"
+    set deck [string map [list "$phase2\n" "$phase2 1\n"] $deck]
+    set lines {}
+    foreach {name kind} $::summary_devices {
+        foreach {phase plot scale} {
+            2 noise2 {op1.c_feedback / op1.c_sampled}
+            1 noise4 {(op1.c_sampled + op1.c_feedback) / op1.c_sampled}
+        } {
+            lappend lines "let summary_${phase}_$name = 1e6 * $scale * [summary_vector $plot $name $kind]" \
+                "echo \"summary_${phase}_$name = \$&summary_${phase}_$name\""
+            if {$name in {m1 m2}} {
+                lappend lines \
+                    "let flicker_${phase}_$name = 1e6 * $scale * [summary_vector $plot $name $kind].1overf" \
+                    "echo \"flicker_${phase}_$name = \$&flicker_${phase}_$name\""
+            }
+        }
+    }
+    return [block_deck [string map [list "\n.endc\n" "\n[join $lines \n]\n.endc\n"] $deck]]
+}
+
+proc summary_figures {} {
+    set figures {}
+    foreach {name kind} $::summary_devices {
+        foreach phase {2 1} {
+            lappend figures summary_${phase}_$name
+            if {$name in {m1 m2}} {
+                lappend figures flicker_${phase}_$name
+            }
+        }
+    }
+    return $figures
+}
+
+# Classes of source in uV at the stage input from the summary figures of
+# one phase. A device vector that is missing or not a number stops the
+# sum, because a source read as zero would pass any class.
+variable noise_classes {
+    input_thermal {m1 m2}
+    input_flicker {m1 m2}
+    clamps        {m11 m12}
+    stage2        {m3 m4 m7 m8}
+    bias          {m9 m10}
+    output        {m5 m6}
+}
+variable phase_switches {2 {s2 s5 s6} 1 {s3}}
+
+proc summary_value {figures key} {
+    if {![dict exists $figures $key]} {
+        error "summary has no $key"
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value] || $value != $value || $value < 0} {
+        error "summary $key = \"$value\" is not a noise figure"
+    }
+    return $value
+}
+
+proc measured_classes {figures phase} {
+    set classes {}
+    foreach {class names} [concat $::noise_classes [list switches [dict get $::phase_switches $phase]]] {
+        set power 0.0
+        foreach name $names {
+            set total [summary_value $figures summary_${phase}_$name]
+            switch -- $class {
+                input_thermal {
+                    set power [expr {$power + $total ** 2 - [summary_value $figures flicker_${phase}_$name] ** 2}]
+                }
+                input_flicker {
+                    set power [expr {$power + [summary_value $figures flicker_${phase}_$name] ** 2}]
+                }
+                default {
+                    set power [expr {$power + $total ** 2}]
+                }
+            }
+        }
+        dict set classes $class [expr {sqrt(max($power, 0.0))}]
+    }
+    return $classes
+}
+
+# measured against hand within a factor either way
+proc within_factor {measured hand factor} {
+    set ratio [expr {double($measured) / $hand}]
+    if {$ratio >= 1.0 / $factor && $ratio <= $factor} {
+        return within
+    }
+    return [format "ngspice %.4g, hand %.4g, ratio %.3f" $measured $hand $ratio]
+}
+
+# class whose ratio to the hand value lies furthest from one
+proc worst_class {measured hand} {
+    set worst ""
+    set distance -1.0
+    dict for {class value} $measured {
+        set away [expr {abs(log(double($value) / [dict get $hand $class]))}]
+        if {$away > $distance} {
+            set worst $class
+            set distance $away
+        }
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------
 
@@ -293,7 +426,8 @@ set jobs [list \
     [dict create name block deck [hand_deck] figures $hand_figures] \
     [dict create name noisy_hold figures $figures deck \
         [block_deck [regsub -line {^(rhold .*) noisy=0$} [::staramp::benches::noise $sizes] {\1}]]] \
-    [dict create name settled deck [settled_deck] figures $settled_figures]]
+    [dict create name settled deck [settled_deck] figures $settled_figures] \
+    [dict create name summary deck [summary_deck] figures [concat $figures [summary_figures]]]]
 set results {}
 foreach result [::staramp::ngspice::run_all $jobs] {
     dict set results [dict get $result name] $result
@@ -411,15 +545,11 @@ proc within {measured hand low high} {
     expr {$ratio >= $low && $ratio <= $high ? "within" : [format "bench %.4g, hand %.4g, ratio %.3f" $measured $hand $ratio]}
 }
 
-# The hand analysis test holds the same formula to 1.3 either way against
-# the thermal noise of M1 and M2 alone, because the hand crossover and
-# the fitted gamma carry the hand model's error and the closed loop's
-# peaking widens the noise bandwidth. amp_uv also carries flicker noise
-# and the other devices of the stage, which the noise budget takes as
-# small beside the input inverter, so the upper bound widens to 1.5. A
-# factor of 2 either way still falls outside.
-test noise-4.2 {amp_uv against equation 3.6 with g_m,in of M1 and M2 from the same run} -body {
-    within [figure block amp_uv] [equation_3_6_uv block] [expr {1 / 1.3}] 1.5
+# Equation 3.6 holds only the thermal noise of M1 and M2, which noise-4.3
+# checks. amp_uv carries every source of the stage, which the full hand
+# formula counts.
+test noise-4.2 {amp_uv against the hand formula of every source} -body {
+    within [figure block amp_uv] [expr {1e6 * [dict get $hand noise_amplifier]}] [expr {1 / 1.3}] 1.3
 } -result within
 
 test noise-4.3 {the thermal noise of M1 and M2 in amp_uv against equation 3.6} -body {
@@ -433,6 +563,102 @@ test noise-4.3 {the thermal noise of M1 and M2 in amp_uv against equation 3.6} -
 test noise-4.4 {the part of S1 and S4 in the held charge against k T / C by hand} -body {
     within [figure block az_switch_uv] [hand_sampled_uv block $typical] [expr {1 / 1.3}] 1.3
 } -result within
+
+# ----------------------------------------------------------------------
+# Classes of source against the per-device summary
+# ----------------------------------------------------------------------
+
+proc summary_classes {phase} {
+    set result [dict get $::results summary]
+    if {[dict get $result status] ne "ok"} {
+        error "run summary failed: [dict get $result reason]"
+    }
+    return [measured_classes [dict get $result figures] $phase]
+}
+
+proc hand_classes {phase} {
+    set key [dict get {2 noise_amplifier_classes 1 noise_autozero_classes} $phase]
+    set classes {}
+    dict for {class value} [dict get $::hand $key] {
+        dict set classes $class [expr {1e6 * $value}]
+    }
+    return $classes
+}
+
+set case 0
+foreach {phase label} {2 "phase 2" 1 "phase 1, held by the auto-zero"} {
+    foreach class {input_thermal input_flicker clamps stage2 bias switches output} {
+        incr case
+        test noise-6.$case "$label: $class against the per-device summary" -body {
+            within_factor [dict get [summary_classes $phase] $class] [dict get [hand_classes $phase] $class] 1.3
+        } -result within
+    }
+}
+
+test noise-6.15 {the summary's phase 2 classes add up to amp_uv} -body {
+    set power 0.0
+    dict for {class value} [summary_classes 2] {
+        set power [expr {$power + $value ** 2}]
+    }
+    near [expr {sqrt($power)}] [figure summary amp_uv] 0.01
+} -result ok
+
+test noise-6.16 {az_uv against the hand formula of every source} -body {
+    within [figure block az_uv] [expr {1e6 * [dict get $hand noise_autozero]}] [expr {1 / 1.3}] 1.3
+} -result within
+
+test noise-6.17 {a value 1.31 times the hand value is refused, 1.29 times accepted, either way} -body {
+    list [within_factor 1.31 1.0 1.3] [within_factor 1.29 1.0 1.3] \
+        [within_factor 1.0 1.31 1.3] [within_factor 1.0 1.29 1.3]
+} -result {{ngspice 1.31, hand 1, ratio 1.310} within {ngspice 1, hand 1.31, ratio 0.763} within}
+
+test noise-6.18 {the worst class is the same whichever order the classes come in} -body {
+    set hand {stage2 100.0 bias 100.0 input_thermal 100.0}
+    set forward {stage2 120.0 bias 70.0 input_thermal 101.0}
+    set backward {input_thermal 101.0 bias 70.0 stage2 120.0}
+    list [worst_class $forward $hand] [worst_class $backward $hand]
+} -result {bias bias}
+
+# a summary whose device vectors each read as text, nothing, or go missing
+proc damaged_summary {phase damage} {
+    set figures [dict get $::results summary figures]
+    set failures {}
+    foreach {name kind} $::summary_devices {
+        set key summary_${phase}_$name
+        if {[string match s* $name] && $name ni [dict get $::phase_switches $phase]} {
+            continue
+        }
+        set broken $figures
+        if {$damage eq "missing"} {
+            dict unset broken $key
+        } else {
+            dict set broken $key $damage
+        }
+        if {![catch {measured_classes $broken $phase} message]} {
+            lappend failures "$key read as [dict get [measured_classes $broken $phase] input_thermal]"
+        } elseif {![string match "*$key*" $message]} {
+            lappend failures $message
+        }
+    }
+    return $failures
+}
+
+test noise-6.19 {a missing or garbled device vector fails the class sum, never reads as zero} -body {
+    set failures {}
+    foreach phase {2 1} {
+        foreach damage {missing nan {} -1 {$&summary}} {
+            lappend failures {*}[damaged_summary $phase $damage]
+        }
+    }
+    set failures
+} -result {}
+
+test noise-6.20 {the summary deck's echo lines fail to parse with a device vector missing} -body {
+    set deck [summary_deck]
+    set text [echo_text [regsub -line {^echo "summary_2_m10 = .*\n} $deck {}] 1.25]
+    lassign [parse_failure_with $text [concat $figures [summary_figures]]] code message
+    list $code [string match *summary_2_m10* $message]
+} -result {{STARAMP NGSPICE MISSING} 1}
 
 # ----------------------------------------------------------------------
 # Held operating point

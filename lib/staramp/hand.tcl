@@ -146,9 +146,13 @@ proc ::staramp::hand::bias {sizes corner_fits} {
     if {$current eq ""} {
         error "bias branch has no solution at vdd = $vdd V"
     }
-    return [dict create current $current rb $rb \
-        vsg9 [::staramp::devices::vgs_for $p9 $current $w9 diode] \
-        vgs10 [::staramp::devices::vgs_for $n10 $current $w10 diode]]
+    set vsg9  [::staramp::devices::vgs_for $p9 $current $w9 diode]
+    set vgs10 [::staramp::devices::vgs_for $n10 $current $w10 diode]
+    return [dict create current $current rb $rb vsg9 $vsg9 vgs10 $vgs10 \
+        gm9  [::staramp::devices::gm $p9 $vsg9 $w9 $vsg9] \
+        gm10 [::staramp::devices::gm $n10 $vgs10 $w10 $vgs10] \
+        gds9  [::staramp::devices::gds $p9 $vsg9 $w9 $vsg9] \
+        gds10 [::staramp::devices::gds $n10 $vgs10 $w10 $vgs10]]
 }
 
 # The tails M7 and M8 mirror m I_b, and what is left of vdd after V_GS3
@@ -197,14 +201,16 @@ proc ::staramp::hand::stage2 {sizes corner_fits bias} {
         set ro [expr {[::staramp::devices::early $device $vgs] / $current}]
         set rtail [expr {1.0 / [::staramp::devices::gds $tail $tail_vgs $tail_width $tail_vds]}]
         lappend sides [expr {$gm / (1.0 + $gm * $rtail + $rtail / $ro)}] \
-            [expr {$ro * (1.0 + $gm * $rtail) + $rtail}] $gm
+            [expr {$ro * (1.0 + $gm * $rtail) + $rtail}] $gm [expr {1.0 / $ro}] \
+            [::staramp::devices::gm $tail $tail_vgs $tail_width $tail_vds] [expr {1.0 / $rtail}]
     }
-    lassign $sides gmn rn gm3 gmp rp gm4
+    lassign $sides gmn rn gm3 gds3 gm7 gds7 gmp rp gm4 gds4 gm8 gds8
     set output [parallel $rn $rp]
 
     return [dict create current $current ideal $ideal vds7 $vds7 vsd8 $vsd8 \
         vgs3 $vgs3 vsg4 $vsg4 rdz $rdz dead_zone [expr {$current * $rdz}] \
-        gm3 $gm3 gm4 $gm4 output $output gain [expr {($gmn + $gmp) * $output}]]
+        gm3 $gm3 gm4 $gm4 gds3 $gds3 gds4 $gds4 gm7 $gm7 gm8 $gm8 gds7 $gds7 gds8 $gds8 \
+        output $output gain [expr {($gmn + $gmp) * $output}]]
 }
 
 # pole of the output gates vp and vn
@@ -242,7 +248,7 @@ proc ::staramp::hand::output_stage {sizes corner_fits stage2 level} {
     set slew_up   [::staramp::devices::current $p5 $vdd $w5 [expr {$vdd / 2.0}]]
     set slew_down [::staramp::devices::current $n6 $vdd $w6 [expr {$vdd / 2.0}]]
     return [dict create current $current vsg5 $vsg5 vgs6 $vgs6 \
-        gm_out [expr {$gm5 + $gm6}] output $output \
+        gm5 $gm5 gm6 $gm6 gm_out [expr {$gm5 + $gm6}] output $output \
         gain [expr {($gm5 + $gm6) * $output}] \
         slew_up $slew_up slew_down $slew_down \
         gate_p [::staramp::devices::gate_capacitance $p5 $w5] \
@@ -263,6 +269,376 @@ proc ::staramp::hand::ramp_charge {device w low high vds} {
         set sum [expr {$sum + $weight * [::staramp::devices::current $device $vgs $w $vds]}]
     }
     return [expr {$sum * $step}]
+}
+
+# ----------------------------------------------------------------------
+# Noise of every source
+# ----------------------------------------------------------------------
+
+# complex numbers as {real imaginary}
+proc ::staramp::hand::complex_add {args} {
+    set real 0.0
+    set imaginary 0.0
+    foreach value $args {
+        lassign $value a b
+        set real [expr {$real + $a}]
+        set imaginary [expr {$imaginary + $b}]
+    }
+    return [list $real $imaginary]
+}
+
+proc ::staramp::hand::complex_multiply {args} {
+    set real 1.0
+    set imaginary 0.0
+    foreach value $args {
+        lassign $value a b
+        set next [expr {$real * $a - $imaginary * $b}]
+        set imaginary [expr {$real * $b + $imaginary * $a}]
+        set real $next
+    }
+    return [list $real $imaginary]
+}
+
+proc ::staramp::hand::complex_inverse {value} {
+    lassign $value a b
+    set magnitude [expr {$a * $a + $b * $b}]
+    return [list [expr {$a / $magnitude}] [expr {-$b / $magnitude}]]
+}
+
+proc ::staramp::hand::complex_divide {numerator denominator} {
+    return [complex_multiply $numerator [complex_inverse $denominator]]
+}
+
+proc ::staramp::hand::complex_power {value} {
+    lassign $value a b
+    return [expr {$a * $a + $b * $b}]
+}
+
+# conductance in parallel with a capacitance at omega
+proc ::staramp::hand::admittance {conductance capacitance omega} {
+    return [list $conductance [expr {$omega * $capacitance}]]
+}
+
+# resistance in series with a capacitance at omega, as an admittance
+proc ::staramp::hand::series_admittance {resistance capacitance omega} {
+    return [complex_inverse [list $resistance [expr {-1.0 / ($omega * $capacitance)}]]]
+}
+
+# zero-bias junction of one diffusion of a block device, side s or d
+proc ::staramp::hand::diffusion {sizes corner_fits name side} {
+    variable device_types
+    set size [::staramp::netlist::device_size $sizes $name]
+    set junctions [::staramp::netlist::junctions $size]
+    return [expr {[dict get $size mult] * [::staramp::devices::junction_capacitance $corner_fits \
+        [dict get $device_types $name] [dict get $junctions a$side] [dict get $junctions p$side] \
+        [dict get $size w]]}]
+}
+
+proc ::staramp::hand::overlap {sizes corner_fits name} {
+    lassign [part $sizes $corner_fits $name] device width
+    return [::staramp::devices::overlap_capacitance $device $width]
+}
+
+proc ::staramp::hand::gate {sizes corner_fits name} {
+    lassign [part $sizes $corner_fits $name] device width
+    return [::staramp::devices::gate_capacitance $device $width]
+}
+
+# Small-signal network of the noise analysis at one corner. The optional
+# sizes keys bias_filter {bn {r R c C} bp {r R c C}}, an RC low-pass
+# between each diode and its tail gates, and tail_capacitors {t2n C t2p C}
+# enter the referral. The netlister does not draw either yet, so a block
+# with them is only checked by runs that add them to the netlist.
+proc ::staramp::hand::noise_network {sizes corner_fits parts} {
+    variable boltzmann
+    dict with parts {}
+    set kt [expr {$boltzmann * ([dict get $corner_fits temp] + 273.15)}]
+
+    # devices: small-signal g_m, channel noise factor, fit and width
+    set devices {}
+    foreach {name gm} [list \
+            M1 [dict get $stage1 gm_n] M2 [dict get $stage1 gm_p] \
+            M3 [dict get $stage2 gm3] M4 [dict get $stage2 gm4] \
+            M7 [dict get $stage2 gm7] M8 [dict get $stage2 gm8] \
+            M9 [dict get $bias gm9] M10 [dict get $bias gm10] \
+            M5 [dict get $stage3 gm5] M6 [dict get $stage3 gm6]] {
+        lassign [part $sizes $corner_fits $name] device width
+        dict set devices $name [dict create gm $gm device $device width $width]
+    }
+
+    # stage 1, its clamps and the node a
+    set clamp_n [dict get $stage1 clamp_n]
+    set clamp_p [dict get $stage1 clamp_p]
+    set gm_n [dict get $stage1 gm_n]
+    set gm_p [dict get $stage1 gm_p]
+    set node_a [expr {[gate $sizes $corner_fits M3] + [gate $sizes $corner_fits M4] \
+        + [diffusion $sizes $corner_fits M1 d] + [diffusion $sizes $corner_fits M2 d] \
+        + [overlap $sizes $corner_fits M1] + [overlap $sizes $corner_fits M2] \
+        + [overlap $sizes $corner_fits M3] + [overlap $sizes $corner_fits M4]}]
+
+    # Tail nodes. The overlap of each tail couples its drain to a gate
+    # line whose own impedance it sees, so it enters at each frequency.
+    set extra {t2n 0.0 t2p 0.0}
+    if {[dict exists $sizes tail_capacitors]} {
+        set extra [dict merge $extra [dict get $sizes tail_capacitors]]
+    }
+    set tail_n [expr {[diffusion $sizes $corner_fits M7 d] + [diffusion $sizes $corner_fits M3 s] \
+        + [dict get $extra t2n]}]
+    set tail_p [expr {[diffusion $sizes $corner_fits M8 d] + [diffusion $sizes $corner_fits M4 s] \
+        + [dict get $extra t2p]}]
+
+    # output gates vp and vn, the overlaps of M5 and M6 twice for their Miller part
+    set node_2 [expr {[gate $sizes $corner_fits M5] + [gate $sizes $corner_fits M6] \
+        + [diffusion $sizes $corner_fits M3 d] + [diffusion $sizes $corner_fits M4 d] \
+        + [overlap $sizes $corner_fits M3] + [overlap $sizes $corner_fits M4] \
+        + [overlap $sizes $corner_fits M5] + [overlap $sizes $corner_fits M6]}]
+
+    set node_out [expr {[diffusion $sizes $corner_fits M5 d] + [diffusion $sizes $corner_fits M6 d] \
+        + [overlap $sizes $corner_fits M5] + [overlap $sizes $corner_fits M6]}]
+
+    # bias lines, each a diode node with its filter, if any, before the tail gates
+    set filters {bn {r 0.0 c 0.0} bp {r 0.0 c 0.0}}
+    if {[dict exists $sizes bias_filter]} {
+        set filters [dict merge $filters [dict get $sizes bias_filter]]
+    }
+    set lines [dict create \
+        bn [dict create conductance [expr {[dict get $bias gm10] + [dict get $bias gds10]}] \
+            diode [gate $sizes $corner_fits M10] tails [gate $sizes $corner_fits M7] \
+            filter [dict get $filters bn]] \
+        bp [dict create conductance [expr {[dict get $bias gm9] + [dict get $bias gds9]}] \
+            diode [gate $sizes $corner_fits M9] tails [gate $sizes $corner_fits M8] \
+            filter [dict get $filters bp]]]
+
+    set switches {}
+    foreach name {S1 S2 S3 S4 S5 S6} {
+        dict set switches $name [switch_resistance $sizes $corner_fits $name]
+    }
+
+    return [dict create kt $kt devices $devices \
+        gm_n $gm_n gm_p $gm_p clamp_n $clamp_n clamp_p $clamp_p \
+        g_n1 [expr {$gm_n / (1.0 + $gm_n * $clamp_n)}] g_p1 [expr {$gm_p / (1.0 + $gm_p * $clamp_p)}] \
+        output_1 [dict get $stage1 output] node_a $node_a \
+        gm3 [dict get $stage2 gm3] gds3 [dict get $stage2 gds3] \
+        gm4 [dict get $stage2 gm4] gds4 [dict get $stage2 gds4] \
+        gm7 [dict get $stage2 gm7] gds7 [dict get $stage2 gds7] \
+        gm8 [dict get $stage2 gm8] gds8 [dict get $stage2 gds8] \
+        tail_n $tail_n tail_p $tail_p \
+        overlap_7 [overlap $sizes $corner_fits M7] overlap_8 [overlap $sizes $corner_fits M8] \
+        output_2 [dict get $stage2 output] node_2 $node_2 \
+        rb [dict get $bias rb] lines $lines \
+        gm_out [dict get $stage3 gm_out] output_3 [dict get $stage3 output] node_out $node_out \
+        switches $switches cs $cs cf $cf cin $cin cl $cl]
+}
+
+# Node voltages of out and the summing node from a 2 by 2 admittance
+# matrix {a11 a12 a21 a22} and the currents driven into each node.
+proc ::staramp::hand::solve_nodes {matrix out sum} {
+    lassign $matrix a11 a12 a21 a22
+    set determinant [complex_add [complex_multiply $a11 $a22] \
+        [complex_multiply {-1.0 0.0} $a12 $a21]]
+    set v_out [complex_divide [complex_add [complex_multiply $out $a22] \
+        [complex_multiply {-1.0 0.0} $a12 $sum]] $determinant]
+    set v_sum [complex_divide [complex_add [complex_multiply $a11 $sum] \
+        [complex_multiply {-1.0 0.0} $a21 $out]] $determinant]
+    return [list $v_out $v_sum]
+}
+
+# drain noise current density of one device at f, thermal and flicker
+proc ::staramp::hand::drain_noise {network name frequency} {
+    set entry [dict get $network devices $name]
+    dict with entry {}
+    set thermal [expr {4.0 * [dict get $network kt] * [::staramp::devices::gamma $device] * $gm}]
+    set flicker [expr {$gm ** 2 * [::staramp::devices::flicker $device $width $frequency]}]
+    return [list $thermal $flicker]
+}
+
+# Admittance of a diode node with its branch to the tail gates, the
+# transfer from the diode to the gates, and the impedance that the gates
+# see, given the admittance that R_b adds to the diode node.
+proc ::staramp::hand::bias_line {line omega through_rb} {
+    dict with line {}
+    set r [dict get $filter r]
+    set c [dict get $filter c]
+    set diode_node [admittance $conductance $diode $omega]
+    set gates [expr {$tails + $c}]
+    if {$r <= 0} {
+        set node [complex_add $diode_node [list 0.0 [expr {$omega * $gates}]] $through_rb]
+        return [list $node {1.0 0.0} [complex_inverse $node]]
+    }
+    set branch [series_admittance $r $gates $omega]
+    set node [complex_add $diode_node $branch $through_rb]
+    set transfer [complex_inverse [list 1.0 [expr {$omega * $r * $gates}]]]
+    set behind [complex_add [list $r 0.0] [complex_inverse [complex_add $diode_node $through_rb]]]
+    set seen [complex_inverse [complex_add [list 0.0 [expr {$omega * $gates}]] [complex_inverse $behind]]]
+    return [list $node $transfer $seen]
+}
+
+# Noise power densities at f of each class, referred to the stage input,
+# in phase 2 (at load times C_f / C_s) and in phase 1 (charge held on the
+# summing node times (C_s + C_f) / C_s).
+proc ::staramp::hand::noise_point {network frequency} {
+    dict with network {}
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set j [list 0.0 $omega]
+    set four_kt [expr {4.0 * $kt}]
+
+    # stage 1
+    set g1 [expr {$g_n1 + $g_p1}]
+    set a1 [complex_multiply [list $g1 0.0] [complex_inverse [admittance [expr {1.0 / $output_1}] $node_a $omega]]]
+
+    # bias lines, each seen through R_b from the other diode
+    set lone_n [admittance [dict get $lines bn conductance] [dict get $lines bn diode] $omega]
+    set lone_p [admittance [dict get $lines bp conductance] [dict get $lines bp diode] $omega]
+    set rb_n [complex_inverse [complex_add [list $rb 0.0] [complex_inverse $lone_p]]]
+    set rb_p [complex_inverse [complex_add [list $rb 0.0] [complex_inverse $lone_n]]]
+    lassign [bias_line [dict get $lines bn] $omega $rb_n] node_bn gate_bn seen_bn
+    lassign [bias_line [dict get $lines bp] $omega $rb_p] node_bp gate_bp seen_bp
+    set across_n [complex_inverse [complex_add {1.0 0.0} [complex_multiply [list $rb 0.0] $lone_p]]]
+    set across_p [complex_inverse [complex_add {1.0 0.0} [complex_multiply [list $rb 0.0] $lone_n]]]
+
+    # tail nodes with the Miller part of the tails' overlap
+    set miller_n [complex_add {1.0 0.0} [complex_multiply [list $gm7 0.0] $seen_bn]]
+    set miller_p [complex_add {1.0 0.0} [complex_multiply [list $gm8 0.0] $seen_bp]]
+    set y_n [complex_add [admittance $gds7 $tail_n $omega] [complex_multiply $j [list $overlap_7 0.0] $miller_n]]
+    set y_p [complex_add [admittance $gds8 $tail_p $omega] [complex_multiply $j [list $overlap_8 0.0] $miller_p]]
+    set d_n [complex_add [list [expr {$gm3 + $gds3}] 0.0] $y_n]
+    set d_p [complex_add [list [expr {$gm4 + $gds4}] 0.0] $y_p]
+    set gm2 [complex_add [complex_divide [complex_multiply [list $gm3 0.0] $y_n] $d_n] \
+        [complex_divide [complex_multiply [list $gm4 0.0] $y_p] $d_p]]
+    set through_n [complex_divide [list [expr {$gm3 + $gds3}] 0.0] $d_n]
+    set through_p [complex_divide [list [expr {$gm4 + $gds4}] 0.0] $d_p]
+    set z2 [complex_inverse [admittance [expr {1.0 / $output_2}] $node_2 $omega]]
+    set to_input [complex_inverse [complex_multiply $a1 $gm2]]
+    set forward [complex_multiply $a1 $gm2 $z2 [list $gm_out 0.0]]
+
+    # phase 2: feedback through S5 and C_f, load through S6
+    set array_2 [series_admittance [dict get $switches S2] $cs $omega]
+    set sum_2 [complex_add [list 0.0 [expr {$omega * $cin}]] $array_2]
+    set feedback [series_admittance [dict get $switches S5] $cf $omega]
+    set load [series_admittance [dict get $switches S6] $cl $omega]
+    set on_load [complex_divide $load [list 0.0 [expr {$omega * $cl}]]]
+    set refer_2 [list [expr {$cf / $cs}] 0.0]
+    set out_node [admittance [expr {1.0 / $output_3}] $node_out $omega]
+    set phase_2 [list \
+        [complex_add $out_node $feedback $load] \
+        [complex_add $forward [complex_multiply {-1.0 0.0} $feedback]] \
+        $feedback [complex_multiply {-1.0 0.0} [complex_add $feedback $sum_2]]]
+    set minus_forward [complex_multiply {-1.0 0.0} $forward]
+    set minus_feedback [complex_multiply {-1.0 0.0} $feedback]
+    set at_load [list apply {{solution v6 on_load refer} {
+        ::staramp::hand::complex_multiply [::staramp::hand::complex_add [lindex $solution 0] $v6] \
+            $on_load $refer
+    }}]
+    set from_input_2 [{*}$at_load [solve_nodes $phase_2 $minus_forward {0.0 0.0}] {0.0 0.0} $on_load $refer_2]
+    set from_out_2 [{*}$at_load [solve_nodes $phase_2 {1.0 0.0} {0.0 0.0}] {0.0 0.0} $on_load $refer_2]
+    set s2 [{*}$at_load [solve_nodes $phase_2 {0.0 0.0} [complex_multiply {-1.0 0.0} $array_2]] \
+        {0.0 0.0} $on_load $refer_2]
+    set s5 [{*}$at_load [solve_nodes $phase_2 $minus_feedback $minus_feedback] {0.0 0.0} $on_load $refer_2]
+    set s6 [{*}$at_load [solve_nodes $phase_2 [complex_multiply {-1.0 0.0} $load] {0.0 0.0}] \
+        {1.0 0.0} $on_load $refer_2]
+
+    # phase 1: S3 from out to the summing node, the arrays on S1 and S4
+    set array_s [series_admittance [dict get $switches S1] $cs $omega]
+    set array_f [series_admittance [dict get $switches S4] $cf $omega]
+    set sum_1 [complex_add [list 0.0 [expr {$omega * $cin}]] $array_s $array_f]
+    set closing [list [expr {1.0 / [dict get $switches S3]}] 0.0]
+    set minus_closing [complex_multiply {-1.0 0.0} $closing]
+    set phase_1 [list \
+        [complex_add $out_node $closing] \
+        [complex_add $forward $minus_closing] \
+        $closing [complex_multiply {-1.0 0.0} [complex_add $closing $sum_1]]]
+    set held [complex_divide [complex_add $array_s $array_f] [list 0.0 [expr {$omega * $cs}]]]
+    set from_input_1 [complex_multiply [lindex [solve_nodes $phase_1 $minus_forward {0.0 0.0}] 1] $held]
+    set from_out_1 [complex_multiply [lindex [solve_nodes $phase_1 {1.0 0.0} {0.0 0.0}] 1] $held]
+    set s3 [complex_multiply [lindex [solve_nodes $phase_1 $minus_closing $minus_closing] 1] $held]
+
+    # transfers of each injection point to the stage input, both phases
+    set gain_2 [complex_power $from_input_2]
+    set gain_1 [complex_power $from_input_1]
+    set out_gain_2 [complex_power $from_out_2]
+    set out_gain_1 [complex_power $from_out_1]
+    set tail_n_through [complex_multiply $through_n $to_input]
+    set tail_p_through [complex_multiply $through_p $to_input]
+    set bias_n [complex_add \
+        [complex_multiply [list $gm7 0.0] $gate_bn [complex_inverse $node_bn] $tail_n_through] \
+        [complex_multiply [list $gm8 0.0] $gate_bp [complex_inverse $node_bn] $across_n $tail_p_through]]
+    set bias_p [complex_add \
+        [complex_multiply [list $gm8 0.0] $gate_bp [complex_inverse $node_bp] $tail_p_through] \
+        [complex_multiply [list $gm7 0.0] $gate_bn [complex_inverse $node_bp] $across_p $tail_n_through]]
+    set referral [dict create \
+        M1 [expr {1.0 / ((1.0 + $gm_n * $clamp_n) * $g1) ** 2}] \
+        M2 [expr {1.0 / ((1.0 + $gm_p * $clamp_p) * $g1) ** 2}] \
+        M3 [complex_power [complex_multiply [complex_divide $y_n $d_n] $to_input]] \
+        M4 [complex_power [complex_multiply [complex_divide $y_p $d_p] $to_input]] \
+        M7 [complex_power $tail_n_through] \
+        M8 [complex_power $tail_p_through] \
+        M10 [complex_power $bias_n] \
+        M9 [complex_power $bias_p]]
+
+    set classes {input_thermal input_flicker clamps stage2 bias switches output}
+    foreach phase {2 1} {
+        foreach class $classes {
+            dict set result $phase $class 0.0
+        }
+    }
+    foreach {name class} {M1 input M2 input M3 stage2 M4 stage2 M7 stage2 M8 stage2 M9 bias M10 bias} {
+        lassign [drain_noise $network $name $frequency] thermal flicker
+        set input [dict get $referral $name]
+        if {$class eq "input"} {
+            dict set result 2 input_thermal [expr {[dict get $result 2 input_thermal] + $thermal * $input * $gain_2}]
+            dict set result 1 input_thermal [expr {[dict get $result 1 input_thermal] + $thermal * $input * $gain_1}]
+            dict set result 2 input_flicker [expr {[dict get $result 2 input_flicker] + $flicker * $input * $gain_2}]
+            dict set result 1 input_flicker [expr {[dict get $result 1 input_flicker] + $flicker * $input * $gain_1}]
+        } else {
+            set power [expr {($thermal + $flicker) * $input}]
+            dict set result 2 $class [expr {[dict get $result 2 $class] + $power * $gain_2}]
+            dict set result 1 $class [expr {[dict get $result 1 $class] + $power * $gain_1}]
+        }
+    }
+
+    # The clamps sit in series with the sources of M1 and M2 in triode, so
+    # each adds the 4 k T R of its channel to that side's gate drive.
+    set clamps [expr {$four_kt * ($clamp_n * $g_n1 ** 2 + $clamp_p * $g_p1 ** 2) / $g1 ** 2}]
+    dict set result 2 clamps [expr {$clamps * $gain_2}]
+    dict set result 1 clamps [expr {$clamps * $gain_1}]
+
+    foreach name {M5 M6} {
+        lassign [drain_noise $network $name $frequency] thermal flicker
+        dict set result 2 output [expr {[dict get $result 2 output] + ($thermal + $flicker) * $out_gain_2}]
+        dict set result 1 output [expr {[dict get $result 1 output] + ($thermal + $flicker) * $out_gain_1}]
+    }
+
+    # switches as resistors in their closed phase
+    dict set result 2 switches [expr {$four_kt * ([dict get $switches S2] * [complex_power $s2] \
+        + [dict get $switches S5] * [complex_power $s5] + [dict get $switches S6] * [complex_power $s6])}]
+    dict set result 1 switches [expr {$four_kt * [dict get $switches S3] * [complex_power $s3]}]
+    return $result
+}
+
+# Power of each class over the bench's band, by trapezoids on a log grid
+# of 20 points a decade from a third of the clock to 10 GHz.
+proc ::staramp::hand::noise_classes {network low {high 1e10} {per_decade 20}} {
+    set points [expr {max(2, int(ceil($per_decade * log10($high / $low))) + 1)}]
+    set ratio [expr {($high / $low) ** (1.0 / ($points - 1))}]
+    set totals {}
+    set previous ""
+    for {set i 0} {$i < $points} {incr i} {
+        set frequency [expr {$low * $ratio ** $i}]
+        set point [noise_point $network $frequency]
+        if {$previous ne ""} {
+            set width [expr {$frequency - $previous_frequency}]
+            dict for {phase classes} $point {
+                dict for {class density} $classes {
+                    set before [dict get $previous $phase $class]
+                    set sum [expr {[dict exists $totals $phase $class] ? [dict get $totals $phase $class] : 0.0}]
+                    dict set totals $phase $class [expr {$sum + 0.5 * ($density + $before) * $width}]
+                }
+            }
+        }
+        set previous $point
+        set previous_frequency $frequency
+    }
+    return $totals
 }
 
 # ----------------------------------------------------------------------
@@ -331,18 +707,29 @@ proc ::staramp::hand::analyse {spec sizes corner_fits} {
     set crossover2 [crossover $loop2 $zero2 $gate_pole]
     set crossover1 [crossover $loop1 $zero1 $gate_pole]
 
-    # Noise of the input inverter referred to its gate, over the noise
-    # bandwidth of the closed loop, a quarter of its crossover.
+    # thermal density of the input inverter at its gate
     set gmn [dict get $stage1 gm_n]
     set gmp [dict get $stage1 gm_p]
     set gm_in [dict get $stage1 gm_in]
     set density [expr {4.0 * $kt * ([dict get $stage1 gamma_n] * $gmn \
         + [dict get $stage1 gamma_p] * $gmp) / $gm_in ** 2}]
-    set closed_gain [expr {$cs / $cf}]
-    set amp_out [expr {$density / $beta ** 2 * $crossover2 / 4.0}]
-    set amp_in [expr {$amp_out / $closed_gain ** 2}]
-    set az_sum [expr {$density * $crossover1 / 4.0}]
-    set az_in [expr {$az_sum * (($cs + $cf) / $cs) ** 2}]
+
+    # every source over the bench's band, in both phases
+    set network [noise_network $sizes $corner_fits [dict create \
+        stage1 $stage1 bias $bias stage2 $stage2 stage3 $stage3 cs $cs cf $cf cin $cin cl $cl]]
+    set powers [noise_classes $network [expr {[dict get $spec clock] / 3.0}]]
+    set amp_in 0.0
+    set az_in 0.0
+    set amplifier_classes {}
+    set autozero_classes {}
+    dict for {class power} [dict get $powers 2] {
+        set amp_in [expr {$amp_in + $power}]
+        dict set amplifier_classes $class [expr {sqrt($power)}]
+    }
+    dict for {class power} [dict get $powers 1] {
+        set az_in [expr {$az_in + $power}]
+        dict set autozero_classes $class [expr {sqrt($power)}]
+    }
     set s1 [expr {$kt / $cs}]
     set s4 [expr {$kt * $cf / $cs ** 2}]
     set total [expr {sqrt($s1 + $s4 + $amp_in + $az_in)}]
@@ -381,7 +768,9 @@ proc ::staramp::hand::analyse {spec sizes corner_fits} {
         noise_density $density \
         noise_sampled_s1 [expr {sqrt($s1)}] noise_sampled_s4 [expr {sqrt($s4)}] \
         noise_amplifier [expr {sqrt($amp_in)}] noise_autozero [expr {sqrt($az_in)}] \
-        noise_amplifier_output [expr {sqrt($amp_out)}] noise_autozero_sum [expr {sqrt($az_sum)}] \
+        noise_amplifier_output [expr {sqrt($amp_in) * $cs / $cf}] \
+        noise_autozero_sum [expr {sqrt($az_in) * $cs / ($cs + $cf)}] \
+        noise_amplifier_classes $amplifier_classes noise_autozero_classes $autozero_classes \
         noise_total $total \
         overshoot_up $overshoot_up overshoot_down $overshoot_down \
         delay_up $delay_up delay_down $delay_down \
@@ -419,7 +808,10 @@ proc ::staramp::hand::noise_budget {spec analysis} {
 
 # Widths of M1 and M2, with their clamps in proportion, in whole fingers
 # of the fitted width, so that the amplifier terms fit the budget at every
-# corner given.
+# corner given. Only the terms of stage 1 fall as it widens. Where the
+# other terms already take the whole budget no width meets it, so the
+# stage 1 terms alone are held to the budget and the noise row shows the
+# miss.
 proc ::staramp::hand::input_width {spec sizes fits corners} {
     set finger [dict get $fits finger]
     set base [dict get $sizes devices M1 w]
@@ -437,7 +829,15 @@ proc ::staramp::hand::input_width {spec sizes fits corners} {
             if {$budget <= 0} {
                 error "the sampled noise alone exceeds the noise row at $name"
             }
-            set scale [expr {max($scale, ([dict get $analysis noise_amplifier] / $budget) ** 2)}]
+            set input 0.0
+            foreach class {input_thermal input_flicker clamps} {
+                set input [expr {$input + [dict get $analysis noise_amplifier_classes $class] ** 2}]
+            }
+            set allowed [expr {$budget ** 2 - ([dict get $analysis noise_amplifier] ** 2 - $input)}]
+            if {$allowed <= 0} {
+                set allowed [expr {$budget ** 2}]
+            }
+            set scale [expr {max($scale, $input / $allowed)}]
         }
         set fingers [expr {max(1, int(ceil($width * $scale / $finger - 1e-9)))}]
         set next [expr {$fingers * $finger}]
@@ -537,7 +937,8 @@ proc ::staramp::hand::table {spec analyses} {
 # ----------------------------------------------------------------------
 
 # Hand figures beside the small-signal and step decks' figures at one
-# corner: key, label, unit, hand value and ngspice value.
+# corner: key, label, unit, hand value and ngspice value. The small-signal
+# deck's amp_uv and az_uv hold the thermal noise of M1 and M2 alone.
 proc ::staramp::hand::against {analysis small step} {
     set a $analysis
     set slope [expr {([dict get $step error_fall_mv] - [dict get $step error_rise_mv]) / 0.6}]
@@ -545,8 +946,8 @@ proc ::staramp::hand::against {analysis small step} {
     foreach {key label unit hand measured} [list \
         s1         "k T / C_s of S1"                uV [expr {1e6 * [dict get $a noise_sampled_s1]}] [dict get $small s1_uv] \
         s4         "k T C_f / C_s^2 of S4"          uV [expr {1e6 * [dict get $a noise_sampled_s4]}] [dict get $small s4_uv] \
-        amplifier  "amplifier noise, phase 2"       uV [expr {1e6 * [dict get $a noise_amplifier]}] [dict get $small amp_uv] \
-        autozero   "noise held by the auto-zero"    uV [expr {1e6 * [dict get $a noise_autozero]}] [dict get $small az_uv] \
+        amplifier  "input inverter noise, phase 2"  uV [expr {1e6 * [dict get $a noise_amplifier_classes input_thermal]}] [dict get $small amp_uv] \
+        autozero   "input inverter noise, held"     uV [expr {1e6 * [dict get $a noise_autozero_classes input_thermal]}] [dict get $small az_uv] \
         gm_in      "g_m of the input inverter"      uS [expr {1e6 * [dict get $a stage1 gm_in]}] [dict get $small gm_in_us] \
         stage1     "stage 1 current, clamped"       uA [expr {1e6 * [dict get $a stage1 current]}] [dict get $small stage1_ua] \
         bias       "bias current I_b"               uA [expr {1e6 * [dict get $a bias current]}] [dict get $small bias_ua] \
