@@ -819,6 +819,7 @@ proc ::staramp::hand::input_width {spec sizes fits corners} {
     set width $base
     for {set pass 0} {$pass < 8} {incr pass} {
         set scale 0.0
+        set fitting $sizes
         foreach name $corners {
             set analysis [analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]]
             set budget [noise_budget $spec $analysis]
@@ -845,9 +846,47 @@ proc ::staramp::hand::input_width {spec sizes fits corners} {
         if {abs($next - $width) < 1e-9} {
             break
         }
+
+        # A wider stage 1 draws more current at the fast corners, so the
+        # width grows only while the supply row holds at every corner.
+        if {$next > $width && ![supply_holds $spec $sizes $fits $corners]} {
+            return [supply_bound $spec $fitting $sizes $fits $corners $ratios]
+        }
         set width $next
     }
     return $sizes
+}
+
+proc ::staramp::hand::supply_holds {spec sizes fits corners} {
+    foreach name $corners {
+        set analysis [analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]]
+        if {[supply_current $spec $analysis] > [dict get $spec limits supply_current]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Widest stage 1 between two sizes, in whole fingers of M1, at which the
+# supply row still holds. The narrower sizes are kept when none does.
+proc ::staramp::hand::supply_bound {spec narrow wide fits corners ratios} {
+    set finger [dict get $fits finger]
+    set low  [expr {round([dict get $narrow devices M1 w] / $finger)}]
+    set high [expr {round([dict get $wide devices M1 w] / $finger)}]
+    set chosen $narrow
+    for {set count [expr {$low + 1}]} {$count < $high} {incr count} {
+        set trial $narrow
+        foreach name {M1 M2 M11 M12} {
+            set fingers [expr {max(1, int(round($count * $finger * [dict get $ratios $name] / $finger)))}]
+            dict set trial devices $name w [expr {$fingers * $finger}]
+            dict set trial devices $name nf $fingers
+        }
+        if {![supply_holds $spec $trial $fits $corners]} {
+            break
+        }
+        set chosen $trial
+    }
+    return $chosen
 }
 
 # ----------------------------------------------------------------------
