@@ -508,3 +508,68 @@ or run that belongs to another step is named as such.
        of the committed block took 2695 s on five workers, about 1.35 s of
        wall time a sample, and read 0.990 at tt, 0 at both cold corners
        and 0.948 at ff_1v98_125 (study, section 4.4).
+
+5 Review of the noise repair
+============================
+
+A review of the plan's noise repair, the method's guards and wiring, and
+the comparator read the changed plan for about ten minutes and reported
+five cases, each worked by hand. The three that concern the noise row are
+listed below with the fix as built and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - NC1
+     - A candidate passed a corner only when it also met the noise row,
+       which no k, width or m reached, so every candidate passed no corner,
+       the ranking fell to a worst time at the end of the phase, and step 5
+       cut m to its floor unchecked.
+     - critical
+     - Candidates rank on settling alone. The static, noise and supply
+       rows are guards of step 5, which runs the step, static and noise
+       decks for each trial and keeps it only while every design corner
+       where the choice settles still settles within 80 % of the window,
+       no row met there starts to miss, and no row missed there gets
+       worse. Step 5 first raises k one step of the grid at a time while
+       the worst noise over the settled corners falls.
+     - method-9.1 (no candidate meets the noise row, step 5 cuts while the
+       guards hold and stops at the first cut that loses a settled
+       corner), method-9.2 to 9.4 and 9.10, method-10.1 to 10.4 for the
+       k step.
+     - Built. The tests pass.
+   * - NC3
+     - The stage 2 noise term divided each source by (g_m3 + g_m4)^2 A1^2,
+       which cannot give stage 2 its measured share, because the tails
+       degenerate M3 and M4 while their noise current reaches ``vp`` and
+       ``vn`` whole.
+     - major
+     - The hand formula refers every stage 2 and bias source through
+       G_m2(f) with the tail node's admittance and through A1(f), in a
+       two-node model of each phase integrated over the bench's band, and
+       counts the input inverter's flicker noise from fitted KF and AF,
+       the clamps, the switches and the output stage.
+     - noise-6.1 to 6.14, each class of source in each phase against
+       ngspice's per-device summary at tt within 1.3, and noise-6.15 to
+       6.20.
+     - CLASSES_STATUS
+   * - NC4
+     - The noise shares were set at nominal C, while at low C and 125 C the
+       passive share rises, and the method could not see an R and C
+       corner, where the extracted block was worst.
+     - major
+     - The tool's corner header composes an R and C corner from the FET
+       corner's section of the combined library and the kit's low or high
+       resistor and capacitor files. ss_1v62_125_rlow is a design corner
+       of the default specification.
+     - corners-1.1 to 1.7 and 3.4 to 3.5 (the header's files and the
+       measured R and C at low, nominal and high), and the noise at the
+       R and C corners in signoff's report (study, section 10).
+     - Built. The tests pass.

@@ -606,25 +606,36 @@ proc ::staramp::method::verified {result corners names} {
     return $result
 }
 
-proc ::staramp::method::sweep {runner spec sizes factors tag} {
+proc ::staramp::method::sweep {runner spec sizes factors tag {corners ""}} {
     variable runs
-    set corners [dict get $spec design_corners]
+    if {$corners eq ""} {
+        set corners [dict get $spec design_corners]
+    }
     incr runs [expr {[llength $factors] * [llength $corners]}]
     return [{*}$runner sweep $spec $sizes $factors $corners $tag]
 }
 
-proc ::staramp::method::static {runner spec sizes tag} {
+proc ::staramp::method::static {runner spec sizes tag {corners ""}} {
     variable runs
-    set corners [dict get $spec design_corners]
+    if {$corners eq ""} {
+        set corners [dict get $spec design_corners]
+    }
     incr runs [llength $corners]
-    return [verified [{*}$runner static $spec $sizes $corners $tag] $corners {error_mv}]
+    return [only $corners [verified [{*}$runner static $spec $sizes $corners $tag] $corners {error_mv}]]
 }
 
-proc ::staramp::method::noise {runner spec sizes tag} {
+# the figures of the corners given, of a runner that may give more
+proc ::staramp::method::only {corners figures} {
+    return [dict filter $figures script {corner values} {expr {$corner in $corners}}]
+}
+
+proc ::staramp::method::noise {runner spec sizes tag {corners ""}} {
     variable runs
-    set corners [dict get $spec design_corners]
+    if {$corners eq ""} {
+        set corners [dict get $spec design_corners]
+    }
     incr runs [llength $corners]
-    return [verified [{*}$runner noise $spec $sizes $corners $tag] $corners {vin_uv amp_uv az_uv}]
+    return [only $corners [verified [{*}$runner noise $spec $sizes $corners $tag] $corners {vin_uv amp_uv az_uv}]]
 }
 
 # ----------------------------------------------------------------------
@@ -686,6 +697,64 @@ proc ::staramp::method::short_settles {spec reference passing} {
 # candidate's split sets the next width. Returns the best sizes with their
 # figures and judgement, the trace of each width, and the segments and
 # start width.
+# The slowest and the fastest design corner by the hand analysis's phase 2
+# crossover, at which step 4 runs its whole k grid.
+proc ::staramp::method::early_corners {spec sizes fits} {
+    set slowest ""
+    set fastest ""
+    foreach name [dict get $spec design_corners] {
+        if {[catch {::staramp::hand::analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]} analysis]} {
+            set crossover 0.0
+        } else {
+            set crossover [dict get $analysis crossover_phase2]
+        }
+        if {$slowest eq "" || $crossover < [lindex $slowest 0]} {
+            set slowest [list $crossover $name]
+        }
+        if {$fastest eq "" || $crossover > [lindex $fastest 0]} {
+            set fastest [list $crossover $name]
+        }
+    }
+    if {[lindex $slowest 1] eq [lindex $fastest 1]} {
+        return [list [lindex $slowest 1]]
+    }
+    return [list [lindex $slowest 1] [lindex $fastest 1]]
+}
+
+# The k grid with its k = 0 reference at the early corners, and the
+# reference and the best two k at the other design corners. Returns the
+# figures of each factor, their judgements (of the early corners alone for
+# a k outside the final two) and the indices of the final two among the
+# candidates.
+proc ::staramp::method::finalists {spec runner sizes factors early tag} {
+    set cases [sweep $runner $spec $sizes $factors $tag $early]
+    set judged [lmap case $cases {judge $spec $case}]
+    set candidates [lrange $judged 1 end]
+    set order [lsort -command [list apply {{judged a b} {
+        set rank [::staramp::method::rank [lindex $judged $a] [lindex $judged $b]]
+        expr {$rank != 0 ? $rank : $a - $b}
+    }} $candidates] [lsearch -all $candidates *]]
+    set finals [lsort -integer [lrange $order 0 1]]
+
+    set rest {}
+    foreach name [dict get $spec design_corners] {
+        if {$name ni $early} {
+            lappend rest $name
+        }
+    }
+    if {[llength $rest] > 0} {
+        set chosen [concat 0 [lmap index $finals {lindex $factors [expr {$index + 1}]}]]
+        set more [sweep $runner $spec $sizes $chosen ${tag}f $rest]
+        foreach index [concat -1 $finals] case $more {
+            set position [expr {$index + 1}]
+            set merged [dict merge [lindex $cases $position] $case]
+            lset cases $position $merged
+            lset judged $position [judge $spec $merged]
+        }
+    }
+    return [list $cases $judged $finals]
+}
+
 proc ::staramp::method::step4 {spec sizes fits runner} {
     variable dead_zone_factors
     variable width_limit
@@ -699,36 +768,42 @@ proc ::staramp::method::step4 {spec sizes fits runner} {
 
     set factors [concat 0 $dead_zone_factors]
     set corners [llength [dict get $spec design_corners]]
+    set early [early_corners $spec $sizes $fits]
+    dict set setup early $early
     set trace {}
     set best ""
     set exponent 0
     set tried {}
     set stop "stopped after $width_limit widths"
     while {[llength $tried] < $width_limit} {
-        if {![affordable [expr {[llength $factors] * $corners}]]} {
+        if {![affordable [expr {[llength $factors] * 2 + 3 * ($corners - 2)}]]} {
             set stop "stopped at the bound of the run"
             break
         }
         lappend tried $exponent
         set scaled [output_scale $sizes $exponent]
-        set cases [lassign [sweep $runner $spec $scaled $factors w$exponent] shorted]
+        lassign [finalists $spec $runner $scaled $factors $early w$exponent] cases judged finals
+        set shorted [lindex $cases 0]
+        set cases [lrange $cases 1 end]
+        set judged [lrange $judged 1 end]
 
-        set judged {}
-        foreach case $cases {
-            lappend judged [judge $spec $case]
+        set index [lindex $finals 0]
+        foreach other [lrange $finals 1 end] {
+            if {[rank [lindex $judged $other] [lindex $judged $index]] < 0} {
+                set index $other
+            }
         }
-        set index [best $judged]
         set choice [lindex $judged $index]
         set k [lindex $dead_zone_factors $index]
         set next [decision $choice]
         set short [judge $spec $shorted]
-        set early [short_settles $spec $shorted [dict get $choice passing]]
+        set regime [short_settles $spec $shorted [dict get $choice passing]]
         set candidate [dict create sizes [dict replace $scaled k $k] \
             figures [lindex $cases $index] judged $choice]
         lappend trace [dict create exponent $exponent \
             output [dict get $scaled devices M5 w] \
             factors $dead_zone_factors judged $judged index $index decision $next \
-            short $short early $early]
+            short $short early $regime finals $finals]
         say [format "step 4, M5 W = %s um, best k = %s, worst %.2f ns with %d missing corners,\
             k = 0 reference %.2f ns with %d" \
             [::staramp::netlist::format_number [dict get $scaled devices M5 w]] $k \
@@ -780,7 +855,10 @@ proc ::staramp::method::scale_stage2 {sizes fits reference_name factor} {
 # still settle, within a share of the window. On the static, noise and
 # supply rows a corner where the choice meets the row must still meet it,
 # and one where the choice misses it must not get worse by more than the
-# bench resolves.
+# bench resolves. These rows are held at the corners where the choice
+# settles only, because where the ring still oscillates at the end of the
+# phase its static error and noise move by tens of percent from one cut
+# to the next and would refuse every cut.
 proc ::staramp::method::refusal {spec choice cut} {
     variable settle_share
     variable static_resolution
@@ -822,7 +900,7 @@ proc ::staramp::method::refusal {spec choice cut} {
         noise   vin_uv   "noise"          uV [expr {1e6 * [dict get $spec limits noise]}] \
         figures iavg_ua  "supply current" uA [expr {1e6 * [dict get $spec limits supply_current]}]]
     foreach {source key label unit limit} $rows {
-        foreach corner [dict get $spec design_corners] {
+        foreach corner $settled {
             set before [figure [dict get $choice $source] $corner $key]
             set after [figure [dict get $cut $source] $corner $key]
             switch -- $key {
@@ -843,6 +921,109 @@ proc ::staramp::method::refusal {spec choice cut} {
     return $reasons
 }
 
+# Step, static and noise decks of one trial of step 5 at the corners where
+# the choice settles, the only ones its guards read.
+proc ::staramp::method::trial {runner spec sizes tag corners} {
+    set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] $tag $corners] 0]
+    return [list $figures [static $runner $spec $sizes $tag $corners] \
+        [noise $runner $spec $sizes $tag $corners]]
+}
+
+# The kept sizes run at the design corners that their trial left out, so
+# the figure table holds every corner.
+proc ::staramp::method::completed {runner spec candidate} {
+    set missing {}
+    foreach name [dict get $spec design_corners] {
+        if {![dict exists $candidate figures $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] == 0} {
+        return $candidate
+    }
+    lassign [trial $runner $spec [dict get $candidate sizes] final $missing] figures static noise
+    foreach key {figures static noise} {
+        dict set candidate $key [dict merge [dict get $candidate $key] [set $key]]
+    }
+    dict set candidate judged [judge $spec [dict get $candidate figures] \
+        [dict get $candidate static] [dict get $candidate noise]]
+    return $candidate
+}
+
+# Candidate of the next k of the grid at the same width and m that gives
+# R_dz in whole segments, or none when the grid ends.
+proc ::staramp::method::next_dead_zone {sizes} {
+    variable dead_zone_factors
+    set k [dict get $sizes k]
+    foreach factor $dead_zone_factors {
+        if {$factor > $k + 1e-9} {
+            dict set sizes k $factor
+            if {![catch {::staramp::netlist::dead_zone_segments $sizes}]} {
+                return $sizes
+            }
+        }
+    }
+    return ""
+}
+
+# worst noise over the design corners where the step 4 choice settles
+proc ::staramp::method::worst_noise {choice candidate} {
+    set worst 0.0
+    foreach corner [dict get $choice judged settled] {
+        set worst [expr {max($worst, [figure [dict get $candidate noise] $corner vin_uv])}]
+    }
+    return $worst
+}
+
+# A wider dead zone leaves the output stage in deeper weak inversion once
+# the ring has settled, and with it a narrower noise bandwidth ("Ring
+# amplifiers for high speed pipeline assisted SAR ADCs", section 3.2), at
+# the cost of settling time. The step 4 choice ranks on settling alone, so
+# k is raised one step of the grid at a time while the step 5 guards hold
+# and the worst noise over the settled design corners falls.
+proc ::staramp::method::raise_dead_zone {spec runner choice} {
+    set corners [dict get $spec design_corners]
+    set kept $choice
+    set trace {}
+    set count 0
+    while 1 {
+        if {[worst_noise $choice $kept] <= 1e6 * [dict get $spec limits noise]} {
+            return [list $kept $trace "stopped at k = [dict get $kept sizes k], where the noise row holds"]
+        }
+        set sizes [next_dead_zone [dict get $kept sizes]]
+        if {$sizes eq ""} {
+            return [list $kept $trace "stopped at k = [dict get $kept sizes k], the end of the grid"]
+        }
+        if {![affordable [expr {3 * [llength [dict get $choice judged settled]]}]]} {
+            return [list $kept $trace "stopped at the bound of the run"]
+        }
+        if {![affordable [expr {3 * [llength $corners]}]]} {
+            return [list $kept $trace "stopped at the bound of the run"]
+        }
+        incr count
+        lassign [trial $runner $spec $sizes z$count [dict get $choice judged settled]] figures static noise
+        set trial [dict create sizes $sizes figures $figures static $static noise $noise \
+            judged [judge $spec $figures $static $noise]]
+        set reasons [refusal $spec $choice $trial]
+        set before [worst_noise $choice $kept]
+        set after [worst_noise $choice $trial]
+        if {[llength $reasons] == 0 && $after >= $before} {
+            lappend reasons [format "its worst noise over the settled corners, %.1f uV, does not fall\
+                below %.1f uV" $after $before]
+        }
+        lappend trace [dict merge $trial [dict create m [dict get $sizes m] k [dict get $sizes k] \
+            reasons $reasons]]
+        say [format "step 5, k = %s, worst %.2f ns, %d misses, noise %s uV" [dict get $sizes k] \
+            [dict get $trial judged worst_ns] [llength [dict get $trial judged misses]] \
+            [join [lmap corner [dict keys $noise] {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
+        if {[llength $reasons] > 0} {
+            return [list $kept $trace "stopped at k = [dict get $kept sizes k], because k =\
+                [dict get $sizes k] is refused: [lindex $reasons 0]"]
+        }
+        set kept $trial
+    }
+}
+
 proc ::staramp::method::step5 {spec fits runner choice} {
     variable scale_factor
     set corners [dict get $spec design_corners]
@@ -850,7 +1031,7 @@ proc ::staramp::method::step5 {spec fits runner choice} {
     set trace {}
     set count 0
     while 1 {
-        if {![affordable [expr {3 * [llength $corners]}]]} {
+        if {![affordable [expr {3 * [llength [dict get $choice judged settled]]}]]} {
             return [list $kept $trace "stopped at the bound of the run"]
         }
         set sizes [scale_stage2 [dict get $kept sizes] $fits [lindex $corners 0] $scale_factor]
@@ -858,16 +1039,14 @@ proc ::staramp::method::step5 {spec fits runner choice} {
             return [list $kept $trace "stopped at m = 1"]
         }
         incr count
-        set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] s$count] 0]
-        set static [static $runner $spec $sizes s$count]
-        set noise [noise $runner $spec $sizes s$count]
+        lassign [trial $runner $spec $sizes s$count [dict get $choice judged settled]] figures static noise
         set cut [dict create sizes $sizes figures $figures static $static noise $noise \
             judged [judge $spec $figures $static $noise]]
         set reasons [refusal $spec $choice $cut]
         lappend trace [dict merge $cut [dict create m [dict get $sizes m] reasons $reasons]]
         say [format "step 5, m = %d, worst %.2f ns, %d misses, noise %s uV" [dict get $sizes m] \
             [dict get $cut judged worst_ns] [llength [dict get $cut judged misses]] \
-            [join [lmap corner $corners {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
+            [join [lmap corner [dict keys $noise] {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
         if {[llength $reasons] > 0} {
             return [list $kept $trace "stopped at m = [dict get $sizes m], because [lindex $reasons 0]"]
         }
@@ -919,13 +1098,17 @@ proc ::staramp::method::size {spec base fits runner} {
     set choice $candidate
 
     if {[llength [dict get $candidate judged settled]] > 0} {
+        lassign [raise_dead_zone $spec $runner $candidate] candidate raised raise_stop
         lassign [step5 $spec $fits $runner $candidate] candidate scaled stop
+        set candidate [completed $runner $spec $candidate]
     } else {
+        set raised {}
+        set raise_stop "not run, because the step 4 choice settles at no design corner"
         set scaled {}
-        set stop "not run, because the step 4 choice settles at no design corner"
+        set stop $raise_stop
     }
     dict set trace step5 [dict create choice [dict remove $choice stop] \
-        scaled $scaled stop $stop]
+        raised $raised raise_stop $raise_stop scaled $scaled stop $stop]
 
     return [dict create sizes [dict get $candidate sizes] \
         figures [dict get $candidate figures] static [dict get $candidate static] \
@@ -966,6 +1149,9 @@ proc ::staramp::method::noise_text {noise corners key {judged {}}} {
     }
     set parts {}
     foreach corner $corners {
+        if {![dict exists $noise $corner]} {
+            continue
+        }
         lappend parts [format "%s %.1f%s" $corner [dict get $noise $corner $key] \
             [expr {$corner in $marked ? "*" : ""}]]
     }
@@ -1024,6 +1210,8 @@ proc ::staramp::method::trace_lines {result} {
         [expr {[dict get $step4 resistance] / 1e3}] [dict get $chain count] \
         [::staramp::netlist::format_number [dict get $chain w]] \
         [::staramp::netlist::format_number [dict get $chain length]]]
+    lappend lines "  the whole grid at [join [dict get $step4 early] { and }], the slowest and the fastest\
+        design corner by the hand analysis, and the reference and the best two k at every design corner"
     lappend lines [format "  start: %.0f uA moves the step across C_L,eff in %.2f ns, %.0f %% of the\
         %.2f ns amplify phase, which M5 and M6 scaled by %.3f reach at %s" \
         [expr {1e6 * [dict get $start current]}] [expr {1e9 * [dict get $start time]}] \
@@ -1032,8 +1220,14 @@ proc ::staramp::method::trace_lines {result} {
     foreach width [dict get $step4 widths] {
         lappend lines [format "  M5 W = %s um (1.5^%d of the start):" \
             [::staramp::netlist::format_number [dict get $width output]] [dict get $width exponent]]
+        set index 0
         foreach k [dict get $width factors] judged [dict get $width judged] {
-            lappend lines "    [judged_text "k = $k" $judged]"
+            set text "    [judged_text "k = $k" $judged]"
+            if {$index ni [dict get $width finals]} {
+                append text ", at [join [dict get $step4 early] { and }] only"
+            }
+            lappend lines $text
+            incr index
         }
         set short [dict get $width short]
         lappend lines "    [judged_text {k = 0 reference} $short]"
@@ -1050,11 +1244,13 @@ proc ::staramp::method::trace_lines {result} {
     }
     lappend lines "  [dict get $step4 stop]"
 
-    lappend lines [format "step 5: M3, M4, M7 and M8 scaled by %s a step, R_dz up by as much, while\
-        every design corner where the step 4 choice settles still settles within %.0f %% of the\
-        window, no static, noise or supply figure that the choice meets starts to miss, and none that\
-        it misses rises by more than %s mV of static error or %s %% of the noise. A noise figure\
-        that misses its row is marked *." \
+    lappend lines [format "step 5: k raised one step of the grid at a time while the worst noise over\
+        the settled design corners falls, then M3, M4, M7 and M8 scaled by %s a step, R_dz up by as\
+        much, each kept while every design corner where the step 4 choice settles still settles\
+        within %.0f %% of the window, no static, noise or supply figure that the choice meets starts\
+        to miss, and none that it misses rises by more than %s mV of static error or %s %% of the\
+        noise. Each trial runs at the corners where the choice settles, and the kept sizes at the\
+        others at the end. A noise figure that misses its row is marked *." \
         $::staramp::method::scale_factor [expr {100 * $::staramp::method::settle_share}] \
         [expr {1e3 * $::staramp::method::static_resolution}] \
         [expr {100 * $::staramp::method::noise_resolution}]]
@@ -1071,9 +1267,21 @@ proc ::staramp::method::trace_lines {result} {
     foreach miss $others {
         lappend lines "    $miss"
     }
+    set rows {}
+    foreach row [dict get $step5 raised] {
+        lappend rows [format "k = %s" [dict get $row k]] $row
+    }
+    lappend rows stop [dict get $step5 raise_stop]
     foreach row [dict get $step5 scaled] {
+        lappend rows [format "m = %d" [dict get $row m]] $row
+    }
+    foreach {label row} $rows {
+        if {$label eq "stop"} {
+            lappend lines "  $row"
+            continue
+        }
         set judged [dict get $row judged]
-        set text [format "  m = %d: worst %.2f ns at %s, %d misses" [dict get $row m] \
+        set text [format "  %s: worst %.2f ns at %s, %d misses" $label \
             [dict get $judged worst_ns] [dict get $judged corner] [llength [dict get $judged misses]]]
         if {[llength [dict get $row reasons]] == 0} {
             append text ", kept"
