@@ -645,27 +645,16 @@ proc head_joint {side first} {
     paint_rect m1 [lindex $a 0] $y0 [lindex $b 2] $y1
 }
 
-proc opposite {side} {
-    return [expr {$side eq "top" ? "bottom" : "top"}]
-}
-
-# Each chain starts on the given head of its first segment and alternates
-# between joints on the other side and on that side, so it ends on the
-# side it starts from for an even count of segments.
-proc chain {first count {start top}} {
-    set other [opposite $start]
+# Each chain starts on the top head of its first segment and alternates
+# between bottom and top joints, so it ends on a top head for an even
+# count of segments.
+proc chain {first count} {
     for {set i 0} {$i < $count - 1} {incr i} {
-        head_joint [expr {$i % 2 == 0 ? $other : $start}] [expr {$first + $i}]
+        head_joint [expr {$i % 2 == 0 ? "bottom" : "top"}] [expr {$first + $i}]
     }
     set last [expr {$first + $count - 1}]
-    set end_side [expr {$count % 2 == 0 ? $start : $other}]
-    return [list [list $start $first] [list $end_side $last]]
-}
-
-# chain whose far end lies on the given side
-proc chain_to {first count side} {
-    set start [expr {$count % 2 == 0 ? $side : [opposite $side]}]
-    return [chain $first $count $start]
+    set end_side [expr {$count % 2 == 0 ? "top" : "bottom"}]
+    return [list [list top $first] [list $end_side $last]]
 }
 
 # Metal 3 and metal 4 over the array are claimed by net, and a shape is
@@ -732,34 +721,6 @@ proc head_drop {net end y} {
         error "resistor segment $index: no room for the drop of $net on metal 3 or metal 4"
     }
     return $x
-}
-
-# Bottom head tied down to the vss rail, which runs over the bottom side
-# of the array ring.
-proc head_to_vss {end y_rail} {
-    lassign $end side index
-    if {$side ne "bottom"} {
-        error "resistor segment $index: only a bottom head reaches the vss rail"
-    }
-    set rectangle [head bottom $index]
-    paint_rect m1 [lindex $rectangle 0] $y_rail [lindex $rectangle 2] [lindex $rectangle 3]
-}
-
-# Top head strapped up to the vdd rail on metal 3, under the metal 4
-# lines of the array nets.
-proc head_to_vdd {end y_rail} {
-    lassign $end side index
-    if {$side ne "top"} {
-        error "resistor segment $index: only a top head reaches the vdd rail"
-    }
-    set rectangle [head top $index]
-    set x [centre_x $rectangle]
-    set y_head [expr {[lindex $rectangle 3] - [rule pad_m3] / 2}]
-    set strap [wire $x $y_head $x $y_rail [rule pad_m3]]
-    claim m3 vdd $strap
-    via_stack $x $y_head m1 m3
-    paint_list m3 $strap
-    via_stack $x $y_rail m2 m3
 }
 
 # drain bar over the array to a gate
@@ -835,7 +796,7 @@ if {[catch {
     set M5 [unit_create M5 left [list [list M5 [transistor_cell M5 viagt] 1 source]]]
     set M6 [unit_create M6 left [list [list M6 [transistor_cell M6 viagb] 1 drain]]]
 
-    # resistor array of dummy, R_bp, R_bn, R_dz, dummy
+    # resistor array of dummy, R_b, R_dz, dummy
     set segment [dict get $sizes segment]
     if {[steps [dict get $segment l]] < [steps $::staramp::netlist::shortest_segment]} {
         error "resistor segment length [dict get $segment l] um is under\
@@ -843,7 +804,7 @@ if {[catch {
     }
     set bias_count [dict get $sizes rb_segments]
     set dead_zone_count [::staramp::netlist::dead_zone_segments $sizes]
-    set segment_count [expr {2 * $bias_count + $dead_zone_count + 2}]
+    set segment_count [expr {$bias_count + $dead_zone_count + 2}]
     set array_cell [generate [::staramp::netlist::segment_model [dict get $segment w]] \
         w [dict get $segment w] l [dict get $segment l] nx $segment_count m 1 \
         guard 1 viagb 100 viagt 100]
@@ -999,11 +960,9 @@ if {[catch {
     # Resistor array
     # ----------------------------------------------------------------------
 
-    # Segment 0 and the last segment are dummies. R_bp ends on a bottom
-    # head, which reaches the vss rail, and R_bn starts on a top head.
-    set bias_p_ends [chain_to 1 $bias_count bottom]
-    set bias_n_ends [chain [expr {$bias_count + 1}] $bias_count top]
-    set dead_zone_ends [chain [expr {2 * $bias_count + 1}] $dead_zone_count]
+    # segment 0 and the last segment are dummies
+    set bias_ends [chain 1 $bias_count]
+    set dead_zone_ends [chain [expr {$bias_count + 1}] $dead_zone_count]
 
     # dummies tied to the top and bottom sides of the ring
     foreach index [list 0 [expr {$segment_count - 1}]] {
@@ -1021,12 +980,8 @@ if {[catch {
     # Bias and dead zone nets
     # ----------------------------------------------------------------------
 
-    # R_bp from bp to vss and R_bn from vdd to bn
-    head_to_vss [lindex $bias_p_ends 1] [lindex $rail_vss 3]
-    head_to_vdd [lindex $bias_n_ends 0] [centre_y $rail_vdd]
-
-    # bp and bn: from the diodes to their chains
-    foreach {net tap end} [list bp $tap_bp [lindex $bias_p_ends 0] bn $tap_bn [lindex $bias_n_ends 1]] {
+    # bp and bn: from the diodes to the ends of R_b
+    foreach {net tap end} [list bp $tap_bp [lindex $bias_ends 0] bn $tap_bn [lindex $bias_ends 1]] {
         lassign $tap x y
         via_stack $x $y m2 m4
         set x_head [head_drop $net $end $y]

@@ -202,8 +202,7 @@ proc coupling {path first second} {
 # ----------------------------------------------------------------------
 
 set size_cases {odd_counts wide_devices minimum long_gates single_dead_zone
-    single_segments eight_tails sixteen_tails short_segments long_segments
-    next_block}
+    single_segments eight_tails sixteen_tails short_segments long_segments}
 enqueue design [file join $root design ringamp.sizes.tcl] drc,lvs,pex
 foreach case $size_cases {
     enqueue $case [file join $cases $case.sizes.tcl] drc,lvs
