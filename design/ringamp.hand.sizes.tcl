@@ -17,7 +17,7 @@ dict create \
     cell        ringamp \
     k           1 \
     m           4 \
-    segment     {w 0.35 l 0.75} \
+    segment     {w 0.35 l 0.6} \
     rb_segments 8 \
     devices {
         M1  {w 4.0 l 0.15 nf 2}

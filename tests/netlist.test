@@ -177,15 +177,10 @@ proc mirror_ratio {lines tail bias} {
 # R_dz = k R_b / m read back from the written block
 proc dead_zone {sizes} {
     set lines [element_lines [::staramp::netlist::block $sizes] [dict get $sizes cell]]
-    lassign [resistor_string $lines RBP bp  vss] rb  rb_model  rb_length
-    lassign [resistor_string $lines RBN vdd bn]  rbn rbn_model rbn_length
-    lassign [resistor_string $lines RDZ vp  vn]  rdz rdz_model rdz_length
-    if {$rb_model ne $rdz_model || $rb_length != $rdz_length
-            || $rbn_model ne $rdz_model || $rbn_length != $rdz_length} {
-        error "XRBP, XRBN and XRDZ segments differ in model or L"
-    }
-    if {$rbn != $rb} {
-        error "XRBP has $rb segments but XRBN has $rbn"
+    lassign [resistor_string $lines RB  bp bn] rb  rb_model  rb_length
+    lassign [resistor_string $lines RDZ vp vn] rdz rdz_model rdz_length
+    if {$rb_model ne $rdz_model || $rb_length != $rdz_length} {
+        error "XRB and XRDZ segments differ in model or L"
     }
     set m7 [mirror_ratio $lines M7 M10]
     set m8 [mirror_ratio $lines M8 M9]

@@ -130,34 +130,29 @@ proc ::staramp::hand::segment {sizes corner_fits} {
     return [::staramp::devices::resistance $corner_fits [dict get $segment w] [dict get $segment l]]
 }
 
-# Each diode carries its own I_b = (vdd - V_GS) / R_b. The current is
-# the sum of both branches, and vsg9 and vgs10 set the tail gates.
+# I_b = (vdd - V_SG9 - V_GS10) / R_b
 proc ::staramp::hand::bias {sizes corner_fits} {
     set vdd [dict get $corner_fits vdd]
+    lassign [part $sizes $corner_fits M9]  p9  w9
+    lassign [part $sizes $corner_fits M10] n10 w10
     set rb [expr {[dict get $sizes rb_segments] * [segment $sizes $corner_fits]}]
 
-    set result [dict create rb $rb]
-    set total 0.0
-    foreach {name key} {M9 vsg9 M10 vgs10} {
-        lassign [part $sizes $corner_fits $name] device width
-        set balance [list apply {{device width rb vdd current} {
-            expr {[::staramp::devices::vgs_for $device $current $width diode] \
-                + $current * $rb - $vdd}
-        }} $device $width $rb $vdd]
-        set current [solve $balance 1e-12 1e-2 1]
-        if {$current eq ""} {
-            error "bias branch of $name has no solution at vdd = $vdd V"
-        }
-        set vgs [::staramp::devices::vgs_for $device $current $width diode]
-        set index [string range $name 1 end]
-        dict set result $key $vgs
-        dict set result current_[string tolower $name] $current
-        dict set result gm$index [::staramp::devices::gm $device $vgs $width $vgs]
-        dict set result gds$index [::staramp::devices::gds $device $vgs $width $vgs]
-        set total [expr {$total + $current}]
+    set balance [list apply {{p9 w9 n10 w10 rb vdd current} {
+        expr {[::staramp::devices::vgs_for $p9 $current $w9 diode] \
+            + [::staramp::devices::vgs_for $n10 $current $w10 diode] \
+            + $current * $rb - $vdd}
+    }} $p9 $w9 $n10 $w10 $rb $vdd]
+    set current [solve $balance 1e-12 1e-2 1]
+    if {$current eq ""} {
+        error "bias branch has no solution at vdd = $vdd V"
     }
-    dict set result current $total
-    return $result
+    set vsg9  [::staramp::devices::vgs_for $p9 $current $w9 diode]
+    set vgs10 [::staramp::devices::vgs_for $n10 $current $w10 diode]
+    return [dict create current $current rb $rb vsg9 $vsg9 vgs10 $vgs10 \
+        gm9  [::staramp::devices::gm $p9 $vsg9 $w9 $vsg9] \
+        gm10 [::staramp::devices::gm $n10 $vgs10 $w10 $vgs10] \
+        gds9  [::staramp::devices::gds $p9 $vsg9 $w9 $vsg9] \
+        gds10 [::staramp::devices::gds $n10 $vgs10 $w10 $vgs10]]
 }
 
 # The tails M7 and M8 mirror m I_b, and what is left of vdd after V_GS3
@@ -171,7 +166,7 @@ proc ::staramp::hand::stage2 {sizes corner_fits bias} {
     lassign [part $sizes $corner_fits M8] p8 w8
     set vgs10 [dict get $bias vgs10]
     set vsg9 [dict get $bias vsg9]
-    set ideal [expr {[dict get $sizes m] * max([dict get $bias current_m9], [dict get $bias current_m10])}]
+    set ideal [expr {[dict get $sizes m] * [dict get $bias current]}]
 
     set balance [list apply {{n3 w3 p4 w4 n7 w7 p8 w8 vgs10 vsg9 vdd current} {
         set headroom [expr {$vdd - [::staramp::devices::vgs_for $n3 $current $w3] \
@@ -491,10 +486,15 @@ proc ::staramp::hand::noise_point {network frequency} {
     set g1 [expr {$g_n1 + $g_p1}]
     set a1 [complex_multiply [list $g1 0.0] [complex_inverse [admittance [expr {1.0 / $output_1}] $node_a $omega]]]
 
-    # bias lines, each diode node tied to the far rail through its own R_b
-    set to_rail [list [expr {1.0 / $rb}] 0.0]
-    lassign [bias_line [dict get $lines bn] $omega $to_rail] node_bn gate_bn seen_bn
-    lassign [bias_line [dict get $lines bp] $omega $to_rail] node_bp gate_bp seen_bp
+    # bias lines, each seen through R_b from the other diode
+    set lone_n [admittance [dict get $lines bn conductance] [dict get $lines bn diode] $omega]
+    set lone_p [admittance [dict get $lines bp conductance] [dict get $lines bp diode] $omega]
+    set rb_n [complex_inverse [complex_add [list $rb 0.0] [complex_inverse $lone_p]]]
+    set rb_p [complex_inverse [complex_add [list $rb 0.0] [complex_inverse $lone_n]]]
+    lassign [bias_line [dict get $lines bn] $omega $rb_n] node_bn gate_bn seen_bn
+    lassign [bias_line [dict get $lines bp] $omega $rb_p] node_bp gate_bp seen_bp
+    set across_n [complex_inverse [complex_add {1.0 0.0} [complex_multiply [list $rb 0.0] $lone_p]]]
+    set across_p [complex_inverse [complex_add {1.0 0.0} [complex_multiply [list $rb 0.0] $lone_n]]]
 
     # tail nodes with the Miller part of the tails' overlap
     set miller_n [complex_add {1.0 0.0} [complex_multiply [list $gm7 0.0] $seen_bn]]
@@ -559,8 +559,12 @@ proc ::staramp::hand::noise_point {network frequency} {
     set out_gain_1 [complex_power $from_out_1]
     set tail_n_through [complex_multiply $through_n $to_input]
     set tail_p_through [complex_multiply $through_p $to_input]
-    set bias_n [complex_multiply [list $gm7 0.0] $gate_bn [complex_inverse $node_bn] $tail_n_through]
-    set bias_p [complex_multiply [list $gm8 0.0] $gate_bp [complex_inverse $node_bp] $tail_p_through]
+    set bias_n [complex_add \
+        [complex_multiply [list $gm7 0.0] $gate_bn [complex_inverse $node_bn] $tail_n_through] \
+        [complex_multiply [list $gm8 0.0] $gate_bp [complex_inverse $node_bn] $across_n $tail_p_through]]
+    set bias_p [complex_add \
+        [complex_multiply [list $gm8 0.0] $gate_bp [complex_inverse $node_bp] $tail_p_through] \
+        [complex_multiply [list $gm7 0.0] $gate_bn [complex_inverse $node_bp] $across_p $tail_n_through]]
     set referral [dict create \
         M1 [expr {1.0 / ((1.0 + $gm_n * $clamp_n) * $g1) ** 2}] \
         M2 [expr {1.0 / ((1.0 + $gm_p * $clamp_p) * $g1) ** 2}] \
@@ -918,8 +922,7 @@ proc ::staramp::hand::figures {spec analyses} {
         "feedback factor"       {} 1   {}             {dict get $a beta}
         "crossover, phase 2"    MHz 1e-6 {}           {expr {[dict get $a crossover_phase2] / (2.0 * acos(-1))}}
         "stage 1 current"       uA 1e6 {}             {dict get $a stage1 current}
-        "bias current, M9"      uA 1e6 {}             {dict get $a bias current_m9}
-        "bias current, M10"     uA 1e6 {}             {dict get $a bias current_m10}
+        "bias current I_b"      uA 1e6 {}             {dict get $a bias current}
         "stage 2 current I2"    uA 1e6 {}             {dict get $a stage2 current}
         "dead zone V_dz"        mV 1e3 {}             {dict get $a stage2 dead_zone}
         "output current"        uA 1e6 {}             {dict get $a stage3 current}
@@ -986,7 +989,7 @@ proc ::staramp::hand::against {analysis small step} {
         autozero   "input inverter noise, held"     uV [expr {1e6 * [dict get $a noise_autozero_classes input_thermal]}] [dict get $small az_uv] \
         gm_in      "g_m of the input inverter"      uS [expr {1e6 * [dict get $a stage1 gm_in]}] [dict get $small gm_in_us] \
         stage1     "stage 1 current, clamped"       uA [expr {1e6 * [dict get $a stage1 current]}] [dict get $small stage1_ua] \
-        bias       "bias current of M9"             uA [expr {1e6 * [dict get $a bias current_m9]}] [dict get $small bias_ua] \
+        bias       "bias current I_b"               uA [expr {1e6 * [dict get $a bias current]}] [dict get $small bias_ua] \
         stage2     "stage 2 current I2"             uA [expr {1e6 * [dict get $a stage2 current]}] [dict get $small stage2_ua] \
         dead_zone  "dead-zone voltage"              mV [expr {1e3 * [dict get $a stage2 dead_zone]}] [dict get $small dead_zone_mv] \
         output     "output current"                 uA [expr {1e6 * [dict get $a stage3 current]}] [dict get $small output_ua] \

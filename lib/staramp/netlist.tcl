@@ -233,13 +233,9 @@ proc ::staramp::netlist::block {sizes {dead_zone_count ""}} {
     set model [segment_model [dict get $segment w]]
     set length [format_number [dict get $segment l]]
     set dead_zone_total [dead_zone_segments $sizes]
-    # Each bias diode has its own R_b to the opposite rail, so each tail
-    # gate line rests one threshold from its rail.
-    set bias_count [dict get $sizes rb_segments]
     foreach {label from to count} [list \
-            RBP bp  vss $bias_count \
-            RBN vdd bn  $bias_count \
-            RDZ vp  vn  $dead_zone_total] {
+            RB  bp bn [dict get $sizes rb_segments] \
+            RDZ vp vn $dead_zone_total] {
         for {set i 1} {$i <= $count} {incr i} {
             set a [expr {$i == 1 ? $from : "[string tolower $label]_[expr {$i - 1}]"}]
             set b [expr {$i == $count ? $to : "[string tolower $label]_$i"}]
