@@ -544,7 +544,10 @@ listed below with the fix as built and the test or run that covers it.
        guards hold and stops at the first cut that loses a settled
        corner), method-9.2 to 9.4 and 9.10, method-10.1 to 10.4 for the
        k step.
-     - Built. The tests pass.
+     - Built and tested on branch ``one-threshold-bias`` (commit c7a9a06),
+       not landed. Its choice for the committed topology kept m = 8,
+       whose extracted step run takes 134 s at tt against about 5 s, so
+       sign-off would pass CI's 60 minutes (study, section 10.4). Open.
    * - NC3
      - The stage 2 noise term divided each source by (g_m3 + g_m4)^2 A1^2,
        which cannot give stage 2 its measured share, because the tails
@@ -559,7 +562,10 @@ listed below with the fix as built and the test or run that covers it.
      - noise-6.1 to 6.14, each class of source in each phase against
        ngspice's per-device summary at tt within 1.3, and noise-6.15 to
        6.20.
-     - CLASSES_STATUS
+     - Built. The totals and eleven of the fourteen classes hold at tt on
+       the committed block. The clamps in both phases and S3 in phase 1
+       miss (noise-6.3, 6.10 and 6.13, listed misses), and the method's
+       noise step still uses equation 3.6. Open.
    * - NC4
      - The noise shares were set at nominal C, while at low C and 125 C the
        passive share rises, and the method could not see an R and C
@@ -567,9 +573,12 @@ listed below with the fix as built and the test or run that covers it.
      - major
      - The tool's corner header composes an R and C corner from the FET
        corner's section of the combined library and the kit's low or high
-       resistor and capacitor files. ss_1v62_125_rlow is a design corner
-       of the default specification.
+       resistor and capacitor files, so an R and C corner can be a design
+       corner.
      - corners-1.1 to 1.7 and 3.4 to 3.5 (the header's files and the
        measured R and C at low, nominal and high), and the noise at the
-       R and C corners in signoff's report (study, section 10).
-     - Built. The tests pass.
+       R and C corners in signoff's report (study, section 10.5).
+     - The header is built and its tests pass. The method run with
+       ss_1v62_125_rlow among the design corners is on branch
+       ``one-threshold-bias``, and the default specification keeps its
+       five design corners. Open.

@@ -12,7 +12,7 @@
 # fingers of one device add in power. Run from the repository root; it is
 # not part of CI:
 #   tclsh doc/noise_summary.tcl SIZES CORNER ...
-#   tclsh doc/noise_summary.tcl --deck RUN.SP LABEL
+#   tclsh doc/noise_summary.tcl --deck DECK LABEL
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -21,7 +21,7 @@ package require staramp::views
 
 proc usage {} {
     puts stderr "usage: tclsh doc/noise_summary.tcl SIZES CORNER ..."
-    puts stderr "       tclsh doc/noise_summary.tcl --deck RUN.SP LABEL"
+    puts stderr "       tclsh doc/noise_summary.tcl --deck DECK LABEL"
     exit 2
 }
 

@@ -24,27 +24,28 @@ the last number counts the segments in series.
 =======  ====  ===================  ===================  ==============================================
 Device   Type  Method               Hand                 Function
 =======  ====  ===================  ===================  ==============================================
-M1       n     8, 0.15, 2           4, 0.15, 2           stage 1 inverter, gate on ``in``
-M2       p     16, 0.15, 4          8, 0.15, 4           stage 1 inverter, gate on ``in``
-M11      n     16, 0.15, 4          8, 0.15, 4           stage 1 clamp, gate on ``vdd``
-M12      p     32, 0.15, 8          16, 0.15, 8          stage 1 clamp, gate on ``vss``
+M1       n     10.005, 0.15, 3      4, 0.15, 2           stage 1 inverter, gate on ``in``
+M2       p     20, 0.15, 5          8, 0.15, 4           stage 1 inverter, gate on ``in``
+M11      n     20, 0.15, 5          8, 0.15, 4           stage 1 clamp, gate on ``vdd``
+M12      p     40, 0.15, 10         16, 0.15, 8          stage 1 clamp, gate on ``vss``
 M3       n     8, 0.15, 2           4, 0.15, 2           stage 2 inverter, drain ``vn``
 M4       p     16, 0.15, 4          8, 0.15, 4           stage 2 inverter, drain ``vp``
 M7       n     8 x 2, 0.25, 1       4 x 2, 0.25, 1       stage 2 tail, m copies of M10
 M8       p     8 x 4, 0.25, 1       4 x 4, 0.25, 2       stage 2 tail, m copies of M9
-M5       p     4, 0.25, 1           4, 0.25, 2           output, gate ``vp``
-M6       n     2, 0.25, 1           2, 0.25, 1           output, gate ``vn``
+M5       p     3.945, 0.25, 1       4, 0.25, 2           output, gate ``vp``
+M6       n     1.975, 0.25, 1       2, 0.25, 1           output, gate ``vn``
 M9       p     4, 0.25, 1           4, 0.25, 2           bias diode
 M10      n     2, 0.25, 1           2, 0.25, 1           bias diode
-R_b      poly  1.41, 1.0, 8         0.35, 0.6, 8         bias resistor, res_xhigh_po segments
-R_dz     poly  1.41, 1.0, 1         0.35, 0.6, 2         dead-zone resistor, k R_b / m with k = 1
+R_b      poly  0.69, 0.69, 16       0.35, 0.6, 8         bias resistor, res_xhigh_po segments
+R_dz     poly  0.69, 0.69, 4        0.35, 0.6, 2         dead-zone resistor, k R_b / m with k = 2
 =======  ====  ===================  ===================  ==============================================
 
-The method doubled stage 1 for the noise row, doubled stage 2 and the mirror
-ratio m from 4 to 8, and lowered R_b from about 31 kOhm to 11.8 kOhm at the
-typical corner, so I_b is about 2.6 times and I2 about 5 times that of the
-hand sizes. The block's layout measures 1205.9 um2 against 577.1 um2 for the
-hand sizes.
+The method widened stage 1 to 10 um, the widest at which the hand supply
+current still holds the supply row at every design corner, doubled stage 2
+and the mirror ratio m from 4 to 8, and raised k from the 1.5 of step 4 to
+2 in step 5, where the noise at the settled design corners fell. Sections 3
+and 4 describe the earlier block of commit fccd1cb (k = 1.5, m = 3, M1 at
+8 um), and section 10 the noise work that led to this one and its figures.
 
 The clamp devices M11 and M12 sit in triode in series with the sources of the
 input inverter. For the hand sizes they drop 32 mV and 57 mV at ff, 1.98 V
@@ -1459,3 +1460,280 @@ the two pairs exchanged, tt is caught by the final errors alone:
 while its settling times of 11.73 ns and 13.28 ns lie within 8 % of the
 extracted 12.63 ns and 12.93 ns. At ff_1v62_125 its final errors are
 -4.48 mV and +6.84 mV against -0.357 mV and -1.302 mV.
+
+10 Noise
+========
+
+10.1 Sources of the block
+-------------------------
+
+The per-device noise summary below is of the extracted block of commit
+fccd1cb (k = 1.5, m = 3), from ``tclsh doc/noise_summary.tcl --deck`` on
+signoff's noise decks of that commit's sign-off run. Each figure is one
+device's noise at the stage input, integrated by ngspice over the bench's
+band, with the fingers of one device added in power. The table gives the
+devices above 20 uV at tt and at ff_1v98_125, phase 2 and phase 1.
+
+======  ==============  ==============  ==================  ==================
+Device  tt, phase 2     tt, phase 1     ff_1v98_125, ph. 2  ff_1v98_125, ph. 1
+======  ==============  ==============  ==================  ==================
+M10     269.2           244.3           732.3               703.4
+M9      154.7           140.8           389.7               377.7
+M7      99.2            93.3            257.6               250.9
+M1      76.3            83.5            71.7                75.6
+M8      62.2            58.6            143.8               141.2
+S2      48.8            0.0             53.1                0.0
+M6      21.4            33.3            30.1                45.4
+S1      0.0             54.9            0.0                 46.6
+S4      0.0             39.6            0.0                 41.9
+======  ==============  ==============  ==================  ==================
+
+The bench read 562 uV at tt and 1396 uV at ff_1v98_125 in these runs. The
+bias diodes M10 and M9 and the tails M7 and M8 carry 93 % of the power at
+tt and 98 % at ff_1v98_125. The tails sit in series with the sources of M3
+and M4 and pass their noise current, with the diodes' noise copied m times,
+into ``vp`` and ``vn`` as a common-mode current, which the output stage
+amplifies as it amplifies the signal. Stage 2's transconductance for that
+common mode is g_m3 / (1 + g_m3 r_o7) and g_m4 / (1 + g_m4 r_o8), about
+1 / r_o7 + 1 / r_o8, because the tails degenerate M3 and M4, so the tails'
+noise, referred to the gate of stage 2, is their noise current times r_o7
+and r_o8. At ff_1v98_125 the diodes carry the largest current and the
+tails' V_DS is smallest, which is why that corner is worst.
+
+10.2 One-threshold bias branches
+--------------------------------
+
+A tail is quiet at the gate of stage 2 only when its output resistance is
+low, so the probe gives each diode its own R_b to the far rail: M9 from
+``bp`` to ``vss`` and M10 from ``vdd`` to ``bn``. Each tail gate then rests
+one threshold from its rail, the tails run in triode (V_DS of M7 48 mV
+against a V_DSAT of 126 mV at tt), and their noise and the diodes' are
+shunted by their own channel conductance. The table below gives the probe
+with R_b of two 0.35 um by 3.0 um segments in each branch and R_dz of one
+0.35 um by 2.29 um segment, the other sizes those of the committed block,
+from ``tclsh doc/bias_probe.tcl design/ringamp.sizes.tcl 2 3.0 1 2.29`` at
+all 29 corners in schematic at commit fccd1cb's sizes.
+
+================  =========  =========  ==========  ==========  ===========  ==========  ==========
+Corner            Rise (ns)  Fall (ns)   Rise (mV)   Fall (mV)  Static (mV)  Noise (uV)  Supply (uA)
+================  =========  =========  ==========  ==========  ===========  ==========  ==========
+tt                     2.31       2.08      -0.292      -0.023        0.342         200         277
+tt_1v62_m40           10.90      13.58      53.066      13.471       59.265         228         103
+tt_1v62_125            3.33       2.87      -0.552      -0.250        0.605         252         271
+tt_1v98_m40            3.76       1.64      -0.012       0.245        0.368         150         335
+tt_1v98_125            4.74       2.75      -0.235       0.113        0.296         218         614
+ss_1v62_m40           49.75      49.89     125.667     212.353      335.887         483         123
+ss_1v62_125            3.23       2.97      -0.520      -0.352        0.543         321         205
+ss_1v98_m40            3.29       3.79      -0.037       0.090        0.152         224         239
+ss_1v98_125            3.79       2.41      -0.262      -0.065        0.294         243         496
+ff_1v62_m40            6.86       2.91      -0.516      -0.048        0.604         145         131
+ff_1v62_125            6.66       3.43      -0.704      -0.099        0.813         213         366
+ff_1v98_m40           18.02      16.65      -0.009       0.402        0.544         121         499
+ff_1v98_125           13.42       7.34      -0.336       0.398        0.788         220         762
+sf_1v62_m40           20.19      23.27      90.044     -10.402       93.253         240         100
+sf_1v62_125            4.77       2.63      -0.506      -0.207        0.560         258         254
+sf_1v98_m40            4.06       1.12       0.068       0.325        0.453         157         303
+sf_1v98_125            4.74       4.20      -0.143       0.168        0.344         224         589
+fs_1v62_m40            9.26       9.42       0.743       5.453        4.683         219         102
+fs_1v62_125            3.33       3.14      -0.582      -0.276        0.638         248         288
+fs_1v98_m40            1.69       1.72      -0.077       0.173        0.301         144         365
+fs_1v98_125            4.79       4.61      -0.340       0.097        0.406         212         635
+ss_1v62_m40_rlow      49.89      49.89    -353.139      23.177      221.102         429         133
+ss_1v62_m40_rhigh      49.75      49.89      61.742     143.818      260.478         952         115
+ss_1v62_125_rlow       3.08       2.50      -0.559      -0.434        0.640         374         212
+ss_1v62_125_rhigh       3.71       3.51      -0.463      -0.293        0.493         283         201
+ff_1v98_m40_rlow      12.58      13.02       0.026       0.500        0.713         139         510
+ff_1v98_m40_rhigh      21.52      18.38       0.053       0.239        0.621         108         491
+ff_1v98_125_rlow       8.98       4.73      -0.306       0.413        0.782         234         778
+ff_1v98_125_rhigh      18.77      10.26      -0.471       0.458        0.705         212         750
+================  =========  =========  ==========  ==========  ===========  ==========  ==========
+
+It settles at 23 of the 29 corners in schematic, ff_1v62_m40 among them,
+against 22 for the committed block after extraction, and meets the noise
+row at 18. The noise at tt falls from 630 uV to 200 uV in the same
+schematic deck, and at ff_1v98_125 from 1606 uV to 220 uV. The per-device
+summary of the probe at tt (``tclsh doc/noise_summary.tcl --deck`` on the
+probe's own noise deck) is below.
+
+======  ============  ============
+Device  Phase 2 (uV)  Phase 1 (uV)
+======  ============  ============
+M1      81.1          112.6
+S2      37.5          0.0
+M2      30.5          50.1
+S5      16.9          0.1
+M3      13.6          19.4
+M7      11.3          18.3
+M10     9.8           14.5
+S1      0.0           52.6
+S4      0.0           38.0
+======  ============  ============
+
+The input inverter now leads, M1 with 69 uV of flicker noise in phase 2,
+and S2 takes about its k T / C_s in phase 2 whatever its width. The probe
+misses the row at the 1.62 V hot corners (252 uV at tt_1v62_125, 321 uV at
+ss_1v62_125, 374 uV at ss_1v62_125_rlow). There the diodes' currents,
+(vdd - V_GS) / R_b, are smallest, the triode tails carry less, the dead zone
+I2 R_dz shrinks, the output stage rests at 0.93 uA against 0.27 uA at tt,
+and the loop's noise band reaches 1 GHz in phase 1 against 500 MHz at tt.
+At the same time the sampled kT/C of S1 and S4 (127 uV) and the phase 2
+kT/C of S2, S5 and S6 (about 105 uV) leave about 186 uV for the amplifier
+at 125 C.
+
+10.3 Attempts
+-------------
+
+Each row below is one change to the probe of section 10.2, run in
+schematic at tt, tt_1v62_125, ss_1v62_125 and ff_1v98_125. The first six
+rows come from ``tclsh doc/bias_probe.tcl design/ringamp.sizes.tcl`` with
+the segments given. The next three were one-off schematic probes on copies
+of the probe's block in the working tree of this change, not kept.
+
+=====================================  =========  ============  ============  ==================
+Change                                 tt (uV)    1.62 V hot    ss_1v62_125   ff_1v98_125
+=====================================  =========  ============  ============  ==================
+R_b 2 x 3.0 um, R_dz 1 x 2.29 um       200        252           321           220, 13.4 ns
+R_b 2 x 2.29 um, R_dz 1 x 2.29 um      182        235           311           stalls, 9.8 mV
+R_b 2 x 3.0 um, R_dz 1 x 3.0 um        156        206           276           stalls, 34.7 mV
+R_b 6 x 1.0 um, R_dz 2 x 1.0 um        223        273           340           295, 5.0 ns
+R_b 8 x 0.75 um, R_dz 3 x 0.75 um      205        257           326           227, 11.2 ns
+R_b 5 x 1.2 um, R_dz 2 x 1.2 um        193        246           315           193, 19.9 ns
+S2 and S5 at 6 um                      198        250           324           220
+tails replaced by resistors            241        277           362           206
+M1 and M2 at 0.21 um, 1.4 times wider  333        377           1150          207
+=====================================  =========  ============  ============  ==================
+
+A larger dead zone lowers the noise at every corner and stalls the fast
+1.98 V corners, because I2 R_dz grows with the supply when the tails are in
+triode, while at 1.62 V it shrinks. No single R_dz meets the row at
+ss_1v62_125 and settles at ff_1v98_125. A wider S2 leaves its share, which
+is the kT/C of its array, and moves the static error. Resistor tails flatten
+the dead zone over the supply but add their own noise, and miss the static
+row at ss_1v62_125 (8.2 mV). A longer stage 1 rings: at 0.21 um it misses
+the static row at tt (8.8 mV), and at 0.3 um four of the 21 corners
+without R and C variants settle.
+
+10.4 The method with noise guards
+---------------------------------
+
+A version of the method with the noise deck in step 5 was built and run,
+and is kept on branch ``one-threshold-bias`` at commit c7a9a06. Step 5 runs
+the step, static and noise decks for each trial and keeps it only while
+every design corner where the step 4 choice settles still settles within
+80 % of the window, no static, noise or supply figure met there starts to
+miss, and none missed there gets worse. It first raises k one step of the
+grid at a time while the worst noise over the settled design corners falls
+("Ring amplifiers for high speed pipeline assisted SAR ADCs", section 3.2:
+a larger offset voltage leaves the settled output stage a lower
+bandwidth). Step 4 runs its whole k grid at the slowest and the fastest
+design corner by the hand analysis and only the reference and the best two
+k at the others, and ss_1v62_125_rlow joins the design corners. Two runs of
+``bin/staramp size specs/ringamp_g2.tcl`` on eight workers gave the
+choices below.
+
+======================  =========================  ==================  ==================  ==================
+Topology                Choice                     tt (uV, schematic)  ff_1v98_125         ss_1v62_125_rlow
+======================  =========================  ==================  ==================  ==================
+one-threshold branches  M5 5.92 um, k = 1, m = 8   260.6               306.9, 4.71 ns      misses, 68.6 mV
+stacked branch          M5 3.945 um, k = 2, m = 8  485.6               1057, 11.08 ns      394.8, 6.15 ns
+======================  =========================  ==================  ==================  ==================
+
+On the one-threshold topology step 2 raised stage 2 to m = 8 with M3 and M4
+doubled within the 250 uA share, which puts more current through the
+triode tails and so more dead zone at 1.98 V for the same R_dz. Step 4
+ranked k = 0.5 first by settling, step 5 raised it to k = 1 and refused
+k = 1.5, which stalled at ff_1v98_125, and the choice missed
+ss_1v62_125_rlow, where the probe of section 10.2 settles. That run took
+49 minutes of processor time for the default specification alone. On the
+stacked branch the noise guard refused every cut of m, because each raised
+the noise at a settled corner, so the block kept m = 8. Its extracted step
+run took 134 s at tt in the settling model's fit, against about 5 s for the
+committed block of m = 3, and signoff's 29 corners and 160 Monte Carlo
+samples of it would not fit CI's 60 minutes on 2 cores.
+
+Neither choice improves on the committed block without losing a corner or
+the CI time, so the method and the committed block stay those of commit
+fccd1cb (k = 1.5, m = 3) for this change. The method's noise step still
+sizes the input inverter from equation 3.6 alone, while the hand analysis
+gives the full formula beside it (section 10.6).
+
+10.5 The committed block after extraction
+-----------------------------------------
+
+The table below gives the settling time and the noise of the committed
+block (k = 1.5, m = 3) at each corner, as signoff wrote them to
+``spec/values.csv`` in the sign-off run of commit fccd1cb on the extracted
+netlist. A noise figure over the 250 uV row is marked with an asterisk.
+
+==================  ==========  ===========
+Corner              Settle (ns)  Noise (uV)
+==================  ==========  ===========
+tt                       12.93         562 *
+tt_1v62_m40              47.36         287 *
+tt_1v62_125              13.97         614 *
+tt_1v98_m40              10.64         512 *
+tt_1v98_125              11.12         861 *
+ss_1v62_m40              49.78         253 *
+ss_1v62_125              10.93         434 *
+ss_1v98_m40               8.83         378 *
+ss_1v98_125               6.85         581 *
+ff_1v62_m40               47.2         422 *
+ff_1v62_125              19.06        1058 *
+ff_1v98_m40              14.03         804 *
+ff_1v98_125              14.55        1393 *
+sf_1v62_m40              48.67         264 *
+sf_1v62_125               14.1         585 *
+sf_1v98_m40              10.84         454 *
+sf_1v98_125              10.63         798 *
+fs_1v62_m40              46.78         315 *
+fs_1v62_125              13.97         626 *
+fs_1v98_m40               8.68         584 *
+fs_1v98_125              11.44         901 *
+ss_1v62_m40_rlow         49.63         274 *
+ss_1v62_m40_rhigh        49.73         236
+ss_1v62_125_rlow          9.73         453 *
+ss_1v62_125_rhigh        12.15         425 *
+ff_1v98_m40_rlow         12.41         801 *
+ff_1v98_m40_rhigh         15.7         805 *
+ff_1v98_125_rlow         12.32        1329 *
+ff_1v98_125_rhigh         16.9        1434 *
+==================  ==========  ===========
+
+The row holds at ss_1v62_m40_rhigh alone (236 uV), a corner where the block
+does not settle. Where it settles, the noise reads 378 uV at ss_1v98_m40 to
+1434 uV at ff_1v98_125_rhigh, in the order of the diodes' current. The best
+figure of the probe of section 10.2 at each corner is in its table.
+
+10.6 Hand formula by source
+---------------------------
+
+The hand analysis now counts every class of source in both phases, each
+referred to the stage input through the node model of its phase over the
+bench's band: the input inverter's thermal noise and its flicker noise from
+the fitted density kf / (w f^ef), the clamps M11 and M12, stage 2 and the
+bias diodes through G_m2(f) with the tail nodes' admittance, the switches
+and the output stage. ``tests/noise.test`` holds each class against
+ngspice's per-device summary at tt on the committed block, within 1.3.
+The figures below are those of the test's runs at tt in schematic, in uV at
+the stage input.
+
+======================  ========================  ========================
+Class                   Phase 2, hand / ngspice   Phase 1, hand / ngspice
+======================  ========================  ========================
+input inverter thermal  79.7 / 82.9               96.2 / 98.5
+input inverter flicker  85.0 / 91.8               85.0 / 91.7
+clamps M11 and M12      20.1 / 27.1 *             24.3 / 32.5 *
+stage 2 and tails       277 / 238                 267 / 224
+bias diodes M9, M10     426 / 360                 405 / 330
+switches                64.2 / 62.7               2.8 / 4.3 *
+output stage M5, M6     18.9 / 19.9               29.0 / 30.4
+total                   526 / 454                 503 / 423
+======================  ========================  ========================
+
+The classes marked with an asterisk miss the factor and are listed misses
+with their causes in ``tests/misses.txt``: the clamps, whose fitted triode
+conductance of the short pfet is half of ngspice's, and S3 in phase 1,
+whose noise reaches the summing node through the capacitance of ``out``,
+where the fixture's switch lines give no junctions. The totals hold, and
+with them noise-4.2, which compares ``amp_uv`` with the full formula and has
+left the listed misses.

@@ -10,7 +10,7 @@ dict create \
     settle_band    1m \
     clock          50meg \
     output_range   {0.4 1.4} \
-    design_corners {tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125 ff_1v62_125 ss_1v62_125_rlow} \
+    design_corners {tt ss_1v62_m40 sf_1v62_m40 ff_1v98_125 ff_1v62_125} \
     limits {
         static_error    1m
         noise           250u

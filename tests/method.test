@@ -67,25 +67,12 @@ proc static_figures {error} {
     return $figures
 }
 
-# Input-referred noise at every design corner, above the 250 uV row as
-# every block of the method reads, with its two amplifier terms.
-proc noise_figures {{vin 430.0}} {
-    set figures [dict create]
-    foreach name [dict get $::spec design_corners] {
-        dict set figures $name [dict create vin_uv $vin amp_uv 250.0 az_uv 300.0 sampled_uv 110.0]
-    }
-    return $figures
-}
-
-# sizes, figures and judgement as step 5 takes and gives them
-proc judged_entry {sizes figures static noise} {
-    return [dict create sizes $sizes figures $figures static $static noise $noise \
-        judged [::staramp::method::judge $::spec $figures $static $noise]]
-}
-
-# step 4 choice that settles everywhere, as step 5 takes it
+# step 4 choice that passes everywhere, as step 5 takes it
 proc chosen {sizes} {
-    return [judged_entry $sizes [candidate] [static_figures 0.3] [noise_figures]]
+    set figures [candidate]
+    set static [static_figures 0.3]
+    return [dict create sizes $sizes figures $figures static $static \
+        judged [::staramp::method::judge $::spec $figures $static]]
 }
 
 # k R_b / (m R_dz) of a sizes dict at one corner
@@ -129,9 +116,6 @@ proc improving_runner {kind spec sizes args} {
             }
             return $result
         }
-        noise {
-            return [noise_figures]
-        }
     }
 }
 
@@ -153,9 +137,6 @@ proc passing_runner {kind spec sizes args} {
         static {
             lassign $args corners
             return [static_figures 0.3]
-        }
-        noise {
-            return [noise_figures]
         }
     }
 }
@@ -363,7 +344,7 @@ foreach {first stand_in prefix} {1 written {} 7 driven driven_} {
 # ----------------------------------------------------------------------
 
 test method-3.1 {a loop that never stops improving ends at six widths} -body {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
     list [llength $widths] [dict get $best stop] \
         [lmap width $widths {dict get $width exponent}]
@@ -373,27 +354,24 @@ test method-3.2 {the run bound stops the loop before a batch would pass it} -set
     set saved $::staramp::method::run_limit
     set ::staramp::method::run_limit 80
 } -body {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     lassign [::staramp::method::step4 $spec $base $fits improving_runner] best widths
-    list [llength $widths] [dict get $best stop] $::staramp::method::runs
+    list [llength $widths] [dict get $best stop] $::staramp::method::transients
 } -cleanup {
     set ::staramp::method::run_limit $saved
-} -result {3 {stopped at the bound of the run} 78}
+} -result {2 {stopped at the bound of the run} 70}
 
-# At the six design corners of the default specification the longest run
-# is six widths of 26 runs (156), seven k at the two early corners and the
-# reference and the best two k at the other four, the static and noise
-# decks of the choice (12), one k step of step 5 whose noise does not fall
-# (18) and six cuts of m down to 1 in steps of the step, static and noise
-# decks (108). The bound then leaves no room for another cut.
-test method-3.3 {a whole sizing run counts its deck runs and stays within 300} -body {
+# At the five design corners of the default specification the longest run
+# is six widths of seven runs (210), the static deck of the choice (5) and
+# step 5 down from m = 8 to m = 1 in six steps of both decks (60).
+test method-3.3 {a whole sizing run counts its transients and stays within 300} -body {
     set result [::staramp::method::size $spec $base $fits improving_runner]
-    set runs [dict get $result runs]
-    list $runs [expr {$runs <= 300}] [dict get $result trace step5 stop] [dict get $result sizes m]
-} -result {294 1 {stopped at the bound of the run} 1}
+    set transients [dict get $result transients]
+    list $transients [expr {$transients <= 300}]
+} -result {275 1}
 
 test method-3.4 {every sizes dict of step 5 keeps k R_b / (m R_dz) at 1} -body {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     set start $stage2_sizes
     lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     set reference [::staramp::devices::corner_fits $fits tt]
@@ -428,7 +406,7 @@ proc raised_output {chain} {
 }
 
 test method-3.5 {step 5 never raises the output quiescent current} -body {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     set start $stage2_sizes
     lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $start]] last scaled stop
     raised_output [concat [list $start] [lmap row $scaled {dict get $row sizes}]]
@@ -548,14 +526,11 @@ proc shorted_runner {reference kind spec sizes args} {
         static {
             return [static_figures 0.3]
         }
-        noise {
-            return [noise_figures]
-        }
     }
 }
 
 proc step4_with {runner} {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     set start $::stage2_sizes
     return [::staramp::method::step4 $::spec $start $::fits $runner]
 }
@@ -706,35 +681,30 @@ proc missing_at {args} {
     return $figures
 }
 
-# refusal of a cut with the given figures against a choice with its own
-proc refused {choice figures} {
-    set static [static_figures 0.3]
-    set noise [noise_figures]
-    set reasons [::staramp::method::refusal $::spec \
-        [judged_entry {} $choice $static $noise] [judged_entry {} $figures $static $noise]]
-    return [expr {[llength $reasons] > 0}]
+proc refused {passing figures} {
+    set judged [::staramp::method::judge $::spec $figures [static_figures 0.3]]
+    return [expr {[::staramp::method::refusal $::spec $passing $figures $judged] ne ""}]
 }
 
 test method-8.1 {a step that adds a miss is refused and one that adds none is kept, in both orders} -body {
-    set choice [missing_at ss_1v62_m40 ff_1v62_125]
+    set passing {tt sf_1v62_m40 ff_1v98_125}
     set adding [missing_at ss_1v62_m40 tt]
     set same [missing_at ss_1v62_m40]
-    list [refused $choice $adding] [refused $choice $same] \
-        [refused $choice $same] [refused $choice $adding]
+    list [refused $passing $adding] [refused $passing $same] \
+        [refused $passing $same] [refused $passing $adding]
 } -result {1 0 0 1}
 
 test method-8.2 {a step slower than 80 % of the window at a corner the choice passes is refused} -body {
-    set choice [missing_at ss_1v62_m40 ff_1v62_125]
+    set passing {tt sf_1v62_m40 ff_1v98_125}
     set inside [missing_at ss_1v62_m40]
     dict set inside tt settle_ns 19.9
     set past [missing_at ss_1v62_m40]
     dict set past tt settle_ns 20.1
-    list [refused $choice $inside] [refused $choice $past]
+    list [refused $passing $inside] [refused $passing $past]
 } -result {0 1}
 
 # Stand-in runs in which every candidate misses at ss_1v62_m40. With
 # "adding" each also misses at tt, which the choice of scaled_with passes.
-# The noise meets its row, so the misses counted are those of settling.
 proc scaling_runner {mode kind spec sizes args} {
     switch -- $kind {
         sweep {
@@ -752,16 +722,16 @@ proc scaling_runner {mode kind spec sizes args} {
         static {
             return [static_figures 0.3]
         }
-        noise {
-            return [noise_figures 200.0]
-        }
     }
 }
 
 proc scaled_with {mode} {
-    set ::staramp::method::runs 0
+    set ::staramp::method::transients 0
     set start $::stage2_sizes
-    set choice [judged_entry $start [missing_at ss_1v62_m40] [static_figures 0.3] [noise_figures 200.0]]
+    set figures [missing_at ss_1v62_m40]
+    set static [static_figures 0.3]
+    set choice [dict create sizes $start figures $figures static $static \
+        judged [::staramp::method::judge $::spec $figures $static]]
     lassign [::staramp::method::step5 $::spec $::fits [list scaling_runner $mode] $choice] \
         last scaled stop
     return [list [dict get $last sizes m] [llength $scaled] \
@@ -770,10 +740,8 @@ proc scaled_with {mode} {
 
 test method-8.3 {step 5 runs past a missing corner of the choice and stops at a new one, in both orders} -body {
     list [scaled_with adding] [scaled_with same] [scaled_with same] [scaled_with adding]
-} -result {{8 1 1 1} {1 6 0 0} {1 6 0 0} {8 1 1 1}}
+} -result {{8 1 1 1} {1 6 1 0} {1 6 1 0} {8 1 1 1}}
 
-# The trace prints the miss under the choice alone, because the six cuts run
-# at the corners where the choice settles.
 test method-8.4 {a sizing run whose choice misses a corner runs step 5 and prints the misses} -body {
     set result [::staramp::method::size $spec $base $fits {scaling_runner same}]
     set lines [::staramp::method::trace_lines $result]
@@ -782,252 +750,6 @@ test method-8.4 {a sizing run whose choice misses a corner runs step 5 and print
         [llength [lsearch -all -glob $lines "    ss_1v62_m40: settles in 40.00 ns*"]] \
         [dict get $result sizes m]
 } -result {6 {stopped at m = 1} 1 1}
-
-# ----------------------------------------------------------------------
-# Guards of step 5
-# ----------------------------------------------------------------------
-
-# Stand-in runs whose figures follow m. CHANGES maps a value of m to the
-# figures that differ there from the good ones, in groups of kind, corner,
-# figure and value. The noise misses its row at every corner throughout.
-proc stepped_runner {changes kind spec sizes args} {
-    switch -- $kind {
-        sweep  { set result [candidate] }
-        static { set result [static_figures 0.3] }
-        noise  { set result [noise_figures] }
-    }
-    set m [dict get $sizes m]
-    if {[dict exists $changes $m]} {
-        foreach {changed corner name value} [dict get $changes $m] {
-            if {$changed eq $kind} {
-                dict set result $corner $name $value
-            }
-        }
-    }
-    if {$kind eq "sweep"} {
-        return [lrepeat [llength [lindex $args 0]] $result]
-    }
-    return $result
-}
-
-proc stepped {changes} {
-    set ::staramp::method::runs 0
-    lassign [::staramp::method::step5 $::spec $::fits [list stepped_runner $changes] \
-        [chosen $::stage2_sizes]] last scaled stop
-    return [list [dict get $last sizes m] \
-        [lmap row $scaled {expr {[llength [dict get $row reasons]] == 0 ? "[dict get $row m] kept" : "[dict get $row m] refused"}}] \
-        $stop]
-}
-
-# a judged choice or cut, good but for the groups of source, corner,
-# figure and value given
-proc entry_with {args} {
-    set parts [dict create figures [candidate] static [static_figures 0.3] noise [noise_figures]]
-    foreach {source corner name value} $args {
-        dict set parts $source $corner $name $value
-    }
-    return [judged_entry {} [dict get $parts figures] [dict get $parts static] [dict get $parts noise]]
-}
-
-proc kept {choice cut} {
-    return [expr {[llength [::staramp::method::refusal $::spec $choice $cut]] == 0}]
-}
-
-# Every candidate reads 430 uV at every design corner. Step 5 goes on while
-# the noise does not rise (425 uV at tt at m = 6, back to 430 uV at m = 5)
-# and stops at m = 4, where tt no longer settles.
-set quiet_changes {
-    6 {noise tt vin_uv 425.0}
-    4 {sweep tt settle_ns 40.0 sweep tt settle_rise_ns 40.0}
-}
-set quiet_result [::staramp::method::size $spec $base $fits [list stepped_runner $quiet_changes]]
-
-test method-9.1 {with no candidate meeting the noise row step 5 cuts while the guards hold and stops where a settled corner misses} -body {
-    set choice [dict get $quiet_result trace step5 choice judged]
-    list [dict get $choice failing] [llength [dict get $choice settled]] \
-        [llength [lsearch -all -glob [dict get $choice misses] "*: noise 430.0 uV"]] \
-        [lmap row [dict get $quiet_result trace step5 scaled] {
-            list [dict get $row m] [llength [dict get $row reasons]]
-        }] \
-        [dict get $quiet_result trace step5 stop] [dict get $quiet_result sizes m] \
-        [dict get $quiet_result runs]
-} -result {0 6 6 {{6 0} {5 0} {4 1}} {stopped at m = 4, because it no longer settles at tt, where the step 4 choice settles} 5 136}
-
-test method-9.2 {a cut that raises the noise at a corner the choice misses is refused and one that lowers it is kept} -body {
-    stepped {6 {noise tt vin_uv 420.0} 5 {noise tt vin_uv 440.0}}
-} -result {6 {{6 kept} {5 refused}} {stopped at m = 5, because its noise at tt rises from the step 4 choice's 430 uV to 440 uV}}
-
-test method-9.3 {a cut that makes a corner miss the static row that the choice meets is refused} -body {
-    stepped {6 {static ff_1v98_125 error_mv 0.9} 5 {static ff_1v98_125 error_mv 1.2}}
-} -result {6 {{6 kept} {5 refused}} {stopped at m = 5, because its static error at ff_1v98_125, 1.2 mV, misses the 1 mV that the step 4 choice meets with 0.3 mV}}
-
-# The slack is 0.01 mV of static error and 0.1 % of the noise where the
-# choice misses, and none where it meets the row.
-test method-9.4 {a guard just inside its slack keeps the cut and one just past it refuses it} -body {
-    set outcome {}
-    foreach {choice inside past} {
-        {static ff_1v98_125 error_mv 1.2}   {static ff_1v98_125 error_mv 1.2095} {static ff_1v98_125 error_mv 1.2105}
-        {noise tt vin_uv 400.0}             {noise tt vin_uv 400.35}            {noise tt vin_uv 400.45}
-        {static ff_1v98_125 error_mv 0.99}  {static ff_1v98_125 error_mv 1.0}   {static ff_1v98_125 error_mv 1.001}
-        {noise tt vin_uv 249.9}             {noise tt vin_uv 250.0}             {noise tt vin_uv 250.1}
-        {figures tt iavg_ua 990.0}          {figures tt iavg_ua 999.9}          {figures tt iavg_ua 1000.1}
-    } {
-        set before [entry_with {*}$choice]
-        lappend outcome [kept $before [entry_with {*}$inside]] [kept $before [entry_with {*}$past]]
-    }
-    set outcome
-} -result {1 0 1 0 1 0 1 0 1 0}
-
-# The guard holds each corner to itself, so a cut that lowers the noisier
-# corner and raises the quieter one is refused although its worst falls.
-test method-9.5 {unequal noise across corners is guarded corner by corner, in both orders} -body {
-    set refused_at {}
-    foreach {tt ff cut_tt cut_ff} {
-        400.0 450.0 420.0 430.0
-        450.0 400.0 430.0 420.0
-        400.0 450.0 390.0 440.0
-        450.0 400.0 440.0 390.0
-    } {
-        set choice [entry_with noise tt vin_uv $tt noise ff_1v98_125 vin_uv $ff]
-        set cut [entry_with noise tt vin_uv $cut_tt noise ff_1v98_125 vin_uv $cut_ff]
-        set corners {}
-        foreach reason [::staramp::method::refusal $spec $choice $cut] {
-            regexp {at (\S+) rises} $reason -> corner
-            lappend corners $corner
-        }
-        lappend refused_at $corners
-    }
-    set refused_at
-} -result {tt ff_1v98_125 {} {}}
-
-# the good noise figures with one figure at one corner dropped or garbled
-proc spoiled_runner {spoil kind spec sizes args} {
-    if {$kind ne "noise"} {
-        return [passing_runner $kind $spec $sizes {*}$args]
-    }
-    set figures [noise_figures]
-    lassign $spoil corner name value
-    if {$value eq "missing"} {
-        dict unset figures $corner $name
-    } else {
-        dict set figures $corner $name $value
-    }
-    return $figures
-}
-
-test method-9.6 {a noise figure that is missing or not a number stops step 5 and is never read as zero} -body {
-    set outcome {}
-    foreach spoil {
-        {sf_1v62_m40 vin_uv missing}
-        {tt vin_uv nan}
-        {ff_1v62_125 vin_uv {}}
-        {tt az_uv missing}
-    } {
-        set ::staramp::method::runs 0
-        set failed [catch {::staramp::method::step5 $spec $fits [list spoiled_runner $spoil] \
-            [chosen $stage2_sizes]} message options]
-        lappend outcome $failed [lrange [dict get $options -errorcode] 0 2] $message
-    }
-    set outcome
-} -result {1 {STARAMP METHOD FIGURE} {figure vin_uv is missing at sf_1v62_m40} 1 {STARAMP METHOD FIGURE} {figure vin_uv at tt is not a number: "nan"} 1 {STARAMP METHOD FIGURE} {figure vin_uv at ff_1v62_125 is not a number: ""} 1 {STARAMP METHOD FIGURE} {figure az_uv is missing at tt}}
-
-# A written deck without models in place of the noise deck, which prints
-# every noise figure as 1.5 but for the one changed.
-proc written_noise_deck {name text} {
-    set lines [list "* noise stand-in" "v1 a 0 1" "r1 a 0 1k" ".control" "op"]
-    foreach figure $::staramp::benches::noise_figures {
-        if {$figure ne $name} {
-            lappend lines "echo \"$figure = 1.5\""
-        } elseif {$text ne "missing"} {
-            lappend lines "echo \"$figure = $text\""
-        }
-    }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]
-}
-
-test method-9.7 {a noise run through ngspice that prints vin_uv garbled or not at all fails} -setup {
-    rename ::staramp::method::noise_deck ::staramp::method::noise_deck_saved
-} -body {
-    set outcome {}
-    foreach text {missing nan 4.2.1} {
-        proc ::staramp::method::noise_deck {spec sizes corner} [list written_noise_deck vin_uv $text]
-        set failed [catch {::staramp::method::ngspice_noise $spec $base {tt} garbled} message]
-        regexp {failed: ([^(]*?)\s*\(log} $message -> reason
-        lappend outcome $failed $reason
-    }
-    set outcome
-} -cleanup {
-    rename ::staramp::method::noise_deck {}
-    rename ::staramp::method::noise_deck_saved ::staramp::method::noise_deck
-} -result {1 {figure vin_uv is missing} 1 {figure vin_uv is not a number: "nan"} 1 {figure vin_uv is not a number: "4.2.1"}}
-
-test method-9.8 {the trace prints each cut's worst time, misses, noise at every corner and reason} -body {
-    set lines [::staramp::method::trace_lines $quiet_result]
-    set noise_lines [lsearch -all -inline -glob $lines "    noise: tt *"]
-    list [llength [lsearch -all -glob $lines "  m = ?: worst 5.00 ns at *, 6 misses, kept"]] \
-        [llength [lsearch -all -glob $lines "  m = 4: worst 5.00 ns at *, 7 misses, refused"]] \
-        [lindex $noise_lines 0] [lindex $noise_lines 1] [llength $noise_lines] \
-        [llength [lsearch -all -glob $lines "    held by the auto-zero: tt 300.0, *"]] \
-        [lsearch -all -inline -glob $lines "    tt: *"] \
-        [lsearch -all -inline -glob $lines "    refused: *"]
-} -result {2 1 {    noise: tt 430.0*, ss_1v62_m40 430.0*, sf_1v62_m40 430.0*, ff_1v98_125 430.0*, ff_1v62_125 430.0*, ss_1v62_125_rlow 430.0* uV} {    noise: tt 430.0*, ss_1v62_m40 430.0*, sf_1v62_m40 430.0*, ff_1v98_125 430.0*, ff_1v62_125 430.0*, ss_1v62_125_rlow 430.0* uV} 5 1 {{    tt: settles in 40.00 ns with 0.200 mV of final error}} {{    refused: its worst noise over the settled corners, 430.0 uV, does not fall below 430.0 uV} {    refused: it no longer settles at tt, where the step 4 choice settles}}}
-
-test method-9.9 {the figure table prints the noise at every design corner against its limit, misses marked} -body {
-    lassign [::staramp::method::table $spec $quiet_result] text misses
-    set line [lsearch -inline -glob [split $text \n] "input noise *"]
-    list [regexp -all {430\*} $line] [lindex $line end] $misses
-} -result {6 250 6}
-
-test method-9.10 {a noise or static miss fails no corner, so the ranking stays on settling, in both orders} -body {
-    set quiet_slow [::staramp::method::judge $spec [candidate settle_ns 9.0] \
-        [static_figures 0.3] [noise_figures 200.0]]
-    set noisy_fast [::staramp::method::judge $spec [candidate settle_ns 6.0] \
-        [static_figures 1.2] [noise_figures 430.0]]
-    list [dict get $noisy_fast failing] [llength [dict get $noisy_fast passing]] \
-        [llength [dict get $noisy_fast misses]] \
-        [::staramp::method::best [list $quiet_slow $noisy_fast]] \
-        [::staramp::method::best [list $noisy_fast $quiet_slow]]
-} -result {0 6 12 1 0}
-
-test method-9.11 {step 5 starts a cut only when its deck runs at the six settled corners fit the bound} -body {
-    set outcome {}
-    foreach left {18 17} {
-        set ::staramp::method::runs [expr {$::staramp::method::run_limit - $left}]
-        lassign [::staramp::method::step5 $spec $fits passing_runner [chosen $stage2_sizes]] last scaled stop
-        lappend outcome [llength $scaled] $stop $::staramp::method::runs
-    }
-    set outcome
-} -result {1 {stopped at the bound of the run} 300 0 {stopped at the bound of the run} 283}
-
-test method-9.14 {the settling guard names the slower of two corners past 80 % of the window, in both orders} -body {
-    set named {}
-    foreach {tt ff} {20.5 21.0 21.0 20.5} {
-        set cut [entry_with figures tt settle_ns $tt figures ff_1v98_125 settle_ns $ff]
-        lappend named [::staramp::method::refusal $spec [entry_with] $cut]
-    }
-    set named
-} -result {{{it settles in 21.00 ns at ff_1v98_125, past 80 % of the window}} {{it settles in 21.00 ns at tt, past 80 % of the window}}}
-
-# The noise deck of the method keeps its own sparse solver and takes the
-# corner's models and the block as the static deck does.
-test method-9.12 {the noise deck at a corner carries its header, the block and its own solver} -body {
-    set sizes [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
-    set deck [::staramp::method::noise_deck $spec $sizes $typical]
-    list [regexp -all -line {^\.include .*/parameters_fet_tt\.spice$} $deck] \
-        [regexp -all -line {^\.subckt ringamp } $deck] \
-        [regexp -all -line {^option sparse } $deck] \
-        [regexp -all -nocase {klu} $deck] \
-        [regexp -line {^\.temp 27$} $deck]
-} -result {1 1 1 0 1}
-
-test method-9.13 {a noise run at tt adds its three terms in power into vin_uv} -body {
-    set sizes [::staramp::netlist::read_sizes [file join $root design ringamp.sizes.tcl]]
-    set figures [dict get [::staramp::method::ngspice_noise $spec $sizes {tt} check] tt]
-    dict with figures {}
-    set sum [expr {sqrt($sampled_uv ** 2 + $az_uv ** 2 + $amp_uv ** 2)}]
-    list [expr {$vin_uv > $sampled_uv}] [expr {abs($vin_uv / $sum - 1) < 1e-3}]
-} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Command line
@@ -1073,114 +795,6 @@ test method-5.4 {make size sizes both specifications by the method} -body {
 --output build/size/ringamp_g4_1p.sizes.tcl}}
 
 # ----------------------------------------------------------------------
-# Dead zone raised for noise
-# ----------------------------------------------------------------------
-
-# Stand-in runs whose noise at every design corner falls by the drop given
-# for each unit of k from 430 uV at k = 0.5, and whose tt settling ends
-# past the window from the k given on. At the sizes of step 2, m = 8 over
-# 8 segments of R_b, k = 1.5 and 2.5 give no whole segments of R_dz and
-# are skipped.
-proc dead_zone_runner {drop stall kind spec sizes args} {
-    set k [dict get $sizes k]
-    switch -- $kind {
-        sweep {
-            set result [candidate]
-            if {$stall ne "" && $k >= $stall} {
-                dict set result tt [corner_figures settle_ns 40.0 settle_rise_ns 40.0]
-            }
-            return [lrepeat [llength [lindex $args 0]] $result]
-        }
-        static { return [static_figures 0.3] }
-        noise  { return [noise_figures [expr {430.0 - $drop * ($k - 0.5)}]] }
-    }
-}
-
-proc raised {drop stall} {
-    set ::staramp::method::runs 0
-    set start [dict replace $::stage2_sizes k 0.5]
-    lassign [::staramp::method::raise_dead_zone $::spec [list dead_zone_runner $drop $stall] \
-        [chosen $start]] last trace stop
-    return [list [dict get $last sizes k] \
-        [lmap row $trace {expr {[llength [dict get $row reasons]] == 0 ? "[dict get $row k] kept" : "[dict get $row k] refused"}}] \
-        $stop]
-}
-
-test method-10.1 {k rises while the noise falls and stops where the noise row holds} -body {
-    raised 180.0 ""
-} -result {2 {{1 kept} {2 kept}} {stopped at k = 2, where the noise row holds}}
-
-test method-10.2 {a k that loses a settled corner is refused, even where its noise is lower} -body {
-    raised 120.0 1.5
-} -result {1 {{1 kept} {2 refused}} {stopped at k = 1, because k = 2 is refused: it no longer settles at tt, where the step 4 choice settles}}
-
-test method-10.3 {a k whose noise does not fall is refused} -body {
-    raised 0.0 ""
-} -result {0.5 {{1 refused}} {stopped at k = 0.5, because k = 1 is refused: its worst noise over the settled corners, 430.0 uV, does not fall below 430.0 uV}}
-
-# The noise is judged by its worst settled corner: lower at one corner and
-# higher at the other, in both orders, the worst decides, and a corner
-# where the choice does not settle is left out.
-test method-10.4 {the worst noise over the settled corners is taken, in both orders} -body {
-    set worst {}
-    foreach {first second} {300.0 420.0 420.0 300.0} {
-        set noise [noise_figures 200.0]
-        dict set noise tt vin_uv $first
-        dict set noise ff_1v98_125 vin_uv $second
-        dict set noise ss_1v62_m40 vin_uv 900.0
-        set cut [judged_entry {} [candidate] [static_figures 0.3] $noise]
-        set figures [candidate]
-        dict set figures ss_1v62_m40 [corner_figures settle_ns 40.0 settle_rise_ns 40.0]
-        set choice [judged_entry {} $figures [static_figures 0.3] [noise_figures]]
-        lappend worst [::staramp::method::worst_noise $choice $cut]
-    }
-    set worst
-} -result {420.0 420.0}
-
-test method-10.5 {the next k of the grid skips a k whose R_dz is not whole segments} -body {
-    set sizes [dict replace $::stage2_sizes k 1 m 4 rb_segments 2]
-    list [dict get [::staramp::method::next_dead_zone $sizes] k] \
-        [::staramp::method::next_dead_zone [dict replace $sizes k 3]]
-} -result {2 {}}
-
-# ----------------------------------------------------------------------
-# Early grid of step 4
-# ----------------------------------------------------------------------
-
-# Stand-in runs where k = 1 and k = 2 are the best two at the early
-# corners, and the others settle later by a nanosecond per unit of k away
-# from them. The other corners are run for the reference and the two.
-proc early_runner {kind spec sizes args} {
-    lassign $args factors corners
-    lappend ::early_calls [list $factors $corners]
-    set cases {}
-    foreach k $factors {
-        set settle [expr {$k == 0 ? 3.0 : 5.0 + min(abs($k - 1), abs($k - 2))}]
-        set case [dict create]
-        foreach name $corners {
-            dict set case $name [corner_figures settle_ns $settle settle_rise_ns $settle]
-        }
-        lappend cases $case
-    }
-    return $cases
-}
-
-test method-10.6 {the grid runs at the early corners and the reference and the best two at the rest} -body {
-    set ::early_calls {}
-    set factors [concat 0 $::staramp::method::dead_zone_factors]
-    lassign [::staramp::method::finalists $spec early_runner $stage2_sizes $factors {tt ff_1v98_125} w0] \
-        cases judged finals
-    list $finals [lmap call $::early_calls {lindex $call 0}] [lindex [lindex $::early_calls 1] 1] \
-        [llength [dict keys [lindex $cases 2]]] [llength [dict keys [lindex $cases 3]]]
-} -result {{1 3} {{0 0.5 1 1.5 2 2.5 3} {0 1 2}} {ss_1v62_m40 sf_1v62_m40 ff_1v62_125 ss_1v62_125_rlow} 6 2}
-
-test method-10.7 {the early corners are the slowest and the fastest by the hand crossover} -body {
-    set early [::staramp::method::early_corners $spec $stage2_sizes $fits]
-    list [llength $early] [expr {[lindex $early 0] in [dict get $spec design_corners]}] \
-        [expr {[lindex $early 0] ne [lindex $early 1]}]
-} -result {2 1 1}
-
-# ----------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------
 
@@ -1190,5 +804,4 @@ if {$saved_jobs eq ""} {
     set env(STARAMP_JOBS) $saved_jobs
 }
 file delete -force $scratch
-
 cleanupTests

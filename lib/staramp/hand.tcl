@@ -734,6 +734,15 @@ proc ::staramp::hand::analyse {spec sizes corner_fits} {
     set s4 [expr {$kt * $cf / $cs ** 2}]
     set total [expr {sqrt($s1 + $s4 + $amp_in + $az_in)}]
 
+    # The method's noise step still sizes the input inverter from its
+    # thermal noise alone (equation 3.6 over a quarter of each phase's
+    # crossover), because the full formula leaves stage 1 no share of the
+    # budget at any design corner of the stacked bias branch.
+    set closed_gain [expr {$cs / $cf}]
+    set input_amp [expr {$density / $beta ** 2 * $crossover2 / 4.0 / $closed_gain ** 2}]
+    set input_az [expr {$density * $crossover1 / 4.0 * (($cs + $cf) / $cs) ** 2}]
+    set input_total [expr {sqrt($s1 + $s4 + $input_amp + $input_az)}]
+
     # Overshoot, V_os = t_d I_slew / C_L,eff. When the output reaches its
     # target, stage 2 ramps the slewing device's gate from the rail back to
     # its quiescent drive with its current I2, and the output device keeps
@@ -772,6 +781,8 @@ proc ::staramp::hand::analyse {spec sizes corner_fits} {
         noise_autozero_sum [expr {sqrt($az_in) * $cs / ($cs + $cf)}] \
         noise_amplifier_classes $amplifier_classes noise_autozero_classes $autozero_classes \
         noise_total $total \
+        noise_input_amplifier [expr {sqrt($input_amp)}] noise_input_autozero [expr {sqrt($input_az)}] \
+        noise_input_total $input_total \
         overshoot_up $overshoot_up overshoot_down $overshoot_down \
         delay_up $delay_up delay_down $delay_down \
         injected_charge $injected]
@@ -799,7 +810,7 @@ proc ::staramp::hand::noise_budget {spec analysis} {
     variable noise_share
     set allowed [expr {($noise_share * [dict get $spec limits noise]) ** 2 \
         - [dict get $analysis noise_sampled_s1] ** 2 - [dict get $analysis noise_sampled_s4] ** 2}]
-    set ratio [expr {([dict get $analysis noise_autozero] / [dict get $analysis noise_amplifier]) ** 2}]
+    set ratio [expr {([dict get $analysis noise_input_autozero] / [dict get $analysis noise_input_amplifier]) ** 2}]
     if {$allowed <= 0} {
         return 0.0
     }
@@ -807,11 +818,8 @@ proc ::staramp::hand::noise_budget {spec analysis} {
 }
 
 # Widths of M1 and M2, with their clamps in proportion, in whole fingers
-# of the fitted width, so that the amplifier terms fit the budget at every
-# corner given. Only the terms of stage 1 fall as it widens. Where the
-# other terms already take the whole budget no width meets it, so the
-# stage 1 terms alone are held to the budget and the noise row shows the
-# miss.
+# of the fitted width, so that the thermal terms of the input inverter fit
+# the budget at every corner given.
 proc ::staramp::hand::input_width {spec sizes fits corners} {
     set finger [dict get $fits finger]
     set base [dict get $sizes devices M1 w]
@@ -823,22 +831,13 @@ proc ::staramp::hand::input_width {spec sizes fits corners} {
     set width $base
     for {set pass 0} {$pass < 8} {incr pass} {
         set scale 0.0
-        set fitting $sizes
         foreach name $corners {
             set analysis [analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]]
             set budget [noise_budget $spec $analysis]
             if {$budget <= 0} {
                 error "the sampled noise alone exceeds the noise row at $name"
             }
-            set input 0.0
-            foreach class {input_thermal input_flicker clamps} {
-                set input [expr {$input + [dict get $analysis noise_amplifier_classes $class] ** 2}]
-            }
-            set allowed [expr {$budget ** 2 - ([dict get $analysis noise_amplifier] ** 2 - $input)}]
-            if {$allowed <= 0} {
-                set allowed [expr {$budget ** 2}]
-            }
-            set scale [expr {max($scale, $input / $allowed)}]
+            set scale [expr {max($scale, ([dict get $analysis noise_input_amplifier] / $budget) ** 2)}]
         }
         set fingers [expr {max(1, int(ceil($width * $scale / $finger - 1e-9)))}]
         set next [expr {$fingers * $finger}]
@@ -850,47 +849,9 @@ proc ::staramp::hand::input_width {spec sizes fits corners} {
         if {abs($next - $width) < 1e-9} {
             break
         }
-
-        # A wider stage 1 draws more current at the fast corners, so the
-        # width grows only while the supply row holds at every corner.
-        if {$next > $width && ![supply_holds $spec $sizes $fits $corners]} {
-            return [supply_bound $spec $fitting $sizes $fits $corners $ratios]
-        }
         set width $next
     }
     return $sizes
-}
-
-proc ::staramp::hand::supply_holds {spec sizes fits corners} {
-    foreach name $corners {
-        set analysis [analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]]
-        if {[supply_current $spec $analysis] > [dict get $spec limits supply_current]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Widest stage 1 between two sizes, in whole fingers of M1, at which the
-# supply row still holds. The narrower sizes are kept when none does.
-proc ::staramp::hand::supply_bound {spec narrow wide fits corners ratios} {
-    set finger [dict get $fits finger]
-    set low  [expr {round([dict get $narrow devices M1 w] / $finger)}]
-    set high [expr {round([dict get $wide devices M1 w] / $finger)}]
-    set chosen $narrow
-    for {set count [expr {$low + 1}]} {$count < $high} {incr count} {
-        set trial $narrow
-        foreach name {M1 M2 M11 M12} {
-            set fingers [expr {max(1, int(round($count * $finger * [dict get $ratios $name] / $finger)))}]
-            dict set trial devices $name w [expr {$fingers * $finger}]
-            dict set trial devices $name nf $fingers
-        }
-        if {![supply_holds $spec $trial $fits $corners]} {
-            break
-        }
-        set chosen $trial
-    }
-    return $chosen
 }
 
 # ----------------------------------------------------------------------

@@ -31,13 +31,6 @@ namespace eval ::staramp::method {
     variable settle_share   0.8
     variable run_limit      300
 
-    # Slack of the step 5 guards on a row that the step 4 choice already
-    # misses, each the resolution of its bench. The static bench reads its
-    # final values to about 0.01 mV where the auto-zero settles, and the
-    # noise bench sums its spectrum to about 0.1 % of vin_uv.
-    variable static_resolution 0.01e-3
-    variable noise_resolution  0.001
-
     # Auto-zero residual at the summing node after a full-swing cycle. It
     # appears at the output times 1 / beta, about 0.1 mV.
     variable residual_limit 0.03e-3
@@ -61,9 +54,8 @@ namespace eval ::staramp::method {
     variable bias_devices   {M9 M10}
     variable stage2_devices {M3 M4}
 
-    # Deck runs of the current sizing run, one for each corner of a deck
-    # and each k of a sweep.
-    variable runs 0
+    # transients of the current sizing run
+    variable transients 0
 
     # progress lines on stdout
     variable verbose 0
@@ -71,9 +63,9 @@ namespace eval ::staramp::method {
 
 proc ::staramp::method::say {text} {
     variable verbose
-    variable runs
+    variable transients
     if {$verbose} {
-        puts "size: $text ($runs deck runs so far)"
+        puts "size: $text ($transients transients so far)"
         flush stdout
     }
 }
@@ -242,7 +234,7 @@ proc ::staramp::method::step1a {spec sizes fits} {
                 if {$least eq "" || $value < [lindex $least 0]} {
                     set least [list $value $name]
                 }
-                set noise [expr {max($noise, [dict get $analysis noise_total])}]
+                set noise [expr {max($noise, [dict get $analysis noise_input_total])}]
                 set supply [expr {max($supply, [::staramp::hand::supply_current $spec $analysis])}]
                 if {[dict get $analysis crossover_phase2] < (1.0 - 1e-9) * [dict get $floor $name]} {
                     lappend slower $name
@@ -297,81 +289,49 @@ proc ::staramp::method::step2 {spec sizes fits} {
 # Judging candidates
 # ----------------------------------------------------------------------
 
-# A figure that is missing or not a number stops the method, so that it
-# is never read as zero or as a pass. Tcl compares NaN as false.
-proc ::staramp::method::figure {figures corner name} {
-    if {![dict exists $figures $corner $name]} {
-        return -code error -errorcode {STARAMP METHOD FIGURE} \
-            "figure $name is missing at $corner"
-    }
-    set value [dict get $figures $corner $name]
-    if {![regexp $::staramp::ngspice::number_pattern $value]} {
-        return -code error -errorcode {STARAMP METHOD FIGURE} \
-            "figure $name at $corner is not a number: \"$value\""
-    }
-    return $value
-}
-
-# Misses of one candidate at the design corners, the corners where it
-# settles, the corners that pass, and the worst settling time. A corner
-# passes when it settles and meets the supply row. A corner that misses
-# cannot rank candidates by time, so the worst time is taken over the
-# corners that pass, and over all when none does. The static and noise
-# rows are listed among the misses and fail no corner, because they guard
-# step 5 and rank nothing.
-proc ::staramp::method::judge {spec figures {static {}} {noise {}}} {
+# Misses of one candidate at the design corners, the corners that pass,
+# and the worst settling time. A corner that misses cannot rank candidates
+# by time, so the worst time is taken over the corners that pass, and over
+# all when none does.
+proc ::staramp::method::judge {spec figures {static {}}} {
     variable residual_limit
     set window_ns [expr {1e9 * [dict get $spec settle_window]}]
     set band_mv [expr {1e3 * [dict get $spec settle_band]}]
     set supply_ua [expr {1e6 * [dict get $spec limits supply_current]}]
     set static_mv [expr {1e3 * [dict get $spec limits static_error]}]
-    set noise_uv [expr {1e6 * [dict get $spec limits noise]}]
     set residual_mv [expr {1e3 * $residual_limit}]
 
     set misses {}
     set failing 0
-    set settled {}
     set passing {}
     set worst ""
     set worst_any ""
     dict for {corner values} $figures {
         set reasons {}
-        set settle [figure $figures $corner settle_ns]
-        set final [figure $figures $corner final_error_mv]
+        set settle [dict get $values settle_ns]
+        set final [dict get $values final_error_mv]
         if {$settle > $window_ns || $final >= $band_mv} {
             lappend reasons [format "settles in %.2f ns with %.3f mV of final error" $settle $final]
         }
-        set residual [figure $figures $corner az_residual_mv]
+        set residual [dict get $values az_residual_mv]
         if {$residual > $residual_mv} {
             lappend reasons [format "auto-zero residual %.4f mV" $residual]
         }
-        if {[llength $reasons] == 0} {
-            lappend settled $corner
-        }
-        set current [figure $figures $corner iavg_ua]
+        set current [dict get $values iavg_ua]
         if {$current > $supply_ua} {
             lappend reasons [format "supply current %.1f uA" $current]
         }
-
-        # guard rows
-        set guards {}
-        if {[dict size $static] > 0} {
-            set error [figure $static $corner error_mv]
+        if {[dict exists $static $corner]} {
+            set error [dict get $static $corner error_mv]
             if {$error > $static_mv} {
-                lappend guards [format "static error %.3f mV" $error]
+                lappend reasons [format "static error %.3f mV" $error]
             }
         }
-        if {[dict size $noise] > 0} {
-            set input [figure $noise $corner vin_uv]
-            if {$input > $noise_uv} {
-                lappend guards [format "noise %.1f uV" $input]
-            }
-        }
-        foreach reason [concat $reasons $guards] {
+        foreach reason $reasons {
             lappend misses "$corner: $reason"
         }
 
-        set edge [expr {[figure $figures $corner settle_rise_ns] >= [figure $figures $corner settle_fall_ns] ? "rise" : "fall"}]
+        set edge [expr {[dict get $values settle_rise_ns] >= [dict get $values settle_fall_ns] ? "rise" : "fall"}]
         set entry [list $settle $corner $edge]
         if {$worst_any eq "" || $settle > [lindex $worst_any 0]} {
             set worst_any $entry
@@ -389,10 +349,11 @@ proc ::staramp::method::judge {spec figures {static {}} {noise {}}} {
         set worst $worst_any
     }
     lassign $worst settle corner edge
-    return [dict create misses $misses failing $failing settled $settled passing $passing \
+    set values [dict get $figures $corner]
+    return [dict create misses $misses failing $failing passing $passing \
         worst_ns $settle corner $corner edge $edge \
-        slew_ns [figure $figures $corner slew_${edge}_ns] \
-        edge_ns [figure $figures $corner settle_${edge}_ns]]
+        slew_ns [dict get $values slew_${edge}_ns] \
+        edge_ns [dict get $values settle_${edge}_ns]]
 }
 
 proc ::staramp::method::accepts {judged} {
@@ -556,86 +517,34 @@ proc ::staramp::method::ngspice_static {spec sizes corners tag} {
     return $result
 }
 
-# The noise deck keeps its own option sparse, since ngspice runs no noise
-# analysis with KLU.
-proc ::staramp::method::noise_deck {spec sizes corner} {
-    return [::staramp::benches::own_deck \
-        [::staramp::benches::noise $sizes [conditions $spec]] $corner $sizes]
-}
-
-proc ::staramp::method::ngspice_noise {spec sizes corners tag} {
-    set jobs {}
-    foreach name $corners {
-        set corner [::staramp::spec::corner $spec $name]
-        lappend jobs [dict create name size-$tag-noise-$name \
-            deck [noise_deck $spec $sizes $corner] \
-            figures $::staramp::benches::noise_figures]
-    }
-    set result [dict create]
-    foreach name $corners run [checked [::staramp::ngspice::run_all $jobs]] {
-        dict set result $name [dict get $run figures]
-    }
-    return $result
-}
-
-# runner of the method's decks through ngspice
+# runner of the method's transients through ngspice
 proc ::staramp::method::ngspice_runner {kind args} {
     switch -- $kind {
         sweep  { return [ngspice_sweep {*}$args] }
         static { return [ngspice_static {*}$args] }
-        noise  { return [ngspice_noise {*}$args] }
     }
     error "unknown run kind $kind"
 }
 
 # A batch that would take the run past its bound is not started.
 proc ::staramp::method::affordable {count} {
-    variable runs
+    variable transients
     variable run_limit
-    return [expr {$runs + $count <= $run_limit}]
+    return [expr {$transients + $count <= $run_limit}]
 }
 
-# The figures that the method reads from a static or noise batch, each
-# checked at every corner.
-proc ::staramp::method::verified {result corners names} {
-    foreach corner $corners {
-        foreach name $names {
-            figure $result $corner $name
-        }
-    }
-    return $result
-}
-
-proc ::staramp::method::sweep {runner spec sizes factors tag {corners ""}} {
-    variable runs
-    if {$corners eq ""} {
-        set corners [dict get $spec design_corners]
-    }
-    incr runs [expr {[llength $factors] * [llength $corners]}]
+proc ::staramp::method::sweep {runner spec sizes factors tag} {
+    variable transients
+    set corners [dict get $spec design_corners]
+    incr transients [expr {[llength $factors] * [llength $corners]}]
     return [{*}$runner sweep $spec $sizes $factors $corners $tag]
 }
 
-proc ::staramp::method::static {runner spec sizes tag {corners ""}} {
-    variable runs
-    if {$corners eq ""} {
-        set corners [dict get $spec design_corners]
-    }
-    incr runs [llength $corners]
-    return [only $corners [verified [{*}$runner static $spec $sizes $corners $tag] $corners {error_mv}]]
-}
-
-# the figures of the corners given, of a runner that may give more
-proc ::staramp::method::only {corners figures} {
-    return [dict filter $figures script {corner values} {expr {$corner in $corners}}]
-}
-
-proc ::staramp::method::noise {runner spec sizes tag {corners ""}} {
-    variable runs
-    if {$corners eq ""} {
-        set corners [dict get $spec design_corners]
-    }
-    incr runs [llength $corners]
-    return [only $corners [verified [{*}$runner noise $spec $sizes $corners $tag] $corners {vin_uv amp_uv az_uv}]]
+proc ::staramp::method::static {runner spec sizes tag} {
+    variable transients
+    set corners [dict get $spec design_corners]
+    incr transients [llength $corners]
+    return [{*}$runner static $spec $sizes $corners $tag]
 }
 
 # ----------------------------------------------------------------------
@@ -697,64 +606,6 @@ proc ::staramp::method::short_settles {spec reference passing} {
 # candidate's split sets the next width. Returns the best sizes with their
 # figures and judgement, the trace of each width, and the segments and
 # start width.
-# The slowest and the fastest design corner by the hand analysis's phase 2
-# crossover, at which step 4 runs its whole k grid.
-proc ::staramp::method::early_corners {spec sizes fits} {
-    set slowest ""
-    set fastest ""
-    foreach name [dict get $spec design_corners] {
-        if {[catch {::staramp::hand::analyse $spec $sizes [::staramp::devices::corner_fits $fits $name]} analysis]} {
-            set crossover 0.0
-        } else {
-            set crossover [dict get $analysis crossover_phase2]
-        }
-        if {$slowest eq "" || $crossover < [lindex $slowest 0]} {
-            set slowest [list $crossover $name]
-        }
-        if {$fastest eq "" || $crossover > [lindex $fastest 0]} {
-            set fastest [list $crossover $name]
-        }
-    }
-    if {[lindex $slowest 1] eq [lindex $fastest 1]} {
-        return [list [lindex $slowest 1]]
-    }
-    return [list [lindex $slowest 1] [lindex $fastest 1]]
-}
-
-# The k grid with its k = 0 reference at the early corners, and the
-# reference and the best two k at the other design corners. Returns the
-# figures of each factor, their judgements (of the early corners alone for
-# a k outside the final two) and the indices of the final two among the
-# candidates.
-proc ::staramp::method::finalists {spec runner sizes factors early tag} {
-    set cases [sweep $runner $spec $sizes $factors $tag $early]
-    set judged [lmap case $cases {judge $spec $case}]
-    set candidates [lrange $judged 1 end]
-    set order [lsort -command [list apply {{judged a b} {
-        set rank [::staramp::method::rank [lindex $judged $a] [lindex $judged $b]]
-        expr {$rank != 0 ? $rank : $a - $b}
-    }} $candidates] [lsearch -all $candidates *]]
-    set finals [lsort -integer [lrange $order 0 1]]
-
-    set rest {}
-    foreach name [dict get $spec design_corners] {
-        if {$name ni $early} {
-            lappend rest $name
-        }
-    }
-    if {[llength $rest] > 0} {
-        set chosen [concat 0 [lmap index $finals {lindex $factors [expr {$index + 1}]}]]
-        set more [sweep $runner $spec $sizes $chosen ${tag}f $rest]
-        foreach index [concat -1 $finals] case $more {
-            set position [expr {$index + 1}]
-            set merged [dict merge [lindex $cases $position] $case]
-            lset cases $position $merged
-            lset judged $position [judge $spec $merged]
-        }
-    }
-    return [list $cases $judged $finals]
-}
-
 proc ::staramp::method::step4 {spec sizes fits runner} {
     variable dead_zone_factors
     variable width_limit
@@ -768,42 +619,36 @@ proc ::staramp::method::step4 {spec sizes fits runner} {
 
     set factors [concat 0 $dead_zone_factors]
     set corners [llength [dict get $spec design_corners]]
-    set early [early_corners $spec $sizes $fits]
-    dict set setup early $early
     set trace {}
     set best ""
     set exponent 0
     set tried {}
     set stop "stopped after $width_limit widths"
     while {[llength $tried] < $width_limit} {
-        if {![affordable [expr {[llength $factors] * 2 + 3 * ($corners - 2)}]]} {
+        if {![affordable [expr {[llength $factors] * $corners}]]} {
             set stop "stopped at the bound of the run"
             break
         }
         lappend tried $exponent
         set scaled [output_scale $sizes $exponent]
-        lassign [finalists $spec $runner $scaled $factors $early w$exponent] cases judged finals
-        set shorted [lindex $cases 0]
-        set cases [lrange $cases 1 end]
-        set judged [lrange $judged 1 end]
+        set cases [lassign [sweep $runner $spec $scaled $factors w$exponent] shorted]
 
-        set index [lindex $finals 0]
-        foreach other [lrange $finals 1 end] {
-            if {[rank [lindex $judged $other] [lindex $judged $index]] < 0} {
-                set index $other
-            }
+        set judged {}
+        foreach case $cases {
+            lappend judged [judge $spec $case]
         }
+        set index [best $judged]
         set choice [lindex $judged $index]
         set k [lindex $dead_zone_factors $index]
         set next [decision $choice]
         set short [judge $spec $shorted]
-        set regime [short_settles $spec $shorted [dict get $choice passing]]
+        set early [short_settles $spec $shorted [dict get $choice passing]]
         set candidate [dict create sizes [dict replace $scaled k $k] \
             figures [lindex $cases $index] judged $choice]
         lappend trace [dict create exponent $exponent \
             output [dict get $scaled devices M5 w] \
             factors $dead_zone_factors judged $judged index $index decision $next \
-            short $short early $regime finals $finals]
+            short $short early $early]
         say [format "step 4, M5 W = %s um, best k = %s, worst %.2f ns with %d missing corners,\
             k = 0 reference %.2f ns with %d" \
             [::staramp::netlist::format_number [dict get $scaled devices M5 w]] $k \
@@ -849,208 +694,58 @@ proc ::staramp::method::scale_stage2 {sizes fits reference_name factor} {
     return [with_chain $scaled [chain $scaled $reference $resistance [list [dict get $scaled k]]]]
 }
 
-# Reasons why a step 5 cut is refused, none when it is kept. The cut is
-# held to the step 4 choice, not to the cut before it, so the guards' slack
-# cannot add up over the steps. A corner where the choice settles must
-# still settle, within a share of the window. On the static, noise and
-# supply rows a corner where the choice meets the row must still meet it,
-# and one where the choice misses it must not get worse by more than the
-# bench resolves. These rows are held at the corners where the choice
-# settles only, because where the ring still oscillates at the end of the
-# phase its static error and noise move by tens of percent from one cut
-# to the next and would refuse every cut.
-proc ::staramp::method::refusal {spec choice cut} {
+# Why a step 5 candidate is refused, or nothing when it is kept. Only the
+# design corners that the step 4 choice passes hold it back, so a corner
+# that the choice misses may go on missing.
+proc ::staramp::method::refusal {spec passing figures judged} {
     variable settle_share
-    variable static_resolution
-    variable noise_resolution
-    set reasons {}
-
-    # settling
-    set settled [dict get $choice judged settled]
     set lost {}
-    foreach corner $settled {
-        if {$corner ni [dict get $cut judged settled]} {
+    foreach corner $passing {
+        if {$corner ni [dict get $judged passing]} {
             lappend lost $corner
         }
     }
     if {[llength $lost] > 0} {
-        lappend reasons "it no longer settles at [join $lost {, }], where the step 4 choice settles"
+        return "it misses at [join $lost {, }], which the step 4 choice passes"
     }
     set worst 0.0
-    set slowest ""
-    foreach corner $settled {
-        if {$corner in $lost} {
-            continue
-        }
-        set settle [figure [dict get $cut figures] $corner settle_ns]
-        if {$slowest eq "" || $settle > $worst} {
-            set worst $settle
-            set slowest $corner
-        }
+    foreach corner $passing {
+        set worst [expr {max($worst, [dict get $figures $corner settle_ns])}]
     }
     set window_ns [expr {1e9 * [dict get $spec settle_window]}]
     if {$worst > $settle_share * $window_ns} {
-        lappend reasons [format "it settles in %.2f ns at %s, past %.0f %% of the window" \
-            $worst $slowest [expr {100 * $settle_share}]]
-    }
-
-    # static, noise and supply rows
-    set rows [list \
-        static  error_mv "static error"   mV [expr {1e3 * [dict get $spec limits static_error]}] \
-        noise   vin_uv   "noise"          uV [expr {1e6 * [dict get $spec limits noise]}] \
-        figures iavg_ua  "supply current" uA [expr {1e6 * [dict get $spec limits supply_current]}]]
-    foreach {source key label unit limit} $rows {
-        foreach corner $settled {
-            set before [figure [dict get $choice $source] $corner $key]
-            set after [figure [dict get $cut $source] $corner $key]
-            switch -- $key {
-                error_mv { set slack [expr {1e3 * $static_resolution}] }
-                vin_uv   { set slack [expr {$noise_resolution * $before}] }
-                default  { set slack 0.0 }
-            }
-            if {$before <= $limit && $after > $limit} {
-                lappend reasons [format "its %s at %s, %.4g %s, misses the %.4g %s that the\
-                    step 4 choice meets with %.4g %s" $label $corner $after $unit $limit $unit \
-                    $before $unit]
-            } elseif {$before > $limit && $after > $before + $slack} {
-                lappend reasons [format "its %s at %s rises from the step 4 choice's %.4g %s\
-                    to %.4g %s" $label $corner $before $unit $after $unit]
-            }
-        }
-    }
-    return $reasons
-}
-
-# Step, static and noise decks of one trial of step 5 at the corners where
-# the choice settles, the only ones its guards read.
-proc ::staramp::method::trial {runner spec sizes tag corners} {
-    set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] $tag $corners] 0]
-    return [list $figures [static $runner $spec $sizes $tag $corners] \
-        [noise $runner $spec $sizes $tag $corners]]
-}
-
-# The kept sizes run at the design corners that their trial left out, so
-# the figure table holds every corner.
-proc ::staramp::method::completed {runner spec candidate} {
-    set missing {}
-    foreach name [dict get $spec design_corners] {
-        if {![dict exists $candidate figures $name]} {
-            lappend missing $name
-        }
-    }
-    if {[llength $missing] == 0} {
-        return $candidate
-    }
-    lassign [trial $runner $spec [dict get $candidate sizes] final $missing] figures static noise
-    foreach key {figures static noise} {
-        dict set candidate $key [dict merge [dict get $candidate $key] [set $key]]
-    }
-    dict set candidate judged [judge $spec [dict get $candidate figures] \
-        [dict get $candidate static] [dict get $candidate noise]]
-    return $candidate
-}
-
-# Candidate of the next k of the grid at the same width and m that gives
-# R_dz in whole segments, or none when the grid ends.
-proc ::staramp::method::next_dead_zone {sizes} {
-    variable dead_zone_factors
-    set k [dict get $sizes k]
-    foreach factor $dead_zone_factors {
-        if {$factor > $k + 1e-9} {
-            dict set sizes k $factor
-            if {![catch {::staramp::netlist::dead_zone_segments $sizes}]} {
-                return $sizes
-            }
-        }
+        return [format "its worst settling time there, %.2f ns, passed %.0f %% of the window" \
+            $worst [expr {100 * $settle_share}]]
     }
     return ""
 }
 
-# worst noise over the design corners where the step 4 choice settles
-proc ::staramp::method::worst_noise {choice candidate} {
-    set worst 0.0
-    foreach corner [dict get $choice judged settled] {
-        set worst [expr {max($worst, [figure [dict get $candidate noise] $corner vin_uv])}]
-    }
-    return $worst
-}
-
-# A wider dead zone leaves the output stage in deeper weak inversion once
-# the ring has settled, and with it a narrower noise bandwidth ("Ring
-# amplifiers for high speed pipeline assisted SAR ADCs", section 3.2), at
-# the cost of settling time. The step 4 choice ranks on settling alone, so
-# k is raised one step of the grid at a time while the step 5 guards hold
-# and the worst noise over the settled design corners falls.
-proc ::staramp::method::raise_dead_zone {spec runner choice} {
-    set corners [dict get $spec design_corners]
-    set kept $choice
-    set trace {}
-    set count 0
-    while 1 {
-        if {[worst_noise $choice $kept] <= 1e6 * [dict get $spec limits noise]} {
-            return [list $kept $trace "stopped at k = [dict get $kept sizes k], where the noise row holds"]
-        }
-        set sizes [next_dead_zone [dict get $kept sizes]]
-        if {$sizes eq ""} {
-            return [list $kept $trace "stopped at k = [dict get $kept sizes k], the end of the grid"]
-        }
-        if {![affordable [expr {3 * [llength [dict get $choice judged settled]]}]]} {
-            return [list $kept $trace "stopped at the bound of the run"]
-        }
-        if {![affordable [expr {3 * [llength $corners]}]]} {
-            return [list $kept $trace "stopped at the bound of the run"]
-        }
-        incr count
-        lassign [trial $runner $spec $sizes z$count [dict get $choice judged settled]] figures static noise
-        set trial [dict create sizes $sizes figures $figures static $static noise $noise \
-            judged [judge $spec $figures $static $noise]]
-        set reasons [refusal $spec $choice $trial]
-        set before [worst_noise $choice $kept]
-        set after [worst_noise $choice $trial]
-        if {[llength $reasons] == 0 && $after >= $before} {
-            lappend reasons [format "its worst noise over the settled corners, %.1f uV, does not fall\
-                below %.1f uV" $after $before]
-        }
-        lappend trace [dict merge $trial [dict create m [dict get $sizes m] k [dict get $sizes k] \
-            reasons $reasons]]
-        say [format "step 5, k = %s, worst %.2f ns, %d misses, noise %s uV" [dict get $sizes k] \
-            [dict get $trial judged worst_ns] [llength [dict get $trial judged misses]] \
-            [join [lmap corner [dict keys $noise] {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
-        if {[llength $reasons] > 0} {
-            return [list $kept $trace "stopped at k = [dict get $kept sizes k], because k =\
-                [dict get $sizes k] is refused: [lindex $reasons 0]"]
-        }
-        set kept $trial
-    }
-}
-
-proc ::staramp::method::step5 {spec fits runner choice} {
+proc ::staramp::method::step5 {spec fits runner candidate} {
     variable scale_factor
     set corners [dict get $spec design_corners]
-    set kept $choice
+    set passing [dict get $candidate judged passing]
     set trace {}
     set count 0
     while 1 {
-        if {![affordable [expr {3 * [llength [dict get $choice judged settled]]}]]} {
-            return [list $kept $trace "stopped at the bound of the run"]
+        if {![affordable [expr {2 * [llength $corners]}]]} {
+            return [list $candidate $trace "stopped at the bound of the run"]
         }
-        set sizes [scale_stage2 [dict get $kept sizes] $fits [lindex $corners 0] $scale_factor]
+        set sizes [scale_stage2 [dict get $candidate sizes] $fits [lindex $corners 0] $scale_factor]
         if {$sizes eq ""} {
-            return [list $kept $trace "stopped at m = 1"]
+            return [list $candidate $trace "stopped at m = 1"]
         }
         incr count
-        lassign [trial $runner $spec $sizes s$count [dict get $choice judged settled]] figures static noise
-        set cut [dict create sizes $sizes figures $figures static $static noise $noise \
-            judged [judge $spec $figures $static $noise]]
-        set reasons [refusal $spec $choice $cut]
-        lappend trace [dict merge $cut [dict create m [dict get $sizes m] reasons $reasons]]
-        say [format "step 5, m = %d, worst %.2f ns, %d misses, noise %s uV" [dict get $sizes m] \
-            [dict get $cut judged worst_ns] [llength [dict get $cut judged misses]] \
-            [join [lmap corner [dict keys $noise] {format %.1f [dict get $noise $corner vin_uv]}] {, }]]
-        if {[llength $reasons] > 0} {
-            return [list $kept $trace "stopped at m = [dict get $sizes m], because [lindex $reasons 0]"]
+        set figures [lindex [sweep $runner $spec $sizes [list [dict get $sizes k]] s$count] 0]
+        set static [static $runner $spec $sizes s$count]
+        set judged [judge $spec $figures $static]
+        set refusal [refusal $spec $passing $figures $judged]
+        lappend trace [dict create m [dict get $sizes m] sizes $sizes judged $judged refusal $refusal]
+        say [format "step 5, m = %d, worst %.2f ns, %d misses" [dict get $sizes m] \
+            [dict get $judged worst_ns] [llength [dict get $judged misses]]]
+        if {$refusal ne ""} {
+            return [list $candidate $trace "stopped at m = [dict get $sizes m], because $refusal"]
         }
-        set kept $cut
+        set candidate [dict create sizes $sizes figures $figures static $static judged $judged]
     }
 }
 
@@ -1080,8 +775,8 @@ proc ::staramp::method::prepare {spec base fits} {
 # Sizes from the specification by the five steps. Returns the sizes, the
 # final figures, their judgement and a trace of each step's choice.
 proc ::staramp::method::size {spec base fits runner} {
-    variable runs
-    set runs 0
+    variable transients
+    set transients 0
 
     lassign [prepare $spec $base $fits] sizes trace
 
@@ -1090,30 +785,22 @@ proc ::staramp::method::size {spec base fits runner} {
         [dict create widths $widths stop [dict get $candidate stop]]]
 
     set static [static $runner $spec [dict get $candidate sizes] final]
-    set noise [noise $runner $spec [dict get $candidate sizes] final]
-    say "static and noise benches of the step 4 choice"
+    say "static bench of the step 4 choice"
     dict set candidate static $static
-    dict set candidate noise $noise
-    dict set candidate judged [judge $spec [dict get $candidate figures] $static $noise]
-    set choice $candidate
+    dict set candidate judged [judge $spec [dict get $candidate figures] $static]
+    set choice_misses [dict get $candidate judged misses]
 
-    if {[llength [dict get $candidate judged settled]] > 0} {
-        lassign [raise_dead_zone $spec $runner $candidate] candidate raised raise_stop
+    if {[llength [dict get $candidate judged passing]] > 0} {
         lassign [step5 $spec $fits $runner $candidate] candidate scaled stop
-        set candidate [completed $runner $spec $candidate]
     } else {
-        set raised {}
-        set raise_stop "not run, because the step 4 choice settles at no design corner"
         set scaled {}
-        set stop $raise_stop
+        set stop "not run, because the step 4 choice passes no design corner"
     }
-    dict set trace step5 [dict create choice [dict remove $choice stop] \
-        raised $raised raise_stop $raise_stop scaled $scaled stop $stop]
+    dict set trace step5 [dict create misses $choice_misses scaled $scaled stop $stop]
 
     return [dict create sizes [dict get $candidate sizes] \
         figures [dict get $candidate figures] static [dict get $candidate static] \
-        noise [dict get $candidate noise] judged [dict get $candidate judged] \
-        trace $trace runs $runs]
+        judged [dict get $candidate judged] trace $trace transients $transients]
 }
 
 # ----------------------------------------------------------------------
@@ -1131,31 +818,6 @@ proc ::staramp::method::judged_text {label judged} {
         "$label:" [dict get $judged failing] [dict get $judged worst_ns] \
         [dict get $judged corner] [dict get $judged edge] \
         [dict get $judged slew_ns] [dict get $judged edge_ns]]
-}
-
-# Noise at each corner, marked where the judged misses hold a noise miss.
-# The other misses are listed apart.
-proc ::staramp::method::noise_text {noise corners key {judged {}}} {
-    set marked {}
-    set others {}
-    if {$judged ne ""} {
-        foreach miss [dict get $judged misses] {
-            if {[regexp {^(\S+): noise } $miss -> corner]} {
-                lappend marked $corner
-            } else {
-                lappend others $miss
-            }
-        }
-    }
-    set parts {}
-    foreach corner $corners {
-        if {![dict exists $noise $corner]} {
-            continue
-        }
-        lappend parts [format "%s %.1f%s" $corner [dict get $noise $corner $key] \
-            [expr {$corner in $marked ? "*" : ""}]]
-    }
-    return [list "[join $parts {, }] uV" $others]
 }
 
 # each step's choice and the figures it was based on
@@ -1210,8 +872,6 @@ proc ::staramp::method::trace_lines {result} {
         [expr {[dict get $step4 resistance] / 1e3}] [dict get $chain count] \
         [::staramp::netlist::format_number [dict get $chain w]] \
         [::staramp::netlist::format_number [dict get $chain length]]]
-    lappend lines "  the whole grid at [join [dict get $step4 early] { and }], the slowest and the fastest\
-        design corner by the hand analysis, and the reference and the best two k at every design corner"
     lappend lines [format "  start: %.0f uA moves the step across C_L,eff in %.2f ns, %.0f %% of the\
         %.2f ns amplify phase, which M5 and M6 scaled by %.3f reach at %s" \
         [expr {1e6 * [dict get $start current]}] [expr {1e9 * [dict get $start time]}] \
@@ -1220,14 +880,8 @@ proc ::staramp::method::trace_lines {result} {
     foreach width [dict get $step4 widths] {
         lappend lines [format "  M5 W = %s um (1.5^%d of the start):" \
             [::staramp::netlist::format_number [dict get $width output]] [dict get $width exponent]]
-        set index 0
         foreach k [dict get $width factors] judged [dict get $width judged] {
-            set text "    [judged_text "k = $k" $judged]"
-            if {$index ni [dict get $width finals]} {
-                append text ", at [join [dict get $step4 early] { and }] only"
-            }
-            lappend lines $text
-            incr index
+            lappend lines "    [judged_text "k = $k" $judged]"
         }
         set short [dict get $width short]
         lappend lines "    [judged_text {k = 0 reference} $short]"
@@ -1244,59 +898,27 @@ proc ::staramp::method::trace_lines {result} {
     }
     lappend lines "  [dict get $step4 stop]"
 
-    lappend lines [format "step 5: k raised one step of the grid at a time while the worst noise over\
-        the settled design corners falls, then M3, M4, M7 and M8 scaled by %s a step, R_dz up by as\
-        much, each kept while every design corner where the step 4 choice settles still settles\
-        within %.0f %% of the window, no static, noise or supply figure that the choice meets starts\
-        to miss, and none that it misses rises by more than %s mV of static error or %s %% of the\
-        noise. Each trial runs at the corners where the choice settles, and the kept sizes at the\
-        others at the end. A noise figure that misses its row is marked *." \
-        $::staramp::method::scale_factor [expr {100 * $::staramp::method::settle_share}] \
-        [expr {1e3 * $::staramp::method::static_resolution}] \
-        [expr {100 * $::staramp::method::noise_resolution}]]
-    set choice [dict get $step5 choice]
-    set corners [dict keys [dict get $choice noise]]
-    set judged [dict get $choice judged]
-    lappend lines [format "  step 4 choice, m = %d: worst %.2f ns at %s, %d misses" \
-        [dict get $choice sizes m] [dict get $judged worst_ns] [dict get $judged corner] \
-        [llength [dict get $judged misses]]]
-    lassign [noise_text [dict get $choice noise] $corners vin_uv $judged] text others
-    lappend lines "    noise: $text"
-    lappend lines "    amplifier in phase 2: [lindex [noise_text [dict get $choice noise] $corners amp_uv] 0]"
-    lappend lines "    held by the auto-zero: [lindex [noise_text [dict get $choice noise] $corners az_uv] 0]"
-    foreach miss $others {
-        lappend lines "    $miss"
-    }
-    set rows {}
-    foreach row [dict get $step5 raised] {
-        lappend rows [format "k = %s" [dict get $row k]] $row
-    }
-    lappend rows stop [dict get $step5 raise_stop]
-    foreach row [dict get $step5 scaled] {
-        lappend rows [format "m = %d" [dict get $row m]] $row
-    }
-    foreach {label row} $rows {
-        if {$label eq "stop"} {
-            lappend lines "  $row"
-            continue
+    lappend lines "step 5: M3, M4, M7 and M8 scaled by $::staramp::method::scale_factor a step,\
+        R_dz up by as much, while every design corner that the step 4 choice passes still passes\
+        and settles within [format %.0f [expr {100 * $::staramp::method::settle_share}]] % of the window"
+    if {[llength [dict get $step5 misses]] == 0} {
+        lappend lines "  the step 4 choice misses nowhere"
+    } else {
+        lappend lines "  misses of the step 4 choice:"
+        foreach miss [dict get $step5 misses] {
+            lappend lines "    $miss"
         }
+    }
+    foreach row [dict get $step5 scaled] {
         set judged [dict get $row judged]
-        set text [format "  %s: worst %.2f ns at %s, %d misses" $label \
-            [dict get $judged worst_ns] [dict get $judged corner] [llength [dict get $judged misses]]]
-        if {[llength [dict get $row reasons]] == 0} {
+        set text [format "  m = %d: worst %.2f ns, %d misses" [dict get $row m] \
+            [dict get $judged worst_ns] [llength [dict get $judged misses]]]
+        if {[dict get $row refusal] eq ""} {
             append text ", kept"
         } else {
             append text ", refused"
         }
         lappend lines $text
-        lassign [noise_text [dict get $row noise] $corners vin_uv $judged] text others
-        lappend lines "    noise: $text"
-        foreach miss $others {
-            lappend lines "    $miss"
-        }
-        foreach reason [dict get $row reasons] {
-            lappend lines "    refused: $reason"
-        }
     }
     lappend lines "  [dict get $step5 stop]"
     return $lines
@@ -1310,8 +932,7 @@ proc ::staramp::method::table {spec result} {
         final_error_mv "final error"        mV [expr {1e3 * [dict get $spec settle_band]}] \
         az_residual_mv "auto-zero residual" mV [expr {1e3 * $residual_limit}] \
         iavg_ua        "supply current"     uA [expr {1e6 * [dict get $spec limits supply_current]}] \
-        error_mv       "static error"       mV [expr {1e3 * [dict get $spec limits static_error]}] \
-        vin_uv         "input noise"        uV [expr {1e6 * [dict get $spec limits noise]}]]
+        error_mv       "static error"       mV [expr {1e3 * [dict get $spec limits static_error]}]]
     set corners [dict get $spec design_corners]
     set header [format "%-20s %-3s" figure unit]
     foreach name $corners {
@@ -1323,10 +944,10 @@ proc ::staramp::method::table {spec result} {
     foreach {key label unit limit} $rows {
         set line [format "%-20s %-3s" $label $unit]
         foreach name $corners {
-            switch -- $key {
-                error_mv { set value [dict get $result static $name $key] }
-                vin_uv   { set value [dict get $result noise $name $key] }
-                default  { set value [dict get $result figures $name $key] }
+            if {$key eq "error_mv"} {
+                set value [dict get $result static $name $key]
+            } else {
+                set value [dict get $result figures $name $key]
             }
             set mark " "
             if {$value > $limit || ($key eq "final_error_mv" && $value >= $limit)} {

@@ -58,5 +58,5 @@ The folders below hold the sources. Build products go to `build/`, which is not 
 | `views/` | the hand-over views of the block: its LEF abstract, the Verilog-A settling model and the model's cards, written by `make views` |
 | `layout/` | Magic Tcl layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, design review table, study and CI time |
+| `doc/` | datasheet, design review table, study, CI time, and the study's scripts, among them `noise_summary.tcl` (ngspice's per-device noise of a noise deck) and `bias_probe.tcl` (the one-threshold bias probe), none of which CI runs |
 | `tests/` | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` with planted patches |
