@@ -399,3 +399,40 @@ suites run the tool's own decks. The bench runs are signoff's, whose header
 already loaded the models through their lines, so they moved by machine
 noise only.
 
+
+10 Hand noise by source and the R and C header
+==============================================
+
+From commit 7b4b820 the hand analysis integrates every class of noise
+source over the bench's band in a node model of each phase, which the
+sizing's steps 1 and 1a call for every candidate, and the tests add the
+per-device noise summary and the corner header's suite. The sizing and its
+sizes are those of commit cd97136. The split of commit 7b4b820 is listed
+below beside that of cd97136. A second fresh clone of the same commit ran
+``.ci/run`` on six of the other cores during the first 20 minutes and
+passed in 1221 s.
+
+=====================================  ============  ============  ==================================================
+Step                                   cd97136 (s)   7b4b820 (s)   Content at 7b4b820
+=====================================  ============  ============  ==================================================
+Tests                                  175           265           tcltest suites, 687 tests and 11 listed misses
+Specification against the lock         0             0             ``make check-spec``
+Build                                  103           113           as at cd97136
+Sizing                                 739           847           ``make size`` of both specifications
+Guard ring check                       0             0             KLayout reading of the GDS
+DRC, LVS and extraction                13            10            drc 6 s, lvs 1 s, pex 3 s
+Bench runs                             969           972           the five benches on the extracted block
+Planted faults                         13            10            three layout faults
+Views check                            2             1             two runs of the model
+Datasheet                              13            14            as at cd97136
+Whole ``make test``                    2016          2223
+=====================================  ============  ============  ==================================================
+
+The run took 37 minutes. The sizing grew by 108 s, most of it the node
+model of the hand noise in step 1a's nine pairs of lengths, and the tests
+by 90 s with the summary and header suites. The method with the noise deck
+in step 5 (study, section 10.4) is not in this split. Its run of the
+default specification alone took 49 minutes of processor time on the
+one-threshold topology, and its block of m = 8 on the stacked one took
+134 s for an extracted step run at tt, which signoff's 29 corners and 160
+samples would repeat.

@@ -1489,8 +1489,8 @@ S4      0.0             39.6            0.0                 41.9
 ======  ==============  ==============  ==================  ==================
 
 The bench read 562 uV at tt and 1396 uV at ff_1v98_125 in these runs. The
-bias diodes M10 and M9 and the tails M7 and M8 carry 93 % of the power at
-tt and 98 % at ff_1v98_125. The tails sit in series with the sources of M3
+bias diodes M10 and M9 and the tails M7 and M8 carry 66 % of the
+amplifier's power of both phases at tt and 78 % at ff_1v98_125. The tails sit in series with the sources of M3
 and M4 and pass their noise current, with the diodes' noise copied m times,
 into ``vp`` and ``vn`` as a common-mode current, which the output stage
 amplifies as it amplifies the signal. Stage 2's transconductance for that
@@ -1507,8 +1507,9 @@ A tail is quiet at the gate of stage 2 only when its output resistance is
 low, so the probe gives each diode its own R_b to the far rail: M9 from
 ``bp`` to ``vss`` and M10 from ``vdd`` to ``bn``. Each tail gate then rests
 one threshold from its rail, the tails run in triode (V_DS of M7 48 mV
-against a V_DSAT of 126 mV at tt), and their noise and the diodes' are
-shunted by their own channel conductance. The table below gives the probe
+against a V_DSAT of 126 mV at tt in the operating point of the probe's
+noise deck), and their noise and the diodes' are shunted by their own
+channel conductance. The table below gives the probe
 with R_b of two 0.35 um by 3.0 um segments in each branch and R_dz of one
 0.35 um by 2.29 um segment, the other sizes those of the committed block,
 from ``tclsh doc/bias_probe.tcl design/ringamp.sizes.tcl 2 3.0 1 2.29`` at
@@ -1550,8 +1551,10 @@ ff_1v98_125_rhigh      18.77      10.26      -0.471       0.458        0.705    
 
 It settles at 23 of the 29 corners in schematic, ff_1v62_m40 among them,
 against 22 for the committed block after extraction, and meets the noise
-row at 18. The noise at tt falls from 630 uV to 200 uV in the same
-schematic deck, and at ff_1v98_125 from 1606 uV to 220 uV. The per-device
+row at 18. In schematic the noise at tt falls from 630 uV to 200 uV, and at
+ff_1v98_125 from 1608 uV to 220 uV, against the committed block's figures
+from ``tclsh doc/noise_summary.tcl design/ringamp.sizes.tcl tt
+ff_1v98_125``. The per-device
 summary of the probe at tt (``tclsh doc/noise_summary.tcl --deck`` on the
 probe's own noise deck) is below.
 
@@ -1576,6 +1579,9 @@ ss_1v62_125, 374 uV at ss_1v62_125_rlow). There the diodes' currents,
 (vdd - V_GS) / R_b, are smallest, the triode tails carry less, the dead zone
 I2 R_dz shrinks, the output stage rests at 0.93 uA against 0.27 uA at tt,
 and the loop's noise band reaches 1 GHz in phase 1 against 500 MHz at tt.
+These come from the operating point and the written spectrum of the
+probe's noise decks, read by one-off scripts in the working tree of this
+change that were not kept.
 At the same time the sampled kT/C of S1 and S4 (127 uV) and the phase 2
 kT/C of S2, S5 and S6 (about 105 uV) leave about 186 uV for the amplifier
 at 125 C.
