@@ -428,9 +428,12 @@ Datasheet                              13            14            as at cd97136
 Whole ``make test``                    2016          2223
 =====================================  ============  ============  ==================================================
 
-The run took 37 minutes. The sizing grew by 108 s, most of it the node
-model of the hand noise in step 1a's nine pairs of lengths, and the tests
-by 90 s with the summary and header suites. The method with the noise deck
+The run took 37 minutes. The sizing grew by 108 s. One call of step 1
+with the node model of the hand noise takes about 4 s over the five design
+corners, and step 1a calls it for nine pairs of lengths, about 40 s in all.
+The rest of the growth was not split, and the other clone ran beside this
+one during the sizing. The tests grew by 90 s with the summary and header
+suites. The method with the noise deck
 in step 5 (study, section 10.4) is not in this split. Its run of the
 default specification alone took 49 minutes of processor time on the
 one-threshold topology, and its block of m = 8 on the stacked one took
