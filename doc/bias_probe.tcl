@@ -90,9 +90,9 @@ foreach result $results {
 # Table
 # ----------------------------------------------------------------------
 
-set format "%-16s  %9s  %9s  %10s  %10s  %11s  %10s  %10s"
-set rule [format $format [string repeat = 16] [string repeat = 9] [string repeat = 9] \
-    [string repeat = 10] [string repeat = 10] [string repeat = 11] [string repeat = 10] [string repeat = 10]]
+set format "%-18s  %9s  %9s  %10s  %10s  %11s  %10s  %11s"
+set rule [format $format [string repeat = 18] [string repeat = 9] [string repeat = 9] \
+    [string repeat = 10] [string repeat = 10] [string repeat = 11] [string repeat = 10] [string repeat = 11]]
 puts $rule
 puts [format $format Corner "Rise (ns)" "Fall (ns)" "Rise (mV)" "Fall (mV)" "Static (mV)" "Noise (uV)" "Supply (uA)"]
 puts $rule

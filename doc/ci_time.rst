@@ -335,7 +335,7 @@ five of the other cores for the run's first minute.
 Step                                   10034f0 (s)   720daca (s)   Content at 720daca
 =====================================  ============  ============  ==================================================
 Tests                                  360           393           tcltest suites, 558 tests and 8 listed misses
-Specification against the lock        0             0             ``make check-spec``
+Specification against the lock         0             0             ``make check-spec``
 Build                                  34            40            device fits at five corners, block netlist, five
                                                                    bench decks and layout
 Sizing                                 748           1456          ``make size``: the method on the default

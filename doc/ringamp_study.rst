@@ -1515,43 +1515,43 @@ with R_b of two 0.35 um by 3.0 um segments in each branch and R_dz of one
 from ``tclsh doc/bias_probe.tcl design/ringamp.sizes.tcl 2 3.0 1 2.29`` at
 all 29 corners in schematic at commit fccd1cb's sizes.
 
-================  =========  =========  ==========  ==========  ===========  ==========  ==========
-Corner            Rise (ns)  Fall (ns)   Rise (mV)   Fall (mV)  Static (mV)  Noise (uV)  Supply (uA)
-================  =========  =========  ==========  ==========  ===========  ==========  ==========
-tt                     2.31       2.08      -0.292      -0.023        0.342         200         277
-tt_1v62_m40           10.90      13.58      53.066      13.471       59.265         228         103
-tt_1v62_125            3.33       2.87      -0.552      -0.250        0.605         252         271
-tt_1v98_m40            3.76       1.64      -0.012       0.245        0.368         150         335
-tt_1v98_125            4.74       2.75      -0.235       0.113        0.296         218         614
-ss_1v62_m40           49.75      49.89     125.667     212.353      335.887         483         123
-ss_1v62_125            3.23       2.97      -0.520      -0.352        0.543         321         205
-ss_1v98_m40            3.29       3.79      -0.037       0.090        0.152         224         239
-ss_1v98_125            3.79       2.41      -0.262      -0.065        0.294         243         496
-ff_1v62_m40            6.86       2.91      -0.516      -0.048        0.604         145         131
-ff_1v62_125            6.66       3.43      -0.704      -0.099        0.813         213         366
-ff_1v98_m40           18.02      16.65      -0.009       0.402        0.544         121         499
-ff_1v98_125           13.42       7.34      -0.336       0.398        0.788         220         762
-sf_1v62_m40           20.19      23.27      90.044     -10.402       93.253         240         100
-sf_1v62_125            4.77       2.63      -0.506      -0.207        0.560         258         254
-sf_1v98_m40            4.06       1.12       0.068       0.325        0.453         157         303
-sf_1v98_125            4.74       4.20      -0.143       0.168        0.344         224         589
-fs_1v62_m40            9.26       9.42       0.743       5.453        4.683         219         102
-fs_1v62_125            3.33       3.14      -0.582      -0.276        0.638         248         288
-fs_1v98_m40            1.69       1.72      -0.077       0.173        0.301         144         365
-fs_1v98_125            4.79       4.61      -0.340       0.097        0.406         212         635
-ss_1v62_m40_rlow      49.89      49.89    -353.139      23.177      221.102         429         133
-ss_1v62_m40_rhigh      49.75      49.89      61.742     143.818      260.478         952         115
-ss_1v62_125_rlow       3.08       2.50      -0.559      -0.434        0.640         374         212
-ss_1v62_125_rhigh       3.71       3.51      -0.463      -0.293        0.493         283         201
-ff_1v98_m40_rlow      12.58      13.02       0.026       0.500        0.713         139         510
-ff_1v98_m40_rhigh      21.52      18.38       0.053       0.239        0.621         108         491
-ff_1v98_125_rlow       8.98       4.73      -0.306       0.413        0.782         234         778
-ff_1v98_125_rhigh      18.77      10.26      -0.471       0.458        0.705         212         750
-================  =========  =========  ==========  ==========  ===========  ==========  ==========
+==================  =========  =========  ==========  ==========  ===========  ==========  ===========
+Corner              Rise (ns)  Fall (ns)   Rise (mV)   Fall (mV)  Static (mV)  Noise (uV)  Supply (uA)
+==================  =========  =========  ==========  ==========  ===========  ==========  ===========
+tt                       2.31       2.08      -0.292      -0.023        0.342         200          277
+tt_1v62_m40             10.90      13.58      53.066      13.471       59.265         228          103
+tt_1v62_125              3.33       2.87      -0.552      -0.250        0.605         252          271
+tt_1v98_m40              3.76       1.64      -0.012       0.245        0.368         150          335
+tt_1v98_125              4.74       2.75      -0.235       0.113        0.296         218          614
+ss_1v62_m40             49.75      49.89     125.667     212.353      335.887         483          123
+ss_1v62_125              3.23       2.97      -0.520      -0.352        0.543         321          205
+ss_1v98_m40              3.29       3.79      -0.037       0.090        0.152         224          239
+ss_1v98_125              3.79       2.41      -0.262      -0.065        0.294         243          496
+ff_1v62_m40              6.86       2.91      -0.516      -0.048        0.604         145          131
+ff_1v62_125              6.66       3.43      -0.704      -0.099        0.813         213          366
+ff_1v98_m40             18.02      16.65      -0.009       0.402        0.544         121          499
+ff_1v98_125             13.42       7.34      -0.336       0.398        0.788         220          762
+sf_1v62_m40             20.19      23.27      90.044     -10.402       93.253         240          100
+sf_1v62_125              4.77       2.63      -0.506      -0.207        0.560         258          254
+sf_1v98_m40              4.06       1.12       0.068       0.325        0.453         157          303
+sf_1v98_125              4.74       4.20      -0.143       0.168        0.344         224          589
+fs_1v62_m40              9.26       9.42       0.743       5.453        4.683         219          102
+fs_1v62_125              3.33       3.14      -0.582      -0.276        0.638         248          288
+fs_1v98_m40              1.69       1.72      -0.077       0.173        0.301         144          365
+fs_1v98_125              4.79       4.61      -0.340       0.097        0.406         212          635
+ss_1v62_m40_rlow        49.89      49.89    -353.139      23.177      221.102         429          133
+ss_1v62_m40_rhigh       49.75      49.89      61.742     143.818      260.478         952          115
+ss_1v62_125_rlow         3.08       2.50      -0.559      -0.434        0.640         374          212
+ss_1v62_125_rhigh        3.71       3.51      -0.463      -0.293        0.493         283          201
+ff_1v98_m40_rlow        12.58      13.02       0.026       0.500        0.713         139          510
+ff_1v98_m40_rhigh       21.52      18.38       0.053       0.239        0.621         108          491
+ff_1v98_125_rlow         8.98       4.73      -0.306       0.413        0.782         234          778
+ff_1v98_125_rhigh       18.77      10.26      -0.471       0.458        0.705         212          750
+==================  =========  =========  ==========  ==========  ===========  ==========  ===========
 
 It settles at 23 of the 29 corners in schematic, ff_1v62_m40 among them,
 against 22 for the committed block after extraction, and meets the noise
-row at 18. In schematic the noise at tt falls from 630 uV to 200 uV, and at
+row at 18 of them. In schematic the noise at tt falls from 630 uV to 200 uV, and at
 ff_1v98_125 from 1608 uV to 220 uV, against the committed block's figures
 from ``tclsh doc/noise_summary.tcl design/ringamp.sizes.tcl tt
 ff_1v98_125``. The per-device
@@ -1671,39 +1671,39 @@ block (k = 1.5, m = 3) at each corner, as signoff wrote them to
 ``spec/values.csv`` in the sign-off run of commit fccd1cb on the extracted
 netlist. A noise figure over the 250 uV row is marked with an asterisk.
 
-==================  ==========  ===========
+==================  ===========  ============
 Corner              Settle (ns)  Noise (uV)
-==================  ==========  ===========
-tt                       12.93         562 *
-tt_1v62_m40              47.36         287 *
-tt_1v62_125              13.97         614 *
-tt_1v98_m40              10.64         512 *
-tt_1v98_125              11.12         861 *
-ss_1v62_m40              49.78         253 *
-ss_1v62_125              10.93         434 *
-ss_1v98_m40               8.83         378 *
-ss_1v98_125               6.85         581 *
-ff_1v62_m40               47.2         422 *
-ff_1v62_125              19.06        1058 *
-ff_1v98_m40              14.03         804 *
-ff_1v98_125              14.55        1393 *
-sf_1v62_m40              48.67         264 *
-sf_1v62_125               14.1         585 *
-sf_1v98_m40              10.84         454 *
-sf_1v98_125              10.63         798 *
-fs_1v62_m40              46.78         315 *
-fs_1v62_125              13.97         626 *
-fs_1v98_m40               8.68         584 *
-fs_1v98_125              11.44         901 *
-ss_1v62_m40_rlow         49.63         274 *
-ss_1v62_m40_rhigh        49.73         236
-ss_1v62_125_rlow          9.73         453 *
-ss_1v62_125_rhigh        12.15         425 *
-ff_1v98_m40_rlow         12.41         801 *
-ff_1v98_m40_rhigh         15.7         805 *
-ff_1v98_125_rlow         12.32        1329 *
-ff_1v98_125_rhigh         16.9        1434 *
-==================  ==========  ===========
+==================  ===========  ============
+tt                        12.93         562 *
+tt_1v62_m40               47.36         287 *
+tt_1v62_125               13.97         614 *
+tt_1v98_m40               10.64         512 *
+tt_1v98_125               11.12         861 *
+ss_1v62_m40               49.78         253 *
+ss_1v62_125               10.93         434 *
+ss_1v98_m40                8.83         378 *
+ss_1v98_125                6.85         581 *
+ff_1v62_m40                47.2         422 *
+ff_1v62_125               19.06        1058 *
+ff_1v98_m40               14.03         804 *
+ff_1v98_125               14.55        1393 *
+sf_1v62_m40               48.67         264 *
+sf_1v62_125                14.1         585 *
+sf_1v98_m40               10.84         454 *
+sf_1v98_125               10.63         798 *
+fs_1v62_m40               46.78         315 *
+fs_1v62_125               13.97         626 *
+fs_1v98_m40                8.68         584 *
+fs_1v98_125               11.44         901 *
+ss_1v62_m40_rlow          49.63         274 *
+ss_1v62_m40_rhigh         49.73           236
+ss_1v62_125_rlow           9.73         453 *
+ss_1v62_125_rhigh         12.15         425 *
+ff_1v98_m40_rlow          12.41         801 *
+ff_1v98_m40_rhigh          15.7         805 *
+ff_1v98_125_rlow          12.32        1329 *
+ff_1v98_125_rhigh          16.9        1434 *
+==================  ===========  ============
 
 The row holds at ss_1v62_m40_rhigh alone (236 uV), a corner where the block
 does not settle. Where it settles, the noise reads 378 uV at ss_1v98_m40 to
