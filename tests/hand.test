@@ -209,25 +209,6 @@ proc classes_of {changed} {
     return [dict get $analysis noise_amplifier_classes]
 }
 
-# 1 MOhm and 1 pF put the corner of each bias line at 160 kHz, a hundred
-# times below the band, so the diodes' noise no longer reaches the tails.
-test hand-7.1 {an RC low-pass on both bias lines removes the diodes' noise} -body {
-    set filtered $sizes
-    dict set filtered bias_filter {bn {r 1e6 c 1e-12} bp {r 1e6 c 1e-12}}
-    set before [classes_of $sizes]
-    set after [classes_of $filtered]
-    expr {[dict get $after bias] < 0.05 * [dict get $before bias]}
-} -result 1
-
-test hand-7.2 {capacitors on the tail nodes lower the noise of stage 2 and the bias} -body {
-    set loaded $sizes
-    dict set loaded tail_capacitors {t2n 300e-15 t2p 300e-15}
-    set before [classes_of $sizes]
-    set after [classes_of $loaded]
-    list [expr {[dict get $after stage2] < [dict get $before stage2]}] \
-        [expr {[dict get $after bias] < [dict get $before bias]}]
-} -result {1 1}
-
 test hand-7.3 {longer tails and diodes change the referral through their fits} -body {
     set longer $sizes
     dict set longer devices M9 l 0.5

@@ -385,20 +385,6 @@ proc within_factor {measured hand factor} {
     return [format "ngspice %.4g, hand %.4g, ratio %.3f" $measured $hand $ratio]
 }
 
-# class whose ratio to the hand value lies furthest from one
-proc worst_class {measured hand} {
-    set worst ""
-    set distance -1.0
-    dict for {class value} $measured {
-        set away [expr {abs(log(double($value) / [dict get $hand $class]))}]
-        if {$away > $distance} {
-            set worst $class
-            set distance $away
-        }
-    }
-    return $worst
-}
-
 # ----------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------
@@ -611,13 +597,6 @@ test noise-6.17 {a value 1.31 times the hand value is refused, 1.29 times accept
     list [within_factor 1.31 1.0 1.3] [within_factor 1.29 1.0 1.3] \
         [within_factor 1.0 1.31 1.3] [within_factor 1.0 1.29 1.3]
 } -result {{ngspice 1.31, hand 1, ratio 1.310} within {ngspice 1, hand 1.31, ratio 0.763} within}
-
-test noise-6.18 {the worst class is the same whichever order the classes come in} -body {
-    set hand {stage2 100.0 bias 100.0 input_thermal 100.0}
-    set forward {stage2 120.0 bias 70.0 input_thermal 101.0}
-    set backward {input_thermal 101.0 bias 70.0 stage2 120.0}
-    list [worst_class $forward $hand] [worst_class $backward $hand]
-} -result {bias bias}
 
 # a summary whose device vectors each read as text, nothing, or go missing
 proc damaged_summary {phase damage} {

@@ -344,11 +344,7 @@ proc ::staramp::hand::gate {sizes corner_fits name} {
     return [::staramp::devices::gate_capacitance $device $width]
 }
 
-# Small-signal network of the noise analysis at one corner. The optional
-# sizes keys bias_filter {bn {r R c C} bp {r R c C}}, an RC low-pass
-# between each diode and its tail gates, and tail_capacitors {t2n C t2p C}
-# enter the referral. The netlister does not draw either yet, so a block
-# with them is only checked by runs that add them to the netlist.
+# small-signal network of the noise analysis at one corner
 proc ::staramp::hand::noise_network {sizes corner_fits parts} {
     variable boltzmann
     dict with parts {}
@@ -378,14 +374,8 @@ proc ::staramp::hand::noise_network {sizes corner_fits parts} {
 
     # Tail nodes. The overlap of each tail couples its drain to a gate
     # line whose own impedance it sees, so it enters at each frequency.
-    set extra {t2n 0.0 t2p 0.0}
-    if {[dict exists $sizes tail_capacitors]} {
-        set extra [dict merge $extra [dict get $sizes tail_capacitors]]
-    }
-    set tail_n [expr {[diffusion $sizes $corner_fits M7 d] + [diffusion $sizes $corner_fits M3 s] \
-        + [dict get $extra t2n]}]
-    set tail_p [expr {[diffusion $sizes $corner_fits M8 d] + [diffusion $sizes $corner_fits M4 s] \
-        + [dict get $extra t2p]}]
+    set tail_n [expr {[diffusion $sizes $corner_fits M7 d] + [diffusion $sizes $corner_fits M3 s]}]
+    set tail_p [expr {[diffusion $sizes $corner_fits M8 d] + [diffusion $sizes $corner_fits M4 s]}]
 
     # output gates vp and vn, the overlaps of M5 and M6 twice for their Miller part
     set node_2 [expr {[gate $sizes $corner_fits M5] + [gate $sizes $corner_fits M6] \
@@ -396,18 +386,12 @@ proc ::staramp::hand::noise_network {sizes corner_fits parts} {
     set node_out [expr {[diffusion $sizes $corner_fits M5 d] + [diffusion $sizes $corner_fits M6 d] \
         + [overlap $sizes $corner_fits M5] + [overlap $sizes $corner_fits M6]}]
 
-    # bias lines, each a diode node with its filter, if any, before the tail gates
-    set filters {bn {r 0.0 c 0.0} bp {r 0.0 c 0.0}}
-    if {[dict exists $sizes bias_filter]} {
-        set filters [dict merge $filters [dict get $sizes bias_filter]]
-    }
+    # bias lines, each a diode node that drives the tail gates
     set lines [dict create \
         bn [dict create conductance [expr {[dict get $bias gm10] + [dict get $bias gds10]}] \
-            diode [gate $sizes $corner_fits M10] tails [gate $sizes $corner_fits M7] \
-            filter [dict get $filters bn]] \
+            diode [gate $sizes $corner_fits M10] tails [gate $sizes $corner_fits M7]] \
         bp [dict create conductance [expr {[dict get $bias gm9] + [dict get $bias gds9]}] \
-            diode [gate $sizes $corner_fits M9] tails [gate $sizes $corner_fits M8] \
-            filter [dict get $filters bp]]]
+            diode [gate $sizes $corner_fits M9] tails [gate $sizes $corner_fits M8]]]
 
     set switches {}
     foreach name {S1 S2 S3 S4 S5 S6} {
@@ -452,25 +436,13 @@ proc ::staramp::hand::drain_noise {network name frequency} {
     return [list $thermal $flicker]
 }
 
-# Admittance of a diode node with its branch to the tail gates, the
-# transfer from the diode to the gates, and the impedance that the gates
-# see, given the admittance that R_b adds to the diode node.
+# Admittance of a diode node with the tail gates on it, the transfer from
+# the diode to the gates (one, as they share the node), and the impedance
+# that the gates see, given the admittance that R_b adds to the node.
 proc ::staramp::hand::bias_line {line omega through_rb} {
     dict with line {}
-    set r [dict get $filter r]
-    set c [dict get $filter c]
-    set diode_node [admittance $conductance $diode $omega]
-    set gates [expr {$tails + $c}]
-    if {$r <= 0} {
-        set node [complex_add $diode_node [list 0.0 [expr {$omega * $gates}]] $through_rb]
-        return [list $node {1.0 0.0} [complex_inverse $node]]
-    }
-    set branch [series_admittance $r $gates $omega]
-    set node [complex_add $diode_node $branch $through_rb]
-    set transfer [complex_inverse [list 1.0 [expr {$omega * $r * $gates}]]]
-    set behind [complex_add [list $r 0.0] [complex_inverse [complex_add $diode_node $through_rb]]]
-    set seen [complex_inverse [complex_add [list 0.0 [expr {$omega * $gates}]] [complex_inverse $behind]]]
-    return [list $node $transfer $seen]
+    set node [complex_add [admittance $conductance [expr {$diode + $tails}] $omega] $through_rb]
+    return [list $node {1.0 0.0} [complex_inverse $node]]
 }
 
 # Noise power densities at f of each class, referred to the stage input,
@@ -938,7 +910,8 @@ proc ::staramp::hand::table {spec analyses} {
 
 # Hand figures beside the small-signal and step decks' figures at one
 # corner: key, label, unit, hand value and ngspice value. The small-signal
-# deck's amp_uv and az_uv hold the thermal noise of M1 and M2 alone.
+# deck's amp_uv and az_uv hold the thermal noise of M1 and M2 alone, the
+# quantity of equation 3.6.
 proc ::staramp::hand::against {analysis small step} {
     set a $analysis
     set slope [expr {([dict get $step error_fall_mv] - [dict get $step error_rise_mv]) / 0.6}]
@@ -946,8 +919,8 @@ proc ::staramp::hand::against {analysis small step} {
     foreach {key label unit hand measured} [list \
         s1         "k T / C_s of S1"                uV [expr {1e6 * [dict get $a noise_sampled_s1]}] [dict get $small s1_uv] \
         s4         "k T C_f / C_s^2 of S4"          uV [expr {1e6 * [dict get $a noise_sampled_s4]}] [dict get $small s4_uv] \
-        amplifier  "input inverter noise, phase 2"  uV [expr {1e6 * [dict get $a noise_amplifier_classes input_thermal]}] [dict get $small amp_uv] \
-        autozero   "input inverter noise, held"     uV [expr {1e6 * [dict get $a noise_autozero_classes input_thermal]}] [dict get $small az_uv] \
+        amplifier  "input inverter noise, phase 2"  uV [expr {1e6 * [dict get $a noise_input_amplifier]}] [dict get $small amp_uv] \
+        autozero   "input inverter noise, held"     uV [expr {1e6 * [dict get $a noise_input_autozero]}] [dict get $small az_uv] \
         gm_in      "g_m of the input inverter"      uS [expr {1e6 * [dict get $a stage1 gm_in]}] [dict get $small gm_in_us] \
         stage1     "stage 1 current, clamped"       uA [expr {1e6 * [dict get $a stage1 current]}] [dict get $small stage1_ua] \
         bias       "bias current I_b"               uA [expr {1e6 * [dict get $a bias current]}] [dict get $small bias_ua] \
