@@ -582,3 +582,24 @@ listed below with the fix as built and the test or run that covers it.
        ss_1v62_125_rlow among the design corners is on branch
        ``one-threshold-bias``, and the default specification keeps its
        five design corners. Open.
+
+6 Review of the documents
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 22 22 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DOC1
+     - Documents claimed the rows between the corners, the settling model
+       beyond its stage, and wiring on out.
+     - minor
+     - Datasheet, study, pending reasons and README state each limit.
+     - Own deck runs, named in the commit message.
+     - Done.

@@ -1274,7 +1274,13 @@ at ss_1v62_m40 and sf_1v62_m40, and holds at tt with 38 of 40 samples. Both
 rows stay in ``signoff/pending`` with these figures. The static row misses
 at the seven cold corners and at ff_1v62_125, ff_1v98_125_rhigh and
 ff_1v98_m40_rhigh, each at 1.4 V, and the noise row at 28 corners, so both
-stay in ``signoff/pending``. The supply row holds at every corner.
+stay in ``signoff/pending``. Between the corners, at a lower supply or
+temperature than a corner that meets a row, the static row fails (for example
+at tt, 1.62 V and 27 C, and at ss, 1.8 V and -40 C), because the auto-zero
+does not settle within the 50 MHz phase 1 when the stage 2 current is low,
+and so does the settle row (at tt, 1.7 V and -40 C), where the low stage 2
+current also leaves the step ringing past the window, as in section 5.4. The
+supply row holds at every corner.
 
 The planted fault ``tests/faults/quarter_input.patch`` cuts M1 and M2 to a
 quarter of their width in the sizes file, so the netlist and the layout
@@ -1380,19 +1386,26 @@ oscillates at the end of the phase say only that.
 9.1 Model
 ---------
 
-``views/ringamp_settle.va`` stands for the block in a system simulation of
-the switched-capacitor stage. Its input error against a trip level, a share
-of the supply, drives an internal node through a first-order lag of time
-constant ``tdelay``. That node sets the output current, up to ``islew_rise``
-sourced from ``vdd`` and ``islew_fall`` sunk into ``vss``, with a
-small-signal transconductance ``gm``. In the stage, ``gm`` with the load and
-``tdelay`` sets the damping of the settling tail. A static error, given as
-an input-referred error at the two step levels (``error_rise`` at 1.3 V and
-``error_fall`` at 0.7 V) and zero at the auto-zero level, sets the final
-value of each edge, and ``idd`` is the supply current beside the output
-current. The model has no absolute delay element, because OpenVAF compiles
-``absdelay`` but ngspice 45 stopped with a segmentation fault on the first
-test deck that used it.
+``views/ringamp_settle.va`` reproduces the block's settling times within
+20 % and its supply current inside the step testbench's stage. Its input error
+against a trip level, a share of the supply, drives an internal node through
+a first-order lag of time constant ``tdelay``. That node sets the output
+current, up to ``islew_rise`` sourced from ``vdd`` and ``islew_fall`` sunk
+into ``vss``, with a small-signal transconductance ``gm``. In the stage,
+``gm`` with the load and ``tdelay`` sets the damping of the settling tail. A
+static error, given as an input-referred error at the two step levels
+(``error_rise`` at 1.3 V and ``error_fall`` at 0.7 V) and zero at the
+auto-zero level, sets the final value of each edge, and ``idd`` is the
+supply current beside the output current. The model has no absolute delay
+element, because OpenVAF compiles ``absdelay`` but ngspice 45 stopped with a
+segmentation fault on the first test deck that used it.
+
+The model's output is an ideal current source without conductance,
+capacitance or limit at the rails, so out runs past the rails whenever no
+switch holds it, in each non-overlap gap and at an operating point with every
+switch open. Its final errors hold only in that stage with nothing else on
+out. The block's static error is the one of section 5 of the ringamp
+datasheet.
 
 9.2 Fit
 -------

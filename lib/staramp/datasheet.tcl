@@ -588,7 +588,8 @@ proc ::staramp::datasheet::conditions {spec} {
         "Output range"          [format "%g V to %g V" $low $high] \
         "Output step"           [engineering [dict get $spec step] V] \
         "Settling window"       [engineering [dict get $spec settle_window] s] \
-        "Settling band"         [engineering [dict get $spec settle_band] V]]
+        "Settling band"         [engineering [dict get $spec settle_band] V] \
+        "Wiring on out"         "none beyond the stage's switches and capacitors"]
     return $lines
 }
 
@@ -980,6 +981,16 @@ proc ::staramp::datasheet::conditions_section {model} {
         from the specification ``$spec_path``. The testbenches of\
         [run_phrase $model] apply each corner with this load and clock."]
     append text \n [table {{Condition Value}} $rows]
+    set spec [dict get $model spec]
+    append text \n [paragraph "The figures hold at the [llength [dict get $spec corners]]\
+        corners. Between them, at a lower supply or temperature than a corner that meets\
+        a row, the static row fails (for example at tt, 1.62 V and 27 C, and at ss,\
+        1.8 V and -40 C), because the auto-zero does not settle within the\
+        [engineering [dict get $spec clock] Hz] phase 1 when the stage 2 current is low,\
+        and so does the settle row (at tt, 1.7 V and -40 C), where the low stage 2\
+        current also leaves the step ringing past the window."]
+    append text \n [paragraph "Capacitance from out to ground raises the static error,\
+        and with 10 fF the static row fails at tt_1v62_125 and fs_1v62_125."]
     return $text
 }
 
@@ -1202,13 +1213,20 @@ proc ::staramp::datasheet::read_check {path report_path} {
 proc ::staramp::datasheet::model_section {model check} {
     set tolerance $::staramp::views::tolerance
     set text [heading "10 Settling model" =]
-    append text \n [paragraph "The Verilog-A model ``views/ringamp_settle.va`` stands for\
-        the block in system simulation. It has a slew-limited output current for each\
-        edge, an internal delay that sets the damping with the load, a static error on\
-        each side of the auto-zero level, and the supply current. OpenVAF compiles it\
-        for ngspice's ``pre_osdi``. Its defaults are fitted at tt by ``bin/staramp\
-        views``, and ``views/ringamp_settle.spice`` holds a card for tt and one for the\
-        design corner that settles slowest within the window."]
+    append text \n [paragraph "The Verilog-A model ``views/ringamp_settle.va`` has a\
+        slew-limited output current for each edge, an internal delay that sets the\
+        damping with the load, a static error on each side of the auto-zero level, and\
+        the supply current. OpenVAF compiles it for ngspice's ``pre_osdi``. Its defaults\
+        are fitted at tt by ``bin/staramp views``, and ``views/ringamp_settle.spice``\
+        holds a card for tt and one for the design corner that settles slowest within\
+        the window."]
+    append text \n [paragraph "The model reproduces the block's settling times within\
+        [expr {round(100 * $tolerance)}] % and its supply current inside the step\
+        testbench's stage. Its output is an ideal current source without conductance,\
+        capacitance or limit at the rails, so out runs past the rails whenever no switch\
+        holds it, in each non-overlap gap and at an operating point with every switch\
+        open. Its final errors hold only in that stage with nothing else on out. The\
+        block's static error is the one of section 5."]
     append text \n [paragraph "The table compares each card, run inside the\
         switched-capacitor stage of the step testbench by ``bin/staramp views\
         --check``, with signoff's extracted step run at that corner in\
