@@ -600,6 +600,6 @@ listed below with the fix as built and the test or run that covers it.
      - Documents claimed the rows between the corners, the settling model
        beyond its stage, and wiring on out.
      - minor
-     - Datasheet, study, pending reasons and README state each limit.
+     - Datasheet, study and pending reasons state each limit; README points there.
      - Own deck runs, named in the commit message.
      - Done.

@@ -1387,14 +1387,14 @@ oscillates at the end of the phase say only that.
 ---------
 
 ``views/ringamp_settle.va`` reproduces the block's settling times within
-20 % and its supply current inside the step testbench's stage. Its input error
-against a trip level, a share of the supply, drives an internal node through
-a first-order lag of time constant ``tdelay``. That node sets the output
-current, up to ``islew_rise`` sourced from ``vdd`` and ``islew_fall`` sunk
-into ``vss``, with a small-signal transconductance ``gm``. In the stage,
-``gm`` with the load and ``tdelay`` sets the damping of the settling tail. A
-static error, given as an input-referred error at the two step levels
-(``error_rise`` at 1.3 V and ``error_fall`` at 0.7 V) and zero at the
+20 % and its supply current inside the step testbench's stage. Its input
+error against a trip level, a share of the supply, drives an internal node
+through a first-order lag of time constant ``tdelay``. That node sets the
+output current, up to ``islew_rise`` sourced from ``vdd`` and ``islew_fall``
+sunk into ``vss``, with a small-signal transconductance ``gm``. In the
+stage, ``gm`` with the load and ``tdelay`` sets the damping of the settling
+tail. A static error, given as an input-referred error at the two step
+levels (``error_rise`` at 1.3 V and ``error_fall`` at 0.7 V) and zero at the
 auto-zero level, sets the final value of each edge, and ``idd`` is the
 supply current beside the output current. The model has no absolute delay
 element, because OpenVAF compiles ``absdelay`` but ngspice 45 stopped with a

@@ -229,12 +229,17 @@ test datasheet-3.6 {pins come from the LEF abstract with their descriptions} -bo
 
 test datasheet-3.7 {operating conditions come from the specification} -body {
     ::staramp::datasheet::conditions [::staramp::spec::read $spec]
-} -result {{Supply vdd} {1.8 V nominal, 1.62 V to 1.98 V} Temperature {-40, 27 and 125 C} {Process corners} {tt, ss, ff, sf} Corners {4, of which 0 with low or high R and C} {Design corners} {tt, ss_1v62_m40, ff_1v98_125} Clock {50 MHz} Load {0.5 pF} {Closed-loop gain} 2 {Common-mode level vcm} {0.9 V} {Output range} {0.4 V to 1.4 V} {Output step} {0.6 V} {Settling window} {25 ns} {Settling band} {1 mV} {Wiring on out} {none beyond the stage's switches and capacitors}}
+} -result {{Supply vdd} {1.8 V nominal, 1.62 V to 1.98 V} Temperature {-40, 27 and 125 C} {Process corners} {tt, ss, ff, sf} Corners {4, of which 0 with low or high R and C} {Design corners} {tt, ss_1v62_m40, ff_1v98_125} Clock {50 MHz} Load {0.5 pF} {Closed-loop gain} 2 {Common-mode level vcm} {0.9 V} {Output range} {0.4 V to 1.4 V} {Output step} {0.6 V} {Settling window} {25 ns} {Settling band} {1 mV}}
 
 test datasheet-3.8 {the area is the report's figure against the area row} -body {
     set text [::staramp::datasheet::area_section [load_case base]]
     regexp -inline -line {^ringamp.area_um2 .*$} $text
 } -result {{ringamp.area_um2  569.12  um2   at most 2500  1930.9  77.2      met}}
+
+test datasheet-3.9 {the conditions section ends its table with the wiring that the benches set} -body {
+    set text [::staramp::datasheet::conditions_section [load_case base]]
+    regexp -all -inline -line {^(?:Settling band|Wiring on out) .*$} $text
+} -result {{Settling band          1 mV} {Wiring on out          none beyond the stage's switches and capacitors}}
 
 # ----------------------------------------------------------------------
 # What the generator cannot read

@@ -37,6 +37,27 @@ namespace eval ::staramp::datasheet {
         out "residue output"
     }
 
+    # conditions that the benches set and the specification does not name
+    variable bench_conditions {
+        {"Wiring on out" "none beyond the stage's switches and capacitors"}
+    }
+
+    # What the committed block does outside the conditions, after the
+    # conditions table. These are runs of signoff's extracted static and step
+    # decks with supply, temperature, phase 1 or the capacitance on in and out
+    # changed, on the block of commit fccd1cb; commit 89f74a1 gives their
+    # figures. Rewrite them when the block changes.
+    variable condition_notes {
+        "The figures hold at the 29 corners. Between them, at a lower supply or\
+        temperature than a corner that meets a row, the static row fails (for example\
+        at tt, 1.62 V and 27 C, and at ss, 1.8 V and -40 C), because the auto-zero\
+        does not settle within the 50 MHz phase 1 when the stage 2 current is low, and\
+        so does the settle row (at tt, 1.7 V and -40 C), where the low stage 2 current\
+        also leaves the step ringing past the window."
+        "Capacitance from out to ground raises the static error, and with 10 fF the\
+        static row fails at tt_1v62_125 and fs_1v62_125."
+    }
+
     variable verbose 0
 }
 
@@ -588,8 +609,7 @@ proc ::staramp::datasheet::conditions {spec} {
         "Output range"          [format "%g V to %g V" $low $high] \
         "Output step"           [engineering [dict get $spec step] V] \
         "Settling window"       [engineering [dict get $spec settle_window] s] \
-        "Settling band"         [engineering [dict get $spec settle_band] V] \
-        "Wiring on out"         "none beyond the stage's switches and capacitors"]
+        "Settling band"         [engineering [dict get $spec settle_band] V]]
     return $lines
 }
 
@@ -980,17 +1000,13 @@ proc ::staramp::datasheet::conditions_section {model} {
     append text \n [paragraph "The block is specified under the conditions below, read\
         from the specification ``$spec_path``. The testbenches of\
         [run_phrase $model] apply each corner with this load and clock."]
+    variable bench_conditions
+    variable condition_notes
+    lappend rows {*}$bench_conditions
     append text \n [table {{Condition Value}} $rows]
-    set spec [dict get $model spec]
-    append text \n [paragraph "The figures hold at the [llength [dict get $spec corners]]\
-        corners. Between them, at a lower supply or temperature than a corner that meets\
-        a row, the static row fails (for example at tt, 1.62 V and 27 C, and at ss,\
-        1.8 V and -40 C), because the auto-zero does not settle within the\
-        [engineering [dict get $spec clock] Hz] phase 1 when the stage 2 current is low,\
-        and so does the settle row (at tt, 1.7 V and -40 C), where the low stage 2\
-        current also leaves the step ringing past the window."]
-    append text \n [paragraph "Capacitance from out to ground raises the static error,\
-        and with 10 fF the static row fails at tt_1v62_125 and fs_1v62_125."]
+    foreach note $condition_notes {
+        append text \n [paragraph $note]
+    }
     return $text
 }
 

@@ -25,7 +25,7 @@ The tool's own commands are listed below.
 | `bin/staramp views --check [--signoff FOLDER]` | runs the committed model with each of its cards inside the step deck's switched-capacitor stage and compares each edge's settling time and final error, and the supply current, with signoff's extracted step run of that corner in `build/signoff/ringamp`; a figure more than 20 % away fails |
 | `bin/staramp datasheet [--signoff FOLDER] [--output FOLDER]` | writes `ringamp_datasheet.rst` with its pictures into `build/datasheet/` from signoff's report, specification table and values of the last sign-off run, the run record that `make signoff` writes beside them (`build/signoff/ringamp.run.txt`, with the commit, the command and the report's hash) and the figures that `bin/staramp views --check` wrote for that report (`build/views/ringamp_settle.check.txt`); it reruns signoff's step deck at tt and at the settle row's worst corner for the plots, and stops on any input that it cannot read or that disagrees with another |
 
-`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification and the second one, `specs/ringamp_g4_1p.tcl` (1 pF, gain 4), by the method; a miss of the second is printed and gates nothing, and only the default one becomes the block. signoff holds the committed `design/ringamp.sizes.tcl` and `design/ringamp_g4_1p.sizes.tcl` to the fresh files in `build/size/`. `make mc` runs `bin/staramp mc` with 500 samples at the four yield corners of the locked limits, tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, or at the corners given as `CORNERS`; CI does not run it. `make views` loads the built layout into Magic again and writes its LEF abstract with `lef write`, each port a pin with its direction and use; signoff's lef check judges the committed `views/ringamp.lef`, and a `[[rebuilt]]` entry holds it to the fresh one. It also fits the settling model with `bin/staramp views` and compiles the committed `views/ringamp_settle.va` with OpenVAF into `build/views/ringamp_settle.osdi`; `[[rebuilt]]` entries hold the committed model and cards to the fresh ones, and `make check-views` runs `bin/staramp views --check` after sign-off. A system simulation loads the model in ngspice with `pre_osdi build/views/ringamp_settle.osdi`, includes `views/ringamp_settle.spice`, and places the block as `nringamp vdd vss in out ringamp_settle_tt` or with the card of the other corner; the ringamp datasheet, section 10, says what the model holds for, and its output runs past the rails wherever no switch holds it. `make datasheet` writes the datasheet of the last sign-off run into `build/datasheet/`, and `make doc-datasheet` copies it and its pictures into `doc/`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes of both specifications over the committed ones, writes the block netlist of the default one, and copies it, the device fits, the LEF abstract and the settling model with its cards over `design/ringamp.spice`, `design/devices.tcl` and the files of `views/`. `.ci/run` installs what CI needs and then runs `make test`.
+`make check-spec` fails unless `specs/ringamp_g2.tcl` agrees with the locked limits in `signoff/ringamp.limits.toml`, corner by corner and row by row, and unless its design corners hold every corner of the yield row; they may hold more. `make size` sizes the default specification and the second one, `specs/ringamp_g4_1p.tcl` (1 pF, gain 4), by the method; a miss of the second is printed and gates nothing, and only the default one becomes the block. signoff holds the committed `design/ringamp.sizes.tcl` and `design/ringamp_g4_1p.sizes.tcl` to the fresh files in `build/size/`. `make mc` runs `bin/staramp mc` with 500 samples at the four yield corners of the locked limits, tt, ss_1v62_m40, sf_1v62_m40 and ff_1v98_125, or at the corners given as `CORNERS`; CI does not run it. `make views` loads the built layout into Magic again and writes its LEF abstract with `lef write`, each port a pin with its direction and use; signoff's lef check judges the committed `views/ringamp.lef`, and a `[[rebuilt]]` entry holds it to the fresh one. It also fits the settling model with `bin/staramp views` and compiles the committed `views/ringamp_settle.va` with OpenVAF into `build/views/ringamp_settle.osdi`; `[[rebuilt]]` entries hold the committed model and cards to the fresh ones, and `make check-views` runs `bin/staramp views --check` after sign-off. A system simulation loads the model in ngspice with `pre_osdi build/views/ringamp_settle.osdi`, includes `views/ringamp_settle.spice`, and places the block as `nringamp vdd vss in out ringamp_settle_tt` or with the card of the other corner; the ringamp datasheet, section 10, says what the model holds for. `make datasheet` writes the datasheet of the last sign-off run into `build/datasheet/`, and `make doc-datasheet` copies it and its pictures into `doc/`. `make check-guard` reads the GDS with KLayout's Python module and fails unless a closed tap ring encloses the gates of the input inverter. `make design` copies the freshly written sizes of both specifications over the committed ones, writes the block netlist of the default one, and copies it, the device fits, the LEF abstract and the settling model with its cards over `design/ringamp.spice`, `design/devices.tcl` and the files of `views/`. `.ci/run` installs what CI needs and then runs `make test`.
 
 ## 2 Tools
 
